@@ -1,0 +1,39 @@
+* Calquad sleep bench: supply current with EN low and the LO static
+*
+* The whole circuit as in tx, at the fast and hot corner. VDD ramps from 0 in
+* 100 ns with EN low, the LO sources at rest, reset held low (the decoder's
+* registers at code (0,0), so no undefined level reaches the cell drivers),
+* SCLK and data static. After 1 us, the mean VDD current over the last 200 ns
+* is the sleep current (from a transient, never an operating point).
+* calquad/post.py (sleep) reads sleep.raw.
+.include ../cells/tail_array.spice
+.include ../cells/core.spice
+.include ../cells/calquad.spice
+.include common/lo.sp
+.include common/load.sp
+.include common/decoder.sp
+.param lo_amp=0
+
+VDD vdd 0 pwl(0 0 100n {vdd})
+XDUT vdd 0 en loip loin loqp loqn ci0 ci1 ci2 ci3 ci4 ci5 ci6
++ cq0 cq1 cq2 cq3 cq4 cq5 cq6 outp outn calquad
+VEN en_s 0 0
+REN en_s en 50
+VRST rst_s 0 0
+RRST rst_s rst_n 50
+VCLK clk_s 0 0
+RCLK clk_s sclk 50
+VDI di_s 0 0
+RDI2 di_s di2 50
+RDI1 di_s di1 50
+RDI0 di_s di0 50
+RDQ2 di_s dq2 50
+RDQ1 di_s dq1 50
+RDQ0 di_s dq0 50
+
+.control
+save time v(vdd) i(vdd)
+tran 100p 1000n 0 1n
+write sleep.raw time v(vdd) i(vdd)
+.endc
+.end

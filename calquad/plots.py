@@ -1,0 +1,65 @@
+"""Plots of a tx run: python -m calquad.plots RUN_FOLDER OUT_FOLDER
+
+Writes tx_envelope.png (the one-period envelope of the load voltage, with EN)
+and tx_constellation.png (the eight symbol phasors against the LOIP phase).
+Each plot names the run folder it came from."""
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import post, raw, signal  # noqa: E402
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m calquad.plots RUN_FOLDER OUT_FOLDER", file=sys.stderr)
+        return 2
+    folder, out = argv
+    plot = raw.read_one(os.path.join(folder, "tx.raw"))
+    t = plot.time
+    centres, env = signal.envelope(t, plot["v(load)"], t[0], t[-1])
+    vdd = float(np.median(plot["v(vdd)"]))
+    fig, ax = plt.subplots(figsize=(7, 3.2), dpi=90)
+    ax.plot(centres * 1e9, env * 1e3, lw=1, label="load envelope (mV peak)")
+    ax.plot(t * 1e9, plot["v(en)"] / vdd * env.max() * 1e3 * 1.05, lw=0.8, ls="--", label="EN (scaled)")
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("mV peak at 50 ohm")
+    ax.set_title("Calquad tx bench at tt, schematic (transistors): wake, 8 QPSK symbols, re-wake", fontsize=9)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    os.makedirs(out, exist_ok=True)
+    fig.savefig(os.path.join(out, "tx_envelope.png"))
+    plt.close(fig)
+    clk = signal.rising_edges(t, plot["v(sclk)"], vdd / 2)
+    t_en = signal.rising_edges(t, plot["v(en)"], vdd / 2)[0]
+    captures = clk[clk > t_en + 299e-9][:8]
+    symbols = [post.load_phasor(plot, edge + 10e-9, 73) for edge in captures]
+    fig, ax = plt.subplots(figsize=(3.6, 3.6), dpi=90)
+    for (i, q), s in zip(post.QPSK, symbols):
+        ax.plot(s.real * 1e3, s.imag * 1e3, "o")
+        ax.annotate(f"({i},{q})", (s.real * 1e3, s.imag * 1e3), fontsize=7)
+    lim = 1.3 * max(abs(s) for s in symbols) * 1e3
+    ax.set_xlim(-lim, lim)
+    ax.set_ylim(-lim, lim)
+    ax.axhline(0, color="k", lw=0.5)
+    ax.axvline(0, color="k", lw=0.5)
+    ax.set_aspect("equal")
+    ax.set_xlabel("Re (mV)")
+    ax.set_ylabel("Im (mV)")
+    ax.set_title("QPSK symbols at the load, tt, schematic", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "tx_constellation.png"))
+    plt.close(fig)
+    print(f"plots from {folder} written to {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

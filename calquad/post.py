@@ -1,0 +1,203 @@
+"""Post scripts of the whole-circuit benches: python -m calquad.post BENCH [FOLDER]
+
+Reads the raw files that the bench deck wrote in FOLDER (default
+$SIGNOFF_DIR), prints each figure as 'name = value' and exits non-zero, with
+the reason on stderr, when an input is missing or garbled, a window is not
+whole, a thermometer line is off its rail inside a window, or the envelope is
+not final. The timelines are the plan's; the deck and this file state the same
+ones, and the post finds every edge in the waveforms themselves.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import figures, raw, signal
+from .figures import FigureError
+from .signal import F_LO, WindowError
+
+PERIOD = 1.0 / F_LO
+QPSK = [(7, 7), (0, 7), (0, 0), (7, 0), (0, 0), (7, 7), (7, 0), (0, 7)]
+LINES = [f"v(t{rail}{j})" for rail in "iq" for j in range(7)]
+FLOOR_V = 0.010  # a full-code phasor under 10 mV at the load: the circuit did not start
+
+
+class PostError(Exception):
+    pass
+
+
+def _vdd(plot):
+    v = plot["v(vdd)"]
+    return float(np.median(v[len(v) // 2:]))
+
+
+def _edges(plot, name, vdd):
+    return signal.rising_edges(plot.time, plot[name], vdd / 2)
+
+
+def _phase_ref(plot, start, periods):
+    """Unit phasor of the LOIP source over the same window."""
+    ref = signal.phasor(plot.time, plot["v(lo_ref)"], start, periods)
+    if abs(ref) < 1e-3:
+        raise FigureError("the LOIP source is not running in the window")
+    return ref / abs(ref)
+
+
+def load_phasor(plot, start, periods):
+    """Load-voltage phasor measured against the LOIP source phase."""
+    return signal.phasor(plot.time, plot["v(load)"], start, periods) / _phase_ref(plot, start, periods)
+
+
+def tx(folder):
+    main = raw.read_one(os.path.join(folder, "tx.raw"))
+    ref = raw.read_one(os.path.join(folder, "tx_ref.raw"))
+    vdd = _vdd(main)
+    t = main.time
+    en_edges = _edges(main, "v(en)", vdd)
+    clk = _edges(main, "v(sclk)", vdd)
+    if en_edges.size != 2:
+        raise PostError(f"tx: {en_edges.size} enable edges where the timeline has two (wake, re-wake)")
+    t_en = en_edges[0]
+    captures = clk[clk > t_en + 300e-9 - 1e-9][:8]
+    if captures.size != 8:
+        raise PostError(f"tx: {captures.size} symbol capture edges after the hold, 8 expected")
+    # Symbol windows: 73 LO periods from 10 ns after each capturing SCLK edge.
+    periods = 73
+    windows = [(edge + 10e-9, edge + 10e-9 + periods * PERIOD) for edge in captures]
+    for (start, stop), edge in zip(windows, list(captures[1:]) + [captures[-1] + 50e-9]):
+        if stop > edge:
+            raise WindowError("tx: a symbol window runs past the next capture edge")
+    lines = {name: main[name] for name in LINES}
+    figures.check_lines(t, lines, windows, vdd)
+    symbols = [load_phasor(main, start, periods) for start, _ in windows]
+    powers = [figures.dbm(s) for s in symbols]
+    # Final envelope: the (0,0) state of a run started at the operating point
+    # with EN high and the reset held (code (0,0)), 50 ns after the start.
+    ref_start = 50e-9
+    final = abs(load_phasor(ref, ref_start, periods))
+    s3, s5 = abs(symbols[2]), abs(symbols[4])
+    if abs(20 * math.log10(s3 / s5)) > 0.1:
+        raise PostError(f"tx: symbols 3 and 5, both (0,0), differ by {20 * math.log10(s3 / s5):.3f} dB: not final")
+    wakes = []
+    for edge in en_edges:
+        centres, env = signal.envelope(t, main["v(load)"], edge, edge + 300e-9 + PERIOD)
+        wakes.append(figures.wake_time(centres, env, edge, final))
+    # The (0,0) hold from each enable edge must have a whole thermometer code.
+    figures.check_lines(t, lines, [(e, e + 300e-9) for e in en_edges], vdd)
+    start, stop = captures[0], captures[-1] + 50e-9
+    power_mw = -signal.mean_between(t, main["i(vdd)"] * main["v(vdd)"], start, stop) * 1e3
+    highs, crosses = [], []
+    for rail in "iq":
+        high, cross = figures.lo_levels(t, main[f"v(xdut.lo{rail}_p)"], main[f"v(xdut.lo{rail}_n)"], start, stop)
+        highs.append(high)
+        crosses.append(cross)
+    return {
+        "pout_dbm": min(powers),
+        "pout_max_dbm": max(powers),
+        "wake_ns": max(wakes) * 1e9,
+        "wake_first_ns": wakes[0] * 1e9,
+        "wake_again_ns": wakes[1] * 1e9,
+        "final_dbm": figures.dbm(final),
+        "power_mw": power_mw,
+        "symbol_errors": figures.symbol_errors(symbols, QPSK, FLOOR_V),
+        "lo_high_v": min(highs),
+        "lo_cross_v": min(crosses),
+    }
+
+
+def match(folder):
+    plot = raw.read_one(os.path.join(folder, "match.raw"))
+    vdd = _vdd(plot)
+    t = plot.time
+    clk = _edges(plot, "v(sclk)", vdd)
+    steps = 17
+    first = clk[clk > 45e-9]
+    if first.size < steps + 1:
+        raise PostError(f"match: {first.size} capture edges after the settling time, {steps + 1} needed")
+    captures = first[:steps + 1]
+    # Window: the last 10 LO periods before the next capture edge.
+    windows = [(nxt - 10 * PERIOD, nxt) for nxt in captures[1:]]
+    figures.check_lines(t, {name: plot[name] for name in LINES}, windows, vdd)
+    s = [load_phasor(plot, start, 10) for start, _ in windows]
+    s_i, s_q = s[0:8], s[8:16]
+    s77, s07, s70, s00 = s[7], s[0], s[8], s[16]
+    if abs(s77) < FLOOR_V:
+        raise PostError(f"match: the first full-code phasor is {abs(s77) * 1e3:.2f} mV: the bias did not start")
+    inl_i, quad_i = figures.inl(s_i)
+    inl_q, quad_q = figures.inl(s_q)
+    steps_db = {f"step{m:02d}_dbv": 20 * math.log10(abs(value)) for m, value in enumerate(s)}
+    steps_deg = {f"step{m:02d}_deg": math.degrees(np.angle(value)) for m, value in enumerate(s)}
+    return steps_db | steps_deg | {
+        "inl_lsb": figures.worst_abs(inl_i, inl_q),
+        "inl_quad_lsb": figures.worst_abs(quad_i, quad_q),
+        "gain_imb_db": figures.gain_imbalance_db(s77, s70, s07, s00),
+        "ft_dbc": figures.feedthrough_dbc(s77, s70, s07, s00),
+        "phase_err_deg": figures.phase_error_deg(s77, s70, s07, s00),
+        "full_scale_dbm": figures.dbm(s77),
+    }
+
+
+def sleep(folder):
+    plot = raw.read_one(os.path.join(folder, "sleep.raw"))
+    t = plot.time
+    stop = t[-1]
+    if stop < 0.99e-6:
+        raise WindowError("sleep: the run is shorter than 1 us")
+    idd = -signal.mean_between(t, plot["i(vdd)"], stop - 200e-9, stop)
+    return {"idd_ua": idd * 1e6}
+
+
+def startup(folder):
+    plot = raw.read_one(os.path.join(folder, "startup.raw"))
+    t = plot.time
+    stop = t[-1]
+    window = (stop - 200e-9, stop)
+    tail = {case: signal.mean_between(t, plot[f"i(vct_{case})"], *window) for case in "abcd"}
+    if tail["c"] <= 0:
+        raise FigureError("startup: the reference case carries no tail current")
+    ratio = min(tail["a"], tail["b"], tail["d"]) / tail["c"]
+    ripple = max(figures.ripple_pct(t, plot[f"i(vct_{case})"], *window) for case in "abd")
+    inject = []
+    for case in "abd":
+        injector = abs(signal.mean_between(t, plot[f"i(i_inj_{case})"], *window))
+        reference = abs(signal.mean_between(t, plot[f"i(i_ref_{case})"], *window))
+        if reference <= 0:
+            raise FigureError(f"startup: case {case} has no bias reference current")
+        inject.append(100.0 * injector / reference)
+    return {
+        "iref_ratio": ratio,
+        "ripple_pct": ripple,
+        "inject_pct": max(inject),
+        "itail_ma": tail["c"] / 2 * 1e3,
+        "itail_min_ma": min(tail.values()) / 2 * 1e3,
+    }
+
+
+BENCHES = {"tx": tx, "match": match, "sleep": sleep, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python -m calquad.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("post: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        values = BENCHES[argv[0]](folder)
+    except (raw.RawError, WindowError, FigureError, PostError) as error:
+        print(f"post {argv[0]}: FAILED: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        if not math.isfinite(value):
+            print(f"post {argv[0]}: FAILED: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,127 @@
+Design review of the Calquad plan
+=================================
+
+The plan (blocks, ports, budgets, benches) was reviewed before any design work
+by reviewers with no part in it, working concrete cases by hand from the kit's
+model files and Liberty tables; nothing was simulated in the review. A second
+review of the plan added cases S1 and S2. Every fix below is in the plan that
+this project builds; no requirement was eased. The last column names the test
+or run that covers each case in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - LO chain budgeted at 8 mW into 140 fF a line: at the slow corners the
+       final stage rises in 140-190 ps against a 205 ps half period, so the LO
+       tops out near 1.3 V and crosses near 0.6 V; the tail stack leaves
+       saturation. Fixing the edges at 140 fF costs about 20 mW in all.
+     - breaks output power and function at the slow corners, or power at
+       typical
+     - quad switches sized for the slow-corner current (two 7 um halves a
+       switch), so each LO line carries at most 80 fF; edge target at the quad
+       gates at ss_hot and ss_cold: 20-80 % in 90 ps or less, high level at
+       least VDD - 0.1 V, crossing at least VDD/2; LO power at most 9 mW
+     - tx prints lo_high_v and lo_cross_v at every corner; the lobuf block
+       bench (bench/blocks/lobuf_tb.sp) prints edges, levels and power; rows
+       pout, function, power
+   * - R2
+     - tail current following a beta multiplier's 1/(mu R^2) falls to
+       1.3-1.6 mA a rail at ss_cold (pout -11.4 to -12.6 dBm) and rises to
+       2.8-3.6 mA at ff_hot
+     - breaks pout at ss_cold, power at typical
+     - the tail reference comes from a V/R output stage fed by the beta
+       multiplier: 1.8-2.3 mA a rail at every corner
+     - startup prints itail_ma at every corner; the bias block bench prints
+       the tail current at every corner and at ff MOS, high R, -20 C, 1.62 V;
+       row pout
+   * - R3
+     - CI time: match and model re-simulating 300 ns of sleep and wake that
+       they do not measure: 118-215 CPU-minutes, a 5-10 minute tx run
+     - blocks landing on a small machine
+     - match starts from the operating point with 50 ns to settle and fails
+       if the bias did not start; the model takes the wake only from its block
+       decks
+     - calquad/post.py (match) fails under 10 mV; each bench's CPU minutes are
+       recorded in the README
+   * - R4
+     - model agreement held by construction: the model's tables and the
+       compared states came from one run, so no circuit fault could move it
+     - weakens a proof
+     - per-rail block decks feed the model; the whole circuit is only the
+       check
+     - not built yet (model bench on signoff/pending)
+   * - R5
+     - wake_ns took its final value at EN+270..300 ns, so an envelope with a
+       slow tail (6 dB exp(-t/300 ns)) read 177 ns against a true 540 ns
+     - can hide a failed row
+     - the final value comes from a settled run (see S2); symbols 3 and 5,
+       both (0,0), must also agree within 0.1 dB; the figure reads 300 ns or
+       more when still outside at EN+300 ns; NCAS has a leg of at least 50 uA
+     - tests/test_figures.py (slow tail reads 300 or more, clean step, rising
+       and falling edges); tests/test_post.py (symbols 3 and 5 must agree)
+   * - R6
+     - sleep bench with reset high: the decoder's registers stay unknown and
+       each bridge drives 0.5 V into 14 cell drivers, about 0.4 mA at ff_hot
+     - breaks the sleep row (a bench artefact)
+     - reset low from t = 0 in every whole-circuit bench; the post script
+       fails a run whose thermometer lines are not at a rail in a window
+     - sleep, startup, tx decks; tests/test_figures.py and tests/test_post.py
+       (a mid-rail line fails)
+   * - R7
+     - windows tied to the data timeline while the output moves on SCLK's:
+       a window straddles the code change (3 dB low, 45 degrees off)
+     - breaks function, pout and the match rows
+     - data launched on SCLK falling edges; each window placed from its
+       capturing SCLK rising edge plus a stated latency (tx: 10 ns, 73 LO
+       periods; match: the last 10 LO periods before the next capture edge)
+     - tests/test_figures.py (a window across a code change fails)
+   * - R8
+     - "amplitude INL" undefined with the other rail at full code (two
+       readings, two figures)
+     - weakens a proof
+     - INL_k = 7 Re{(s_k - s_0)/(s_7 - s_0)} - k; the Im part printed apart
+       as inl_quad_lsb
+     - tests/test_figures.py (bent table, both rails, worst rail in both
+       orders); tests/test_post.py (match on known tables)
+   * - R9
+     - fault F1 planted as the injector's gate tied to its drain makes a
+       diode that never lets go, and the three starts still agree
+     - breaks the fault check
+     - F1 is the injector's gate tied to its source (it never fires); the row
+       startup_release bounds the injector's current at the end of each start
+       to 1 % of the reference
+     - startup rows; fault F1 in signoff/calquad.toml
+   * - R10
+     - the ideal output power written as (4/pi) x 2.1 mA x sqrt 2 into
+       200 ohm is +1.55 dBm, 6 dB off the right -4.9 dBm
+     - weakens a proof
+     - P = (2/pi)^2 (7 Iu)^2 R_d for I and Q at full code; balun loss about
+       1.1 dB at best
+     - the model's closed-form test (not built yet, on signoff/pending)
+   * - S1
+     - no bench wakes the circuit a second time: EN low pulls NBIAS and NCAS
+       down but not the beta multiplier's own NMOS gate, which after 1 us of
+       sleep still sits near 0.4 V; an injector that senses it stays off and
+       the loop regrows from nanoamperes over microseconds
+     - can ship a failed re-wake
+     - EN low also pulls the loop's NMOS gate to VSS; tx wakes twice (after
+       reset, and again after an active burst and 200 ns of sleep) and
+       wake_ns prints the worse; startup case (d) wakes after activity and
+       1 us of sleep
+     - tx (wake_first_ns, wake_again_ns); startup case (d) in iref_ratio
+   * - S2
+     - the 0.1 dB agreement of symbols 3 and 5 lets a wake of about 470 ns
+       pass when the envelope has a slow deficit of 1.6 dB exp(-t/1 us)
+     - can hide a failed binding row
+     - the final envelope comes from a settled run at the same corner in the
+       same deck: a second transient from the operating point with EN high
+       and code (0,0)
+     - tx deck (tx_ref.raw); tests/test_figures.py and tests/test_post.py
+       (a burst below the settled envelope reads 300 ns or more)

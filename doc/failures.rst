@@ -1,0 +1,147 @@
+Design failures
+===============
+
+Each failure met while designing Calquad, with the figure that showed it, its
+cause and its fix. Figures are from schematic (transistor) runs of the block
+benches in bench/blocks/ unless another run is named. Attempts at a limit that
+is still missed are recorded in the same way, one line each.
+
+Bias (cells/bias.spice, bench/blocks/bias_tb.sp)
+-------------------------------------------------
+
+B1. First draft (a super-diode Vgs/R stage with regular-Vt PMOS mirrors) stuck
+    with its injector on: 7 Iu 1.74 mA at tt, 1.05 mA at ss_cold. Cause:
+    pfet_01v8 needs 1.1-1.3 V of Vsg, so the output diode could not sit above
+    the reference voltage at 1.62 V. Fix: lvt PMOS mirrors behind regular-Vt
+    series enable switches (no lvt device holds the supply in sleep).
+
+B2. Start-up sensing on the weak-inversion node X (0.6 V) left the injector on
+    at the cold corner: its control node S sat at 0.83 V at ss_cold. Cause:
+    the sensing NMOS barely conducted against its pull-up. Fix: sense NG of
+    the strong-inversion beta multiplier, which swings fully; S is under
+    10 mV at every corner.
+
+B3. A Vgs/R reference whose sensing device ran at the beta multiplier's
+    current spread 0.81-1.09x over the corners. Cause: its Vgs followed Ib,
+    which goes as 1/(mu R^2). Fix: feed the sensing device from the reference
+    itself.
+
+B4. lvt PMOS mirrors at L = 0.5: the leg copy was 30 % high at ff_hot. Cause:
+    drain-induced barrier lowering with 0.43 V on the diode against 1.2 V on
+    the legs. Fix: L = 1 (about 5 % left), then self-biased cascodes (B7).
+
+B5. A regular-Vt or lvt follower starved the sensing device at ss_cold (its
+    feed node at 1.43-1.53 V, 10 uA instead of 20 uA). Cause: the follower's
+    Vgs with body effect, 0.7-0.85 V. Fix: a native follower
+    (nfet_03v3_nvt), isolated in sleep by a series switch.
+
+B6. Tail current too low at ss_hot, attempt 1 (the first cut): 7 Iu =
+    2.101 / 1.978 / 1.688 / 2.104 mA at tt / ss_cold / ss_hot / ff_hot (and
+    1.900 mA at ff MOS, high R, -20 C, 1.62 V), against the plan's
+    1.8-2.3 mA. Cause: the poly resistor R2 is 16 % high at ss_hot and no MOS
+    voltage rises as much there.
+
+B7. The same, attempts 2 to 7 (second pass on the bias; 7 Iu in mA at tt /
+    ss_cold / ss_hot / ff_hot / ff-high R-cold):
+
+    - sensing device W = 50, no Ib share, plain mirror: 2.211 / 1.990 /
+      1.794 / 2.442 / 1.888; the leg copy moved with the supply (a W = 4
+      enable switch dropped 0.41 V at ss_cold) and with the L = 1 lvt's
+      channel-length modulation;
+    - the same with a cascoded mirror: 2.226 / 2.145 / 1.831 / 2.366 / 1.934;
+    - sensing device W = 10: 2.770 / 2.452 / 2.334 / 3.095 / 2.336; W = 200:
+      1.927 / 1.898 / 1.547 / 1.988 / 1.699;
+    - W = 10 with Ib subtracted: 2.210 / 2.094 / 1.827 / 2.176 / 1.980
+      (ss_cold held down by headroom: X capped at 0.62 V);
+    - cascode resistor cut, wide L = 0.35 cascodes: 2.199 / 2.201 / 1.815 /
+      2.129 / 1.971;
+    - NCAS leg with Ib added, kept: 2.261 / 2.262 / 1.865 / 2.169 / 2.027.
+      Every corner is inside 1.8-2.3 mA, but by centring typical at 2.26 mA
+      rather than by flattening: ss_hot stays 17 % under typical. A fit over
+      lvt and regular-Vt gate voltages at several densities, with a PTAT term,
+      never did better than +-7 %. Still open as a plan budget (typical aimed
+      at 2.0 mA); no specification row is missed by it.
+
+B8. The Vgs/R loop oscillated at tt once the cascoded mirror went in: case (c)
+    7 Iu 1.907 mA against 2.261 mA at its operating point, 7.85 % ripple, the
+    feed node swinging 0.59 V peak-to-peak. Cause: no dominant pole in the
+    sensing loop. Fix: 0.5 pF MIM (XCY) from Y to VSS.
+
+LO buffer (cells/lobuf.spice, bench/blocks/lobuf_tb.sp)
+--------------------------------------------------------
+
+L1. ff_hot transient aborted: BSIM4 "u0 not positive" on an nfet W = 6
+    nf = 2. Cause: ngspice picks the model bin from the total W but evaluates
+    it at W/nf. Fix: wide devices are separate nf = 1 fingers.
+
+L2. First cut stuck at ss_cold (both outputs low; the second stage swung only
+    0-0.98 V). Cause: a small regular-Vt tapered chain is too slow at 1.62 V,
+    -20 C. Fix: larger stages, higher P:N.
+
+L3. A transmission gate in series with the feedback resistor, at mid-rail:
+    single-ended duty 43 %, crossing 0.37 V at ss_cold. Cause: the gate is
+    nearly off at 0.8 V on 1.62 V, and its voltage-dependent resistance
+    rectifies the swing. Fix: no gate; the first stage is tri-stated in sleep.
+
+L4. Sleep current 1.62 uA at ff_hot against 0.75 uA. Cause: pfet_01v8 at
+    L = 0.15 leaks 44 nA/um at ff_hot. Fix: every PMOS at L = 0.18
+    (0.011 uA).
+
+L5. pfet_01v8_hvt tried for low leakage: the chain stopped at ss_cold. Cause:
+    no overdrive left at -20 C and 1.62 V. Fix: pfet_01v8 at L = 0.18.
+
+L6. Regular-Vt first stage at ss_cold: 2-6 uA of bias, gain 0.37 at
+    2.44 GHz, a failure at 0.3 V input. Fix: lvt first stage with regular-Vt
+    enable switches at its drains.
+
+L7. lvt first stage 2/6 into a 2/8 second stage: crossing 0.756 V at ss_cold
+    (< VDD/2). Cause: gain of only 1.4. Fix: 3/9 into 1.5/6.5 (1.15 V).
+
+L8. Sleep reading of 3.5 uA at ss_cold: with 0.42 um clamps the input was
+    still charging 20 ns after EN fell. Fix: clamps of 1 um and 2 um.
+
+Tail cell and quad (cells/tail_cell.spice, cells/quad.spice, bench/blocks/rail_tb.sp)
+-------------------------------------------------------------------------------------
+
+T1. Quad switches at the plan's W = 14: mean common source 0.43 V at ss_cold,
+    cascode Vds 0.18 V (0.10 V at the LO crossings), source 0.22 V. Cause:
+    body effect at Vsb about 0.5 V lifts the lvt Vt to 0.69 V, so 2 mA needs
+    1.11 V of Vgs, not 0.9 V. Fix: W = 24 as two W = 12 halves; common source
+    0.56 V; the LO line is 58 fF with its wire, inside the 80 fF budget.
+
+T2. Steering switch W = 12: 52.7 mV across it at tt (LO top) once the quad
+    was widened, over the 50 mV budget. Fix: W = 16 (48.6 mV worst).
+
+T3. Cell-driver PMOS at L = 0.15: sleep 0.96 uA a rail at ff_hot against a
+    core budget of 0.8 uA for both. Cause: 57 nA/um off-leakage. Fix:
+    L = 0.25 (17.6 nA a rail).
+
+T4. Steering gates skewed by 100-200 ps after the PMOS change. Cause: too
+    weak a final NMOS. Fix: W = 0.84: the rising gate leads by 20-140 ps
+    (make before break) and the gates cross at 0.64-0.9 VDD.
+
+T5. Headroom at ss_hot (open): cascode Vds 0.207 V mean, 0.13 V at the LO
+    crossings, against the plan's 0.25 V; current and amplitude still hold in
+    rail_tb. The bias's second pass moved the source's drain from about
+    0.29 V to 0.26-0.28 V (B7) to give it back.
+
+Benches and tools
+-----------------
+
+X1. The decoder through d_cosim with Icarus (simulation = "ivlng") cannot run
+    twice in one ngspice process: after `reset` the second transient reports
+    "mismatched XSPICE/co-simulator input counts: 8/0", and a second
+    transient without `reset` hangs. The tx deck needs that second transient
+    (the settled final envelope, review case S2). Fix: the benches run the
+    same SystemVerilog through d_cosim's Verilator route (ngspice vlnggen,
+    rtl/calquad_dec_cosim.sv wraps the ports into one vector each, as vlnggen
+    orders separate ports its own way); Icarus runs the decoder's own logic
+    bench and reset test.
+
+X2. ngspice's control language takes < and > in `let` as redirection: a
+    stray file was written and phases came out wrong in a block bench. Fix:
+    lt and gt.
+
+X3. A meas window past the end of a run returns 0 instead of failing. Fix:
+    the block benches check their stop time; the whole-circuit figures are
+    computed by calquad/post.py, which refuses a window outside the data.

@@ -1,0 +1,173 @@
+"""The tx and match post scripts on synthetic raw files with known answers:
+worst-case picks in both orders, and inputs that must fail the run."""
+import math
+import os
+
+import numpy as np
+import pytest
+
+from calquad import figures, post
+from rawfile import write
+
+F = 2.44e9
+VDD = 1.8
+QPSK = post.QPSK
+
+
+def code_at(t, captures, codes, before=(0, 0), after=(0, 0)):
+    """The (i, q) code in force at each time, changing 0.2 ns after each capture edge."""
+    index = np.searchsorted(np.asarray(captures) + 0.2e-9, t, side="right") - 1
+    table = np.array([before] + list(codes) + [after])
+    return table[np.clip(index + 1, 0, len(table) - 1)]
+
+
+def therm(codes_1d):
+    return {j: np.where(codes_1d > j, VDD, 0.0) for j in range(7)}
+
+
+def tx_files(folder, gains=None, tau=(20e-9, 20e-9), step=4e-12, final_gain=1.0, line_fault=False):
+    gains = gains or [1.0] * 8
+    t = np.arange(0, 1265e-9, step)
+    en_up, en_down, en_again = 50e-9, 760e-9, 960e-9
+    captures = [350e-9 + 50e-9 * k for k in range(8)] + [750e-9]
+    codes = code_at(t, captures, QPSK + [(0, 0)])
+    unit = 0.1 / 7  # load volts a level step
+    point = (2 * codes[:, 0] - 7) + 1j * (2 * codes[:, 1] - 7)
+    gain = np.ones_like(t)
+    for k in range(8):
+        gain[(t >= captures[k] + 0.2e-9) & (t < captures[k] + 50.2e-9)] = gains[k]
+    wake = np.where(t < en_up, 0.0, 1 - np.exp(-(t - en_up) / tau[0]))
+    wake = np.where(t >= en_down, np.where(t < en_again, 0.0, 1 - np.exp(-(t - en_again) / tau[1])), wake)
+    load = np.real(unit * final_gain * gain * wake * point * np.exp(2j * np.pi * F * t))
+    clock = np.where((t % 50e-9) < 25e-9, VDD, 0.0)
+    clock[t < 49e-9] = 0.0
+    enable = np.where(((t > en_up) & (t < en_down)) | (t > en_again), VDD, 0.0)
+    lines = {}
+    for rail, column in (("i", 0), ("q", 1)):
+        for j, line in therm(codes[:, column]).items():
+            lines[f"v(t{rail}{j})"] = line
+    if line_fault:
+        lines["v(tq3)"] = np.where((t > 500e-9) & (t < 520e-9), VDD / 2, lines["v(tq3)"])
+    phase = (t * F) % 1
+    lo_p = np.where(phase < 0.5, 1.75, 0.05)
+    vectors = {"time": t, "v(load)": load, "v(lo_ref)": 0.4 * np.sin(2 * np.pi * F * t), "v(sclk)": clock, "v(en)": enable,
+               "v(vdd)": np.full_like(t, VDD), "i(vdd)": np.full_like(t, -10e-3), **lines,
+               "v(xdut.loi_p)": lo_p, "v(xdut.loi_n)": 1.8 - lo_p, "v(xdut.loq_p)": lo_p, "v(xdut.loq_n)": 1.8 - lo_p}
+    write(os.path.join(folder, "tx.raw"), vectors)
+    tr = np.arange(0, 90e-9, step)
+    write(os.path.join(folder, "tx_ref.raw"), {
+        "time": tr, "v(lo_ref)": 0.4 * np.sin(2 * np.pi * F * tr),
+        "v(load)": np.real(unit * (-7 - 7j) * np.exp(2j * np.pi * F * tr))})
+    return unit
+
+
+def test_tx_clean(tmp_path):
+    unit = tx_files(tmp_path)
+    values = post.tx(tmp_path)
+    assert values["pout_dbm"] == pytest.approx(figures.dbm(unit * abs(7 + 7j)), abs=0.01)
+    assert values["symbol_errors"] == 0
+    assert values["power_mw"] == pytest.approx(18.0, rel=1e-3)
+    # 1 dB below final: t = 20 ns ln(1 / (1 - 10^(-1/20)))
+    assert values["wake_ns"] == pytest.approx(20 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=0.6)
+    assert values["lo_high_v"] == pytest.approx(1.75, abs=1e-3)
+    assert values["lo_cross_v"] == pytest.approx(0.9, abs=0.05)
+
+
+@pytest.mark.parametrize("place", [0, 7])
+def test_tx_weakest_symbol_either_place(tmp_path, place):
+    gains = [1.0] * 8
+    gains[place] = 10 ** (-2 / 20)
+    unit = tx_files(tmp_path, gains=gains)
+    values = post.tx(tmp_path)
+    assert values["pout_dbm"] == pytest.approx(figures.dbm(unit * abs(7 + 7j)) - 2, abs=0.01)
+
+
+@pytest.mark.parametrize("tau", [(20e-9, 60e-9), (60e-9, 20e-9)])
+def test_tx_worse_wake_either_order(tmp_path, tau):
+    tx_files(tmp_path, tau=tau)
+    values = post.tx(tmp_path)
+    assert values["wake_ns"] == pytest.approx(60 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.0)
+
+
+def test_tx_final_from_settled_run(tmp_path):
+    """The burst never reaches the settled run's envelope: wake reads 300."""
+    tx_files(tmp_path, final_gain=10 ** (-1.5 / 20))
+    assert post.tx(tmp_path)["wake_ns"] >= 300
+
+
+def test_tx_symbols_3_and_5_must_agree(tmp_path):
+    gains = [1.0] * 8
+    gains[4] = 10 ** (-0.2 / 20)
+    tx_files(tmp_path, gains=gains)
+    with pytest.raises(post.PostError):
+        post.tx(tmp_path)
+
+
+def test_tx_line_off_rail_fails(tmp_path):
+    tx_files(tmp_path, line_fault=True)
+    assert post.main(["tx", str(tmp_path)]) == 1
+
+
+def test_tx_missing_reference_fails(tmp_path):
+    tx_files(tmp_path)
+    os.remove(tmp_path / "tx_ref.raw")
+    assert post.main(["tx", str(tmp_path)]) == 1
+
+
+def test_tx_truncated_fails(tmp_path):
+    tx_files(tmp_path)
+    blob = (tmp_path / "tx.raw").read_bytes()
+    (tmp_path / "tx.raw").write_bytes(blob[: len(blob) // 2])
+    assert post.main(["tx", str(tmp_path)]) == 1
+
+
+def test_post_prints_figures(tmp_path, capsys):
+    tx_files(tmp_path)
+    assert post.main(["tx", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "pout_dbm = " in out and "symbol_errors = 0" in out
+
+
+MATCH_CODES = [(k, 7) for k in range(8)] + [(7, k) for k in range(8)] + [(0, 0)]
+
+
+def match_file(folder, table_i, table_q, carrier=0.0, step=5e-12):
+    """A match run whose rail phasors are table_i[k] and table_q[k] (complex, volts)."""
+    t = np.arange(0, 222e-9, step)
+    captures = [50e-9 + 10e-9 * k for k in range(17)]
+    codes = code_at(t, captures, MATCH_CODES, before=(0, 7), after=(0, 0))
+    s = np.asarray(table_i)[codes[:, 0]] + np.asarray(table_q)[codes[:, 1]] + carrier
+    load = np.real(s * np.exp(2j * np.pi * F * t))
+    clock = np.where((t % 10e-9) < 5e-9, VDD, 0.0)
+    clock[t < 9e-9] = 0.0
+    lines = {}
+    for rail, column in (("i", 0), ("q", 1)):
+        for j, line in therm(codes[:, column]).items():
+            lines[f"v(t{rail}{j})"] = line
+    write(os.path.join(folder, "match.raw"), {"time": t, "v(load)": load, "v(lo_ref)": np.cos(2 * np.pi * F * t),
+                                              "v(sclk)": clock, "v(vdd)": np.full_like(t, VDD), **lines})
+
+
+def rail(step, bend=0.0, at=3, turn=0.0):
+    values = np.array([(2 * k - 7) * step for k in range(8)], dtype=complex)
+    values[at] += bend * 2 * step
+    return values * np.exp(1j * turn)
+
+
+@pytest.mark.parametrize("order", ["i_worse", "q_worse"])
+def test_match_known_tables(tmp_path, order):
+    bends = (0.2, 0.05) if order == "i_worse" else (0.05, 0.2)
+    table_i = rail(0.01, bends[0])
+    table_q = rail(0.01 * 10 ** (-0.25 / 20), bends[1], at=5, turn=math.pi / 2)
+    match_file(tmp_path, table_i, table_q, carrier=0.001)
+    values = post.match(tmp_path)
+    assert values["inl_lsb"] == pytest.approx(0.2, abs=0.01)
+    assert values["gain_imb_db"] == pytest.approx(0.25, abs=0.01)
+    assert values["phase_err_deg"] == pytest.approx(0.0, abs=0.2)
+    assert values["ft_dbc"] < -20
+
+
+def test_match_bias_not_started(tmp_path):
+    match_file(tmp_path, rail(1e-5), rail(1e-5, turn=math.pi / 2))
+    with pytest.raises(post.PostError):
+        post.match(tmp_path)

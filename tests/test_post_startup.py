@@ -1,0 +1,70 @@
+"""The startup and sleep post scripts: worst picks in both orders, and broken
+inputs that must fail."""
+import os
+
+import numpy as np
+import pytest
+
+from calquad import post
+from rawfile import write
+
+
+def startup_file(folder, tails, ripple=None, inject=(0.0, 0.0, 0.0), drop=None):
+    t = np.linspace(0, 11e-6, 11001)
+    vectors = {"time": t}
+    for case, level in zip("abcd", tails):
+        current = np.full_like(t, level)
+        if ripple and case in ripple:
+            current = current * (1 + ripple[case] / 200 * np.sin(2 * np.pi * t / 50e-9))
+        vectors[f"i(vct_{case})"] = current
+    for case, value in zip("abd", inject):
+        vectors[f"i(i_inj_{case})"] = np.full_like(t, value)
+        vectors[f"i(i_ref_{case})"] = np.full_like(t, -80e-6)
+    if drop:
+        del vectors[drop]
+    write(os.path.join(folder, "startup.raw"), vectors)
+
+
+@pytest.mark.parametrize("low", ["a", "b", "d"])
+def test_lowest_start_is_taken(tmp_path, low):
+    tails = {case: 4.4e-3 for case in "abcd"}
+    tails[low] = 4.0e-3
+    startup_file(tmp_path, [tails[c] for c in "abcd"])
+    values = post.startup(tmp_path)
+    assert values["iref_ratio"] == pytest.approx(4.0 / 4.4)
+    assert values["itail_ma"] == pytest.approx(2.2)
+
+
+@pytest.mark.parametrize("ripple", [{"a": 2.0, "b": 0.5}, {"a": 0.5, "b": 2.0}])
+def test_worst_ripple_either_order(tmp_path, ripple):
+    startup_file(tmp_path, [4e-3] * 4, ripple=ripple)
+    assert post.startup(tmp_path)["ripple_pct"] == pytest.approx(2.0, rel=0.02)
+
+
+@pytest.mark.parametrize("inject", [(8e-7, 0, 0), (0, 0, 8e-7)])
+def test_larger_injector_either_order(tmp_path, inject):
+    startup_file(tmp_path, [4e-3] * 4, inject=inject)
+    assert post.startup(tmp_path)["inject_pct"] == pytest.approx(1.0)
+
+
+def test_missing_probe_fails(tmp_path):
+    startup_file(tmp_path, [4e-3] * 4, drop="i(i_inj_b)")
+    assert post.main(["startup", str(tmp_path)]) == 1
+
+
+def test_sleep_current(tmp_path):
+    t = np.linspace(0, 1e-6, 1001)
+    write(tmp_path / "sleep.raw", {"time": t, "v(vdd)": np.full_like(t, 1.98), "i(vdd)": np.where(t > 0.5e-6, -2e-6, -1e-3)})
+    assert post.sleep(tmp_path)["idd_ua"] == pytest.approx(2.0)
+
+
+def test_sleep_short_run_fails(tmp_path):
+    t = np.linspace(0, 0.5e-6, 101)
+    write(tmp_path / "sleep.raw", {"time": t, "v(vdd)": np.full_like(t, 1.98), "i(vdd)": np.full_like(t, -1e-6)})
+    assert post.main(["sleep", str(tmp_path)]) == 1
+
+
+def test_no_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["tx"]) == 2
+    assert post.main(["nobench", "/tmp"]) == 2
