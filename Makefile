@@ -47,6 +47,26 @@ sim: rtl venv
 plots: venv
 	$(PY) -m calquad.plots build/signoff/calquad.sim.tx/spec/tx/tt doc/plots
 
+# Model headers for the block benches' hand runs (bench/corner_header.py).
+build/corners/%.spice: bench/corner_header.py
+	mkdir -p build/corners
+	case $* in \
+	  tt) $(PYTHON) $< tt nom 25 1.8 > $@ ;; \
+	  ss_cold) $(PYTHON) $< ss high -20 1.62 > $@ ;; \
+	  ss_hot) $(PYTHON) $< ss high 85 1.62 > $@ ;; \
+	  ff_hot) $(PYTHON) $< ff low 85 1.98 > $@ ;; \
+	  tt_mm) $(PYTHON) $< tt nom 25 1.8 --mm > $@ ;; \
+	  *) echo "no corner $*" >&2; exit 1 ;; \
+	esac
+
+# Each block's own bench at typical (schematic), in build/blocks/.
+blocks: build/corners/tt.spice
+	mkdir -p build/blocks
+	for b in bias_tb lobuf_tb rail_tb; do \
+	  (cd build/blocks && ngspice -b ../../bench/blocks/$$b.sp > $$b.log 2>&1) || exit 1; \
+	  grep -E '^[a-z_0-9]+ *= ' build/blocks/$$b.log; \
+	done
+
 # The fixture alone: zin and insertion loss of the balun at 2.44 GHz.
 balun:
 	cd bench && ngspice -b balun_ac.sp | grep ' = '
@@ -55,7 +75,7 @@ balun:
 # seventeen phasors of each run, and their largest difference.
 step-check: rtl venv
 	$(SIGNOFF) sim $(CONFIG) match match50 --corner tt --samples 0 | tee build/step-check.log
-	$(PY) -m calquad.stepcheck build/step-check.log
+	$(PY) -m calquad.stepcheck build/signoff/calquad.sim.match+match50/spec/match/tt/post.log build/signoff/calquad.sim.match+match50/spec/match50/tt/post.log
 
 signoff: rtl venv
 	$(SIGNOFF) run $(CONFIG)

@@ -51,6 +51,7 @@ tran 2p 1265n 0 10p
 write tx.raw time v(load) v(lo_ref) v(sclk) v(en) v(vdd) i(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
 alterparam refrun=1
 reset
+save time v(load) v(lo_ref)
 tran 2p 90n 0 10p
 write tx_ref.raw time v(load) v(lo_ref)
 .endc

@@ -149,24 +149,34 @@ def sleep(folder):
 
 
 def startup(folder):
-    plot = raw.read_one(os.path.join(folder, "startup.raw"))
-    t = plot.time
-    stop = t[-1]
-    window = (stop - 200e-9, stop)
-    tail = {case: signal.mean_between(t, plot[f"i(vct_{case})"], *window) for case in "abcd"}
+    plots = {case: raw.read_one(os.path.join(folder, f"startup_{case}.raw")) for case in "abcd"}
+
+    def last(case, name):
+        """Mean of a vector over the last 200 ns of its case's run. ngspice
+        writes a vector made by let as NAME or as i(NAME), as it types it."""
+        plot, t = plots[case], plots[case].time
+        if name not in plot and f"i({name})" in plot:
+            name = f"i({name})"
+        return signal.mean_between(t, plot[name], t[-1] - 200e-9, t[-1])
+
+    tail = {case: last(case, "i(vct)") for case in "abcd"}
     if tail["c"] <= 0:
         raise FigureError("startup: the reference case carries no tail current")
     ratio = min(tail["a"], tail["b"], tail["d"]) / tail["c"]
-    ripple = max(figures.ripple_pct(t, plot[f"i(vct_{case})"], *window) for case in "abd")
+    ripple = max(figures.ripple_pct(plots[case].time, plots[case]["i(vct)"], plots[case].time[-1] - 200e-9,
+                                    plots[case].time[-1]) for case in "abd")
     inject = []
     for case in "abd":
-        injector = abs(signal.mean_between(t, plot[f"i(i_inj_{case})"], *window))
-        reference = abs(signal.mean_between(t, plot[f"i(i_ref_{case})"], *window))
+        reference = abs(last(case, "i_ref"))
         if reference <= 0:
             raise FigureError(f"startup: case {case} has no bias reference current")
-        inject.append(100.0 * injector / reference)
+        inject.append(100.0 * abs(last(case, "i_inj")) / reference)
+    # Case (d) sleeps from 1 us to 2 us after its active start: the supply
+    # current over the last 200 ns of that sleep (LO at rest).
+    idd_after = -signal.mean_between(plots["d"].time, plots["d"]["i(vdd)"], 1.795e-6, 1.995e-6)
     return {
         "iref_ratio": ratio,
+        "idd_sleep_after_ua": idd_after * 1e6,
         "ripple_pct": ripple,
         "inject_pct": max(inject),
         "itail_ma": tail["c"] / 2 * 1e3,

@@ -2,24 +2,35 @@
 *
 * Ports: VDD VSS EN INP INN OUTP OUTN
 *   INP/INN  2.44 GHz sines, 0.4 V peak open circuit behind 50 ohm each, AC-coupled here
-*   OUTP/OUTN rail-to-rail LO into one quad LO line each (4 x nfet_01v8_lvt W=7 L=0.15
-*            gates + 20 fF of wire, about 80 fF); OUTP is in phase with INP
+*   OUTP/OUTN rail-to-rail LO into one quad LO line each: two quad switches (each two
+*            nfet_01v8_lvt W=12 L=0.15 halves) and 20 fF of wire, 58 fF measured; the
+*            block bench loads the plan's 80 fF budget (4 x W=7 + 20 fF) to keep margin.
+*            OUTP is in phase with INP
 *   EN       high = active; low = sleep: inputs clamped, first stage tri-stated,
 *            OUTP parked high and OUTN parked low, no static current
+*   Rest state (EN high, LO absent or stopped): OUTP high, OUTN low, at every corner
+*            (the same state as the sleep parking), so one side of the quad always conducts
 *
 * Per side: MIM coupling cap -> self-biased lvt inverter (S1, res_high_po feedback)
 * -> three tapered inverters (S2, S3, S4). Weak cross-coupled inverters between
 * the two S3 outputs keep the sides complementary. 4 inversions, so OUTP follows INP.
+* Rest-state circuit (second pass): an LO activity detector on S1's N-side output holds
+* node r low while the LO runs; with no LO, r rises and a small push current (only then)
+* moves S1's outputs apart, ap below and an above S2's trip point.
 *
 * Main figures (block bench bench/blocks/lobuf_tb.sp, schematic, transistor level):
 *                 tt      ss_hot  ss_cold ff_hot
-*   rise/fall ps  33/28   42/36   42/31   29/26    (20-80 % at the quad gates; target <= 90)
+*   rise/fall ps  32/28   42/36   42/31   29/26    (20-80 % at the quad gates; target <= 90)
 *   high level V  1.797   1.615   1.612   1.978    (target >= VDD - 0.1)
-*   crossing V    1.20    1.21    1.15    1.34     (target >= VDD/2)
-*   duty %        50.0    49.9    50.0    50.0     (OUTP > OUTN; single-ended 53-58 %)
-*   power mW      2.94    2.21    2.08    4.21     (target <= 4.5 at tt)
-*   wake ns       14      27      25      11       (swing within 1 dB after EN; target <= 80)
-*   sleep uA      -       -       -       0.011    (EN low, LO at rest; target <= 0.75)
+*   crossing V    1.22    1.24    1.16    1.36     (target >= VDD/2)
+*   duty %        50.0    50.0    50.0    50.0     (OUTP > OUTN; single-ended 54-59 %)
+*   power mW      2.99    2.23    2.10    4.28     (target <= 4.5 at tt)
+*   wake ns       15      29      27      12       (swing within 1 dB after EN; target <= 80)
+*   sleep uA      -       -       -       0.014    (EN low, LO at rest; target <= 0.75)
+*   rest V        1.80/0  1.62/0  1.62/0  1.98/0   (OUTP/OUTN, EN high, LO at rest, EN + 200 ns)
+*   LO restart ns 0.4     6.1     6.6     0.4      (LO starting after a rest: to within 1 dB)
+*   ss_cold with 0.3 V peak input: crossing 0.92 V, edges 42/31 ps, duty 50.1 %, rest OK;
+*   tt mismatch seeds 1-3: duty 49.8-50.5 %, crossing 1.16-1.23 V, rest OUTP high in each
 *
 * Device choices:
 * - PMOS are pfet_01v8 at L = 0.18, not 0.15: at ff_hot an L = 0.15 pfet_01v8 leaks
@@ -33,6 +44,17 @@
 *   Fingers' ad/as/pd/ps are the shared-diffusion totals split evenly (0.29 um strips).
 * - Sleep parking: INP side clamped to VSS, INN side to VDD (each input also carries the
 *   other clamp as an off dummy, so both inputs see the same load).
+* - Why the rest state needs its own circuit: with no LO both S1s self-bias at their trip
+*   point, which differs from S2's trip point by the lvt/standard-Vt tracking (S1 rest minus
+*   S2 trip: +38 mV tt, +90 ss_cold, +49 ss_hot, -39 ff_hot), so both sides give the same
+*   output (both low at tt/ss, both high at ff) and the cross-coupled pair cannot overrule S3.
+*   A DC latch from the S3 outputs back into xp/xn (tried first) holds the state but is
+*   hysteretic: its 150-200 mV shift of S1's output also stops the chain at ss_cold with a
+*   0.3 V LO. A static offset of the needed size (>= 130 mV at S1's output) would move the
+*   duty cycle by several % (in a trial, a 116 mV offset moved the single-ended duty 7 %).
+*   Hence the push exists only when the detector sees no LO, and costs nothing at 2.44 GHz.
+*   Left open: for 10-25 ns after the LO stops (or after EN rises with no LO) both outputs
+*   can sit low until r has risen and the push has acted.
 
 .subckt lobuf VDD VSS EN INP INN OUTP OUTN
 
@@ -108,5 +130,56 @@ XMNXA cn cp VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 
 XMPXA cn cp VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.18 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMNXB cp cn VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMPXB cp cn VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.18 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+
+* ---------------------------------------------------------------- LO activity detector
+* low-threshold inverter on an (NMOS 1 um : PMOS 0.42 um, trip about 0.5-0.6 V): with the LO
+* running an swings below it every cycle (0.26-1.45 V at ss_cold with 0.3 V peak input, even
+* with the push still on), so dtn pulses high and XMHD empties r; at rest an sits at
+* 0.81-1.05 V and dtn stays below 0.1 V. Small (2.5 fF on S1's output): a 2 um detector cut
+* the single-ended duty at ss_cold, 0.3 V input, from 53 to 50.5 %. An identical dummy on ap
+* keeps the two S1 outputs equally loaded; its output drives nothing.
+XMDNn dtn an VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDPn dtn an VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDNp dtp ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDPp dtp ap VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHD r dtn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* r's pull-up: 0.42/20 um PMOS (two L = 10 in series: a single L = 20 pfet_01v8 has no valid
+* model at ss, Pclm < 0), gated by enb; r crosses rb's threshold 10-40 ns after the last LO
+* cycle, slow enough that it stays low through the 15-30 ns a wake with the LO takes to
+* start the chain
+XMPU1 rpu enb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPU2 rpv VSS rpu VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPU3 r VSS rpv VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* r reset low in sleep, so every wake starts with the push off
+XMRS r enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* le = EN and r (NOR of enb and rb), leb = not le: minimum gates
+XMR1N rb r VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR1P rb r VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMLE1 lem enb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLE2 le rb lem VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLE3 le enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLE4 le rb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLBN leb le VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLBP leb le VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ---------------------------------------------------------------- rest push (only with no LO)
+* P side: 188 kohm from VDD into xp (4 x 50 um, segments so the switch sees one segment's
+* cap). Through RF it lowers ap by about 200 mV (4.3 uA x 47 kohm at ss_cold), against the
+* worst S1/S2 offset of +90 mV: ap rests 99-263 mV below S2's trip -> OUTP high
+XMSP sp leb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRSp1 sp rsp1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRSp2 rsp1 rsp2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRSp3 rsp2 rsp3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRSp4 rsp3 xp VSS sky130_fd_pr__res_high_po w=0.35 l=50
+* N side: 376 kohm from xn to VSS (4 x 100 um): raises an by about 100-120 mV; needed only
+* where S2's trip lies above S1's rest (ff_hot, -39 mV): an rests 65-190 mV above S2's trip
+* -> OUTN low. Half the P-side push, so the side that rests far from its trip point is
+* less offset when the LO restarts
+XMSN sn le VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSn1 xn rsn1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSn2 rsn1 rsn2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSn3 rsn2 rsn3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSn4 rsn3 sn VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 .ends lobuf

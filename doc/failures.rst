@@ -100,6 +100,42 @@ L7. lvt first stage 2/6 into a 2/8 second stage: crossing 0.756 V at ss_cold
 L8. Sleep reading of 3.5 uA at ss_cold: with 0.42 um clamps the input was
     still charging 20 ns after EN fell. Fix: clamps of 1 um and 2 um.
 
+L9. Found in integration (startup bench, schematic, tt): with EN high and the
+    LO at rest both LO lines sat at 0 V, so all four quad switches were off and
+    the tail current read at the balun centre tap was 0.7 nA instead of
+    about 4.5 mA. Cause: each side's self-biased lvt input stage rests at its
+    own trip point, which is not the next stage's (+38 mV at tt, +90 mV at
+    ss_cold, +49 mV at ss_hot, -39 mV at ff_hot, where both outputs rest
+    high), so both sides give the same output and the weak cross-coupled pair
+    cannot decide. Attempts, each measured in the lobuf block bench:
+
+    - a DC latch of cross-coupled resistors from the third stages back to the
+      other side's input, enable switch at the input end: no effect at ss
+      (both outputs 0 V): body effect turns the switch off at 0.81 V;
+    - the same with the switch at the driven end, 188 kohm: rest correct at
+      every corner, but the ss_cold crossing fell from 1.15 V to 1.02 V (the
+      switch and the resistor's end capacitance rectify the LO);
+    - two links of 376 kohm: ss_cold crossing 0.95 V; stronger gates: the
+      chain stuck at ss_cold with 0.4 V of input (hysteresis);
+    - gate-driven latches of several strengths: stuck at 0.3 V input, or
+      36-45 % single-ended duty;
+    - a latch released by an activity detector: the rest state oscillated
+      rail to rail at ss_cold (a three-inversion common-mode loop);
+    - a fixed push released by a detector on the second stage: too slow to
+      see the 100-150 ps dips; a regular-Vt detector never engaged at ff_hot;
+      a 2 um detector cut the ss_cold crossing at 0.3 V input to 0.81 V.
+
+    Fix: a half-size low-Vt activity detector on the N-side first-stage
+    output (a matched dummy on the P side) empties a timer node every LO
+    cycle; 10-40 ns after the last cycle the timer enables a push of 188 kohm
+    from VDD into the P input and 376 kohm from the N input to VSS. At rest
+    OUTP is high and OUTN low at every corner and in three mismatch seeds;
+    while the LO runs the push is off, so duty and crossing are unchanged
+    (ss_cold crossing at 0.3 V input 0.92 V; +0.05 mW at tt).
+
+L10. A pfet_01v8 at L = 20 um gave a fatal model error at ss (negative
+    Pclm). Fix: two L = 10 devices in series.
+
 Tail cell and quad (cells/tail_cell.spice, cells/quad.spice, bench/blocks/rail_tb.sp)
 -------------------------------------------------------------------------------------
 
@@ -145,3 +181,18 @@ X2. ngspice's control language takes < and > in `let` as redirection: a
 X3. A meas window past the end of a run returns 0 instead of failing. Fix:
     the block benches check their stop time; the whole-circuit figures are
     computed by calquad/post.py, which refuses a window outside the data.
+
+X4. The startup bench as four copies of the whole circuit in one transient
+    ran over 26 CPU-minutes at tt (not finished when stopped), where each
+    copy alone took 24-40 s for 3 us. Cause: every copy's switching events
+    set the time step of all four, and each step solved four circuits. Fix:
+    one copy run four times from the same deck (alterparam and reset between
+    the starts), each start written to its own raw file.
+
+X5. Whole-circuit transients with the decoder's XSPICE bridges: ngspice cuts
+    trtol from 7 to 1 for the whole circuit when XSPICE 'A' devices are
+    present ("Reducing trtol to 1 for xspice 'A' devices"): 8376 time steps
+    for the first 70 ns of tx against 7186 with the option xtrtol=7, and the
+    sparse solver took 17 % longer than KLU. Fix: options klu and xtrtol=7 in
+    the sign-off configuration. The tx run at tt before the fix took
+    32.7 CPU-minutes.

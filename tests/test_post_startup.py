@@ -10,19 +10,19 @@ from rawfile import write
 
 
 def startup_file(folder, tails, ripple=None, inject=(0.0, 0.0, 0.0), drop=None):
-    t = np.linspace(0, 11e-6, 11001)
-    vectors = {"time": t}
+    """Four raw files, one a start (a)-(d), each ending with its tail current."""
+    stops = {"a": 11e-6, "b": 4e-6, "c": 2e-6, "d": 4e-6}
+    injects = dict(zip("abd", inject)) | {"c": 0.0}
     for case, level in zip("abcd", tails):
+        t = np.linspace(0, stops[case], int(stops[case] / 1e-9) + 1)
         current = np.full_like(t, level)
         if ripple and case in ripple:
             current = current * (1 + ripple[case] / 200 * np.sin(2 * np.pi * t / 50e-9))
-        vectors[f"i(vct_{case})"] = current
-    for case, value in zip("abd", inject):
-        vectors[f"i(i_inj_{case})"] = np.full_like(t, value)
-        vectors[f"i(i_ref_{case})"] = np.full_like(t, -80e-6)
-    if drop:
-        del vectors[drop]
-    write(os.path.join(folder, "startup.raw"), vectors)
+        vectors = {"time": t, "i(vct)": current, "i(vdd)": np.where((t > 1e-6) & (t < 2e-6), -3e-6, -10e-3),
+                   "i(i_inj)": np.full_like(t, injects[case]), "i(i_ref)": np.full_like(t, -80e-6)}
+        if drop and drop[0] == case:
+            del vectors[drop[1]]
+        write(os.path.join(folder, f"startup_{case}.raw"), vectors)
 
 
 @pytest.mark.parametrize("low", ["a", "b", "d"])
@@ -33,6 +33,7 @@ def test_lowest_start_is_taken(tmp_path, low):
     values = post.startup(tmp_path)
     assert values["iref_ratio"] == pytest.approx(4.0 / 4.4)
     assert values["itail_ma"] == pytest.approx(2.2)
+    assert values["idd_sleep_after_ua"] == pytest.approx(3.0)
 
 
 @pytest.mark.parametrize("ripple", [{"a": 2.0, "b": 0.5}, {"a": 0.5, "b": 2.0}])
@@ -48,7 +49,7 @@ def test_larger_injector_either_order(tmp_path, inject):
 
 
 def test_missing_probe_fails(tmp_path):
-    startup_file(tmp_path, [4e-3] * 4, drop="i(i_inj_b)")
+    startup_file(tmp_path, [4e-3] * 4, drop=("b", "i(i_inj)"))
     assert post.main(["startup", str(tmp_path)]) == 1
 
 

@@ -11,7 +11,7 @@
 * pbias_mw, and the unit source's drain voltage with the cascode drain at
 * VDD (vsrc_vdd_v) and at the quad's common source, 0.6 V (vsrc_06_v).
 * Swap the header line for a corner.
-.include /tmp/corners/tt.spice
+.include ../../build/corners/tt.spice
 .include ../../cells/bias.spice
 
 .subckt tcell VT VSS NBIAS NCAS

@@ -1,38 +1,49 @@
 * lobuf_tb: block bench of the limiting LO buffer (one phase), transistor level
 *
-* Stimulus: VDD ramps 0 -> {vdd} in 5 ns with EN low and the LO sources at rest;
-* sleep current is averaged over 50-70 ns (a transient, never an operating point).
-* The LO (2.44 GHz, 0.4 V peak open circuit, INN in antiphase) starts at 70 ns,
-* each side through 50 ohm; EN rises at 90 ns (1 ns edge, through 50 ohm).
+* Stimulus, one transient (max step 10 ps), each LO side and EN through 50 ohm:
+*    0-5 ns     VDD ramps 0 -> {vdd}; EN low, LO sources at rest (0 V)
+*   50-70 ns    sleep current (EN low, LO at rest; a transient, never an operating point)
+*   70 ns       EN rises with the LO still at rest: the rest state with EN high
+*   270 ns      (EN + 200 ns) rest_p_v, rest_n_v read; then the LO starts (2.44 GHz,
+*               {alo} V peak open circuit, INN in antiphase) with EN still high
+*   350 ns      EN falls with the LO running (parking with the LO on)
+*   370 ns      EN rises with the LO running (wake); settled figures at the end, 530 ns
 * Load per output: the quad's LO line, four nfet_01v8_lvt W=7 L=0.15 gates
 * (sources at 0.6 V, drains at VDD, each from its own source so their currents
 * stay out of the power figure) plus 20 fF of wire.
-* Figures over the last 20 LO periods (the settled state), max step 10 ps:
+* Figures over the last 20 LO periods (the settled state):
 *   lo_high_v, lo_low_v  OUTP/OUTN at the middle of their high/low phase (worse output)
 *   lo_cross_v           OUTP where OUTP - OUTN crosses zero, lowest of 16 crossings
 *   rise_ps, fall_ps     20-80 % of VDD, slower output
 *   duty_pct             fraction of the period with OUTP > OUTN, 8 periods
 *   duty_se_pct          fraction of the period with OUTP > VDD/2 (shows the overlap)
 *   power_mw             mean VDD power over 8 whole periods
-*   wake_ns              EN edge to the end of the last LO period whose OUTP - OUTN
+*   wake_ns              EN edge (370 ns) to the end of the last LO period whose OUTP - OUTN
 *                        swing is outside 1 dB of the settled swing
-*   bias_ns              the same for the input bias (per-period mean of S1's input
-*                        within 10 mV of its settled value)
+*   bias_ns              the same for the input bias (S1's input averaged over the 5 periods
+*                        from each period's start, within 10 mV of its settled value)
 *   idd_sleep_ua         EN low, LO at rest (judged at ff_hot)
-*   idd_sleep_lo_ua, park_outp_v, park_outn_v   EN low with the LO running
+*   idd_sleep_lo_ua, park_outp_v, park_outn_v   EN low with the LO running (at 369 ns)
+*   rest_p_v, rest_n_v   OUTP, OUTN 200 ns after EN rose with the LO at rest; the run
+*                        fails unless one is above 0.9 VDD and the other below 0.1 VDD
+*                        over the last 100 ns of that rest (rest_swing_mv: their largest
+*                        drift in that window); idd_rest_ua the supply current there
+*   late_ns              LO start (270 ns, EN high) to the end of the last period whose
+*                        OUTP - OUTN swing is outside 1 dB of the settled swing (0: none)
+*   late_swing_v         OUTP - OUTN peak-to-peak over 330-350 ns (the LO started late)
 * Any failed measurement ends the run with exit code 3.
 
 * model header for hand runs (swap in ss_hot, ss_cold, ff_hot, tt_mm); signoff supplies its own
-.include /tmp/corners/tt.spice
+.include ../../build/corners/tt.spice
 .include ../../cells/lobuf.spice
 
-.param tlo=70n ten=90n tstop=250n flo=2.44e9
+.param tlo=270n ten1=70n toff=350n ten=370n tstop=530n flo=2.44e9 alo=0.4
 
 VDD vdd 0 PWL(0 0 5n {vdd})
-VEN en_s 0 PULSE(0 {vdd} {ten} 1n 1n 1 2)
+VEN en_s 0 PWL(0 0 {ten1} 0 {ten1+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ten} 0 {ten+1n} {vdd})
 REN en_s en 50
-VLP lop 0 SIN(0 0.4 {flo} {tlo} 0 0)
-VLN lon 0 SIN(0 -0.4 {flo} {tlo} 0 0)
+VLP lop 0 SIN(0 {alo} {flo} {tlo} 0 0)
+VLN lon 0 SIN(0 {-alo} {flo} {tlo} 0 0)
 RLP lop inp 50
 RLN lon inn 50
 
@@ -56,9 +67,9 @@ CWN outn 0 20f
 
 .control
 set num_threads=1
-tran 2p 250n 0 10p
+tran 2p 530n 0 10p
 let per = 1/2.44e9
-let tstop = 250e-9
+let tstop = 530e-9
 let tw0 = tstop - 20*per
 let vd = v(outp) - v(outn)
 let bad = 0
@@ -74,7 +85,7 @@ let v20 = 0.2*vddv
 let v50 = 0.5*vddv
 let v80 = 0.8*vddv
 let ten = -1e30
-meas tran ten when v(en)=$&v50 rise=1
+meas tran ten when v(en)=$&v50 rise=2
 if ten < -1e29
   echo lobuf_tb: no EN edge (did the transient run?)
   quit 3
@@ -91,10 +102,41 @@ let park_outn_v = -1e30
 meas tran park_outp_v find v(outp) at=$&tpk
 meas tran park_outn_v find v(outn) at=$&tpk
 let isl_lo = -1e30
-meas tran isl_lo avg i(vdd) from=75n to=$&tpk
+meas tran isl_lo avg i(vdd) from=355n to=$&tpk
 let idd_sleep_lo_ua = -1e6*isl_lo
 if (isl < -1e29) | (park_outp_v < -1e29) | (park_outn_v < -1e29) | (isl_lo < -1e29)
   let bad = 1
+end
+
+* ---- rest state: EN high (70 ns), LO at rest, read 200 ns later and checked over 170-270 ns
+let rest_p_v = -1e30
+let rest_n_v = -1e30
+meas tran rest_p_v find v(outp) at=270n
+meas tran rest_n_v find v(outn) at=270n
+let rpmax = -1e30
+let rpmin = -1e30
+let rnmax = -1e30
+let rnmin = -1e30
+meas tran rpmax max v(outp) from=170n to=270n
+meas tran rpmin min v(outp) from=170n to=270n
+meas tran rnmax max v(outn) from=170n to=270n
+meas tran rnmin min v(outn) from=170n to=270n
+let irest = -1e30
+meas tran irest avg i(vdd) from=250n to=270n
+if (rest_p_v < -1e29) | (rest_n_v < -1e29) | (rpmax < -1e29) | (rpmin < -1e29) | (rnmax < -1e29) | (rnmin < -1e29) | (irest < -1e29)
+  let bad = 1
+end
+let idd_rest_ua = -1e6*irest
+let rest_swing_mv = 1e3*(rpmax - rpmin)
+if 1e3*(rnmax - rnmin) > rest_swing_mv
+  let rest_swing_mv = 1e3*(rnmax - rnmin)
+end
+let rest_ok = 0
+if (rpmin > 0.9*vddv) & (rnmax < 0.1*vddv)
+  let rest_ok = 1
+end
+if (rnmin > 0.9*vddv) & (rpmax < 0.1*vddv)
+  let rest_ok = 1
 end
 
 * ---- edges, levels and crossing, both outputs, over the settled window
@@ -215,8 +257,11 @@ while t0 + per < tw0
   let t1 = t0 + per
   let ak = -1e30
   meas tran ak pp vd from=$&t0 to=$&t1
+  * bias: mean over 5 whole periods (one period's mean is off by up to 8 mV: the
+  * window edges fall between time steps)
+  let t5 = t0 + 5*per
   let xk = -1e30
-  meas tran xk avg v(xdut.xp) from=$&t0 to=$&t1
+  meas tran xk avg v(xdut.xp) from=$&t0 to=$&t5
   if (ak < -1e29) | (xk < -1e29)
     let bad = 1
   end
@@ -224,7 +269,7 @@ while t0 + per < tw0
     let wake_ns = 1e9*(t1 - ten)
   end
   if abs(xk - xb_fin) > 0.01
-    let bias_ns = 1e9*(t1 - ten)
+    let bias_ns = 1e9*(t5 - ten)
   end
   let t0 = t1
 end
@@ -232,8 +277,34 @@ if wake_ns = 0
   let bad = 1
 end
 
+* ---- the LO starting late (270 ns) with EN high: per-period swing against the settled one
+let tl0 = 270e-9
+let late_ns = 0
+let tq = tl0
+while tq + per < 350e-9
+  let tq1 = tq + per
+  let aq = -1e30
+  meas tran aq pp vd from=$&tq to=$&tq1
+  if aq < -1e29
+    let bad = 1
+  end
+  if (aq < amp_fin*0.8913) | (aq > amp_fin*1.122)
+    let late_ns = 1e9*(tq1 - tl0)
+  end
+  let tq = tq1
+end
+let late_swing_v = -1e30
+meas tran late_swing_v pp vd from=330n to=350n
+if late_swing_v < -1e29
+  let bad = 1
+end
+
 if bad > 0
   echo lobuf_tb: a measurement failed
+  quit 3
+end
+if rest_ok = 0
+  echo "lobuf_tb: rest state not complementary: rest_p_v = $&rest_p_v rest_n_v = $&rest_n_v"
   quit 3
 end
 echo "lo_high_v = $&lo_high_v"
@@ -250,6 +321,12 @@ echo "idd_sleep_ua = $&idd_sleep_ua"
 echo "idd_sleep_lo_ua = $&idd_sleep_lo_ua"
 echo "park_outp_v = $&park_outp_v"
 echo "park_outn_v = $&park_outn_v"
+echo "rest_p_v = $&rest_p_v"
+echo "rest_n_v = $&rest_n_v"
+echo "rest_swing_mv = $&rest_swing_mv"
+echo "idd_rest_ua = $&idd_rest_ua"
+echo "late_ns = $&late_ns"
+echo "late_swing_v = $&late_swing_v"
 quit 0
 .endc
 .end

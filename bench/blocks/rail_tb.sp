@@ -35,7 +35,7 @@
 * point) and iu_sigma_pct; op_* (DC headroom at the LO top: code 0, LON
 * high, the full tail through one switch).
 
-.include /tmp/corners/tt.spice
+.include ../../build/corners/tt.spice
 * (hand-run model header: remove under signoff)
 .include ../../cells/tail_cell.spice
 .include ../../cells/tail_array.spice
