@@ -24,8 +24,9 @@ or run that covers each case in this project.
        saturation. Fixing the edges at 140 fF costs about 20 mW in all.
      - breaks output power and function at the slow corners, or power at
        typical
-     - quad switches sized for the slow-corner current (two 7 um halves a
-       switch), so each LO line carries at most 80 fF; edge target at the quad
+     - quad switches sized for the slow-corner current (24 um, two 12 um
+       halves a switch, where the plan's 14 um lost headroom to body effect;
+       doc/failures.rst T1), so each LO line carries 58 fF, inside 80 fF; edge target at the quad
        gates at ss_hot and ss_cold: 20-80 % in 90 ps or less, high level at
        least VDD - 0.1 V, crossing at least VDD/2; LO power at most 9 mW
      - tx prints lo_high_v and lo_cross_v at every corner; the lobuf block
@@ -115,7 +116,8 @@ or run that covers each case in this project.
        reset, and again after an active burst and 200 ns of sleep) and
        wake_ns prints the worse; startup case (d) wakes after activity and
        1 us of sleep
-     - tx (wake_first_ns, wake_again_ns); startup case (d) in iref_ratio
+     - tx (wake_first_ns, wake_again_ns); startup case (d) in iref_ratio,
+       and its supply current at the end of that sleep (idd_sleep_after_ua)
    * - S2
      - the 0.1 dB agreement of symbols 3 and 5 lets a wake of about 470 ns
        pass when the envelope has a slow deficit of 1.6 dB exp(-t/1 us)
