@@ -65,7 +65,10 @@ The blocks
   res_high_po.
 - lobuf (cells/lobuf.spice): per side, a MIM coupling capacitor, an lvt
   self-biased inverter with res_high_po feedback, three tapered inverters and
-  a weak cross-coupled pair that keeps the two sides complementary.
+  a weak cross-coupled pair that keeps the two sides complementary; a small
+  LO activity detector enables a push that sets the rest state (OUTP high,
+  OUTN low) when EN is high and the LO is absent, so one side of each quad
+  always conducts (doc/failures.rst, L9).
 - tail_cell, tail_array (cells/): the unit cell and seven separate instances
   of it.
 - quad (cells/quad.spice): four lvt switches, each as two W = 12 halves.

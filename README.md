@@ -20,53 +20,58 @@ least -12 dBm at every corner, to wake within 250 ns and to sleep under 5 uA.
 
 ## Results
 
-Figures from `signoff sim` runs of the whole-circuit benches on the
-schematic (every block as transistors; nothing is drawn or extracted yet), on
-2026-12-19; the run folders are build/signoff/calquad.sim.BENCH/. The CI run
-(`make check`) measures every row again at every corner; its table is left in
-build/signoff/calquad/spec/table.md.
+Figures from one run of `make check` (`signoff run signoff/calquad.toml`) on
+a clean clone, 2026-12-19, on the schematic: every block as transistors,
+nothing drawn or extracted yet. Corners: tt (1.8 V, 25 C), ss_cold (1.62 V,
+-20 C, R and C high), ss_hot (1.62 V, 85 C, R and C high), ff_hot (1.98 V,
+85 C, R and C low); mismatch: 16 fixed-seed samples at tt. Verdict SIGNOFF
+OPEN: every measured row is met; what is open is in signoff/pending.
 
-| Row (specification) | Limit | Typical (tt) | Worst corner | Run |
+| Row (specification) | Limit | Typical (tt) | Worst | Status |
 |---|---|---|---|---|
-| Output power, both rails at full code, into 50 ohm | >= -12 dBm (extracted core) | -3.64 dBm | -5.15 dBm at ss_hot | tx, schematic (corners: first-cut LO buffer) |
-| Wake-up to within 1 dB of the final envelope | <= 250 ns | 60.7 ns (re-wake 59.4 ns) | 107.8 ns at ss_cold | tx, schematic |
-| Sleep current, LO static, ff_hot | <= 5 uA | | 0.315 uA at ff_hot | sleep, schematic |
-| Active power, full code, typical | <= 19 mW | 14.8 mW | (17.9 mW at ff_hot, no limit) | tx, schematic |
-| Amplitude INL over the eight codes, mismatch | <= 0.4 LSB | 0.026 LSB (2 samples) | | match, schematic, 2 of 16 samples |
-| I/Q gain imbalance, mismatch | <= 0.5 dB | 0.018 dB (2 samples) | | match, schematic, 2 of 16 samples |
-| Carrier feedthrough, untrimmed, mismatch | <= -25 dBc | -67.9 dBc (2 samples) | | match, schematic, 2 of 16 samples |
-| QPSK symbols off their point (function) | 0 | 0 | 0 at every corner | tx, schematic |
-| Start-up: tail current from zero, sleep, re-wake over the reference | >= 0.95 | 1.000 | | startup, schematic |
-| Start-up ripple, last 200 ns | <= 1 % | 0.003 % | | startup, schematic |
-| Start-up injector current at the end over the reference | <= 1 % | 1.4e-7 % | | startup, schematic |
-| Model agreement, QPSK EVM (stretch), logic bench, reset test, flow | see signoff/pending | not built | | |
+| Output power, both rails at full code, into 50 ohm | >= -12 dBm, extracted core | -3.67 dBm | -5.21 dBm at ss_hot | met on the schematic |
+| Wake-up, enable to within 1 dB of the final envelope (worse of the wake and the re-wake) | <= 250 ns | 60.7 ns | 107.8 ns at ss_cold | met |
+| Sleep current, LO static | <= 5 uA at ff_hot | | 0.315 uA at ff_hot | met |
+| Active power, full code | <= 19 mW at tt | 14.9 mW | (18.0 mW at ff_hot, no limit) | met |
+| Amplitude INL over the eight codes | <= 0.4 LSB, 16 samples | | 0.031 LSB (sample 8) | met |
+| I/Q gain imbalance | <= 0.5 dB, 16 samples | | 0.062 dB (sample 1) | met |
+| Carrier feedthrough, untrimmed | <= -25 dBc, 16 samples | | -63.1 dBc (sample 12) | met |
+| QPSK EVM at 2 Msym/s (stretch) | <= 8 %, model | | | model not built |
+| Output power at typical (stretch) | >= -9 dBm, extracted core | -3.67 dBm | | met on the schematic |
+| Function: QPSK symbols off their point | 0 | 0 | 0 at every corner | met |
+| Start-up: tail current from a supply ramp, a wake and a re-wake over the reference | >= 0.95 | 1.000 | 1.000 | met |
+| Stability: tail ripple over the last 200 ns | <= 1 % | 0.003 % | 0.005 % at ss_hot | met |
+| Start-up release: injector current over the reference | <= 1 % | 1.4e-7 % | 7.0e-6 % at ff_hot | met |
+| Model agreement; logic bench and reset; flow violations, setup, hold | | | | not built (signoff/pending) |
 
-Printed figures (tt, schematic): LO at the quad gates 1.91 V high (per-period
-maximum, with overshoot), crossing 1.16 V (ss_cold: 1.74 V and 1.06 V);
-7 Iu = 2.23 mA a rail at tt (startup); sleep current after an active period
-0.036 uA (startup case (d), tt); INL in quadrature 0.03 LSB. The tx runs at
-ss_cold, ss_hot and ff_hot used the first cut of the LO buffer (before its
-rest-state circuit); the tt figures are from the present one except tx at tt.
+Printed figures of the same run: LO at the quad gates, per-period high level
+1.91 V at tt (with overshoot), 1.73 V at ss_hot; LO crossing 1.17 V at tt,
+1.08 V at ss_cold (the plan asks VDD/2); 7 Iu = 2.23 mA a rail at tt, 2.23 at
+ss_cold, 1.84 at ss_hot, 2.13 at ff_hot (startup); sleep current after an
+active period 0.036 uA at tt, 0.317 uA at ff_hot (startup case (d)); the
+re-wake after the burst 59.4 ns at tt, 105.7 ns at ss_cold; over the 16
+mismatch samples (match post logs) INL in quadrature (AM-PM) at most
+0.034 LSB and the I/Q phase error -1.86 to +1.55 degrees.
 
 Other records (schematic, tt):
 
 - Balun fixture alone (bench/balun_ac.sp, `make balun`): zin = 200.8 - j2.9
   ohm, insertion loss 0.77 dB.
 - Code step: the match bench's 10 ns steps against 50 ns steps
-  (`make step-check`): the seventeen phasors agree to 0.0042 dB and 0.03
-  degrees (the plan asks 0.05 dB).
+  (`make step-check`, a `signoff sim` run): the seventeen phasors agree to
+  0.0042 dB and 0.03 degrees (the plan asks 0.05 dB).
 - Power split against the plan's budget (block benches, tt): tail DACs
   2 x 2.26 mA x 1.8 V = 8.1 mW (budget 7.2: the bias centres typical at
   2.26 mA, doc/failures.rst B7), LO buffers 2 x 2.99 mW = 6.0 mW (budget 9),
-  bias 0.52 mW (budget 0.6); the whole circuit draws 14.8 mW (tx, budget 17,
+  bias 0.52 mW (budget 0.6); the whole circuit 14.9 mW (tx; budget 17,
   limit 19).
-- CPU minutes a run (one thread; wall time of a single run on this machine):
-  tx 20-22 at ss_cold, ss_hot, ff_hot with the options klu and xtrtol=7
-  (32.7 at tt before them); match 4.0-4.6 a sample (16 samples: about 70);
-  startup 2.7; sleep 0.2; match50 18 (not in CI). A CI run holds tx at four
-  corners, match 16 samples, startup at four corners, sleep, and the faults
-  F1 (startup at four corners) and F2 (tx at tt): about 210 CPU-minutes, over
-  the plan's 150, and the tx run is twice the plan's 10 minutes.
+- CPU minutes a run, one thread, in the CI run above with eight runs side by
+  side on eight cores: tx 27-30 at each corner; match 4.6-5.4 a sample (82
+  for the 16); startup 2.4; sleep 0.2. With fewer runs side by side tx took
+  20-22 (`signoff sim`, three corners at once). A CI run holds about 245
+  CPU-minutes (the fault F2 reruns tx at tt, F1 startup at four corners) and
+  took about an hour on eight cores: over the plan's 150 CPU-minutes, and tx
+  is about three times the plan's 10 minutes (doc/failures.rst X5).
 
 ## Commands
 
