@@ -3,9 +3,8 @@
 * Ports: VDD VSS EN INP INN OUTP OUTN
 *   INP/INN  2.44 GHz sines, 0.4 V peak open circuit behind 50 ohm each, AC-coupled here
 *   OUTP/OUTN rail-to-rail LO into one quad LO line each: two quad switches (each two
-*            nfet_01v8_lvt W=12 L=0.15 halves) and 20 fF of wire, 58 fF measured; the
-*            block bench loads the plan's 80 fF budget (4 x W=7 + 20 fF) to keep margin.
-*            OUTP is in phase with INP
+*            nfet_01v8_lvt W=12 L=0.15 halves) and 20 fF of wire, 58 fF measured
+*            (rail_tb); the block bench loads exactly that. OUTP is in phase with INP
 *   EN       high = active; low = sleep: inputs clamped, first stage tri-stated,
 *            OUTP parked high and OUTN parked low, no static current
 *   Rest state (EN high, LO absent or stopped): OUTP high, OUTN low, at every corner
@@ -18,18 +17,20 @@
 * node r low while the LO runs; with no LO, r rises and a small push current (only then)
 * moves S1's outputs apart, ap below and an above S2's trip point.
 *
-* Main figures (block bench bench/blocks/lobuf_tb.sp, schematic, transistor level):
+* Main figures (block bench bench/blocks/lobuf_tb.sp, schematic, transistor level, into
+* the real quad load: 4 x W=12 lvt gates and 20 fF a line):
 *                 tt      ss_hot  ss_cold ff_hot
-*   rise/fall ps  32/28   42/36   42/31   29/26    (20-80 % at the quad gates; target <= 90)
-*   high level V  1.797   1.615   1.612   1.978    (target >= VDD - 0.1)
-*   crossing V    1.22    1.24    1.16    1.36     (target >= VDD/2)
-*   duty %        50.0    50.0    50.0    50.0     (OUTP > OUTN; single-ended 54-59 %)
-*   power mW      2.99    2.23    2.10    4.28     (target <= 4.5 at tt)
-*   wake ns       15      29      27      12       (swing within 1 dB after EN; target <= 80)
+*   rise/fall ps  41/34   52/44   53/38   36/33    (20-80 % at the quad gates; target <= 90)
+*   high level V  1.792   1.611   1.606   1.975    (target >= VDD - 0.1)
+*   crossing V    1.19    1.19    1.10    1.33     (target >= VDD/2)
+*   duty %        50.0    50.0    50.0    50.0     (OUTP > OUTN)
+*   power mW      3.30    2.46    2.32    4.69     (target <= 4.5 at tt)
+*   wake ns       16      30      27      12       (swing within 1 dB after EN; target <= 80)
 *   sleep uA      -       -       -       0.014    (EN low, LO at rest; target <= 0.75)
 *   rest V        1.80/0  1.62/0  1.62/0  1.98/0   (OUTP/OUTN, EN high, LO at rest, EN + 200 ns)
-*   LO restart ns 0.4     6.1     6.6     0.4      (LO starting after a rest: to within 1 dB)
-*   ss_cold with 0.3 V peak input: crossing 0.92 V, edges 42/31 ps, duty 50.1 %, rest OK;
+*   Into the lighter 4 x W=7 + 20 fF load of the plan's first switch size (the second
+*   pass's own runs): edges 32/28 (tt) to 42/36 ps (ss_hot), power 2.99 mW at tt,
+*   ss_cold with 0.3 V peak input: crossing 0.92 V, duty 50.1 %, rest OK;
 *   tt mismatch seeds 1-3: duty 49.8-50.5 %, crossing 1.16-1.23 V, rest OUTP high in each
 *
 * Device choices:

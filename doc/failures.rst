@@ -196,3 +196,11 @@ X5. Whole-circuit transients with the decoder's XSPICE bridges: ngspice cuts
     sparse solver took 17 % longer than KLU. Fix: options klu and xtrtol=7 in
     the sign-off configuration. The tx run at tt before the fix took
     32.7 CPU-minutes.
+
+X6. The LO buffer's block bench still loaded each line with the plan's first
+    switch size (4 x W = 7 lvt gates and 20 fF) after the quad switches grew
+    to 24 um: a lighter load than the real 58 fF, so its edge and power
+    figures were optimistic (tt 32/28 ps and 2.99 mW against 41/34 ps and
+    3.30 mW into the real load; ss_cold 53/38 ps). Fix: the bench loads the
+    real quad gates (4 x W = 12); every target still holds. The whole-circuit
+    tx bench had the real load throughout.

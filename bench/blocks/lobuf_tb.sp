@@ -49,17 +49,19 @@ RLN lon inn 50
 
 XDUT vdd 0 en inp inn outp outn lobuf
 
-* quad LO-line loads (fixture): DC levels of the real circuit
+* quad LO-line loads (fixture): each line drives two quad switches, each two
+* nfet_01v8_lvt W=12 L=0.15 halves (cells/quad.spice), at the DC levels of the
+* real circuit, plus 20 fF of wire
 VQD qd 0 {vdd}
 VQS qs 0 0.6
-XLP1 qd outp qs 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XLP2 qd outp qs 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XLP3 qd outp qs 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XLP4 qd outp qs 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XLN1 qd outn qs 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XLN2 qd outn qs 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XLN3 qd outn qs 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XLN4 qd outn qs 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XLP1 qd outp qs 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLP2 qd outp qs 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLP3 qd outp qs 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLP4 qd outp qs 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLN1 qd outn qs 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLN2 qd outn qs 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLN3 qd outn qs 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLN4 qd outn qs 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 CWP outp 0 20f
 CWN outn 0 20f
 

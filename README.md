@@ -62,7 +62,7 @@ Other records (schematic, tt):
   0.0042 dB and 0.03 degrees (the plan asks 0.05 dB).
 - Power split against the plan's budget (block benches, tt): tail DACs
   2 x 2.26 mA x 1.8 V = 8.1 mW (budget 7.2: the bias centres typical at
-  2.26 mA, doc/failures.rst B7), LO buffers 2 x 2.99 mW = 6.0 mW (budget 9),
+  2.26 mA, doc/failures.rst B7), LO buffers 2 x 3.30 mW = 6.6 mW into the quad load (budget 9),
   bias 0.52 mW (budget 0.6); the whole circuit 14.9 mW (tx; budget 17,
   limit 19).
 - CPU minutes a run, one thread, in the CI run above with eight runs side by
