@@ -162,7 +162,7 @@ def startup(folder):
     tail = {case: last(case, "i(vct)") for case in "abcd"}
     if tail["c"] <= 0:
         raise FigureError("startup: the reference case carries no tail current")
-    ratio = min(tail["a"], tail["b"], tail["d"]) / tail["c"]
+    starts = [tail[case] / tail["c"] for case in "abd"]
     ripple = max(figures.ripple_pct(plots[case].time, plots[case]["i(vct)"], plots[case].time[-1] - 200e-9,
                                     plots[case].time[-1]) for case in "abd")
     inject = []
@@ -175,7 +175,8 @@ def startup(folder):
     # current over the last 200 ns of that sleep (LO at rest).
     idd_after = -signal.mean_between(plots["d"].time, plots["d"]["i(vdd)"], 1.795e-6, 1.995e-6)
     return {
-        "iref_ratio": ratio,
+        "iref_ratio": min(starts),
+        "iref_ratio_max": max(starts),
         "idd_sleep_after_ua": idd_after * 1e6,
         "ripple_pct": ripple,
         "inject_pct": max(inject),
