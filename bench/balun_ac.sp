@@ -1,15 +1,18 @@
-* Calquad balun fixture alone: input impedance and insertion loss at 2.44 GHz
-* A 1 A differential AC current drives the primary (with the core's estimated
-* 0.2 pF a side), the centre tap is at AC ground, the secondary drives 50 ohm.
-* zin is v(P,N); the insertion loss is the load power over the power into the
-* primary (the balun's efficiency), in dB.
+* calquad balun fixture ac test
 .include bench/fixtures/balun.sp
+
+* dut
 XB P N CT LOAD balun
 VCT CT 0 0
 RL LOAD 0 50
+
+* core output capacitance
 COP P 0 0.2p
 CON N 0 0.2p
+
+* differential drive
 IDRV N P dc 0 ac 1
+
 .ac lin 1 2.44g 2.44g
 .control
 set num_threads=1

@@ -1,18 +1,14 @@
-"""Plots of a tx run: python -m calquad.plots RUN_FOLDER OUT_FOLDER
-
-Writes tx_envelope.png (the one-period envelope of the load voltage, with EN)
-and tx_constellation.png (the eight symbol phasors against the LOIP phase).
-Each plot names the run folder it came from."""
+"""Envelope and constellation plots of a tx run."""
 import os
 import sys
 
 import matplotlib
+import numpy as np
+
+from . import post, raw, signal
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-
-from . import post, raw, signal  # noqa: E402
 
 
 def main(argv=None):
@@ -23,11 +19,13 @@ def main(argv=None):
     folder, out = argv
     plot = raw.read_one(os.path.join(folder, "tx.raw"))
     t = plot.time
-    centres, env = signal.envelope(t, plot["v(load)"], t[0], t[-1])
     vdd = float(np.median(plot["v(vdd)"]))
+
+    # envelope
+    centres, envelope = signal.envelope(t, plot["v(load)"], t[0], t[-1])
     fig, ax = plt.subplots(figsize=(7, 3.2), dpi=90)
-    ax.plot(centres * 1e9, env * 1e3, lw=1, label="load envelope (mV peak)")
-    ax.plot(t * 1e9, plot["v(en)"] / vdd * env.max() * 1e3 * 1.05, lw=0.8, ls="--", label="EN (scaled)")
+    ax.plot(centres * 1e9, envelope * 1e3, lw=1, label="load envelope (mV peak)")
+    ax.plot(t * 1e9, plot["v(en)"] / vdd * envelope.max() * 1e3 * 1.05, lw=0.8, ls="--", label="EN (scaled)")
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("mV peak at 50 ohm")
     ax.set_title("Calquad tx bench at tt, schematic (transistors): wake, 8 QPSK symbols, re-wake", fontsize=9)
@@ -37,17 +35,19 @@ def main(argv=None):
     os.makedirs(out, exist_ok=True)
     fig.savefig(os.path.join(out, "tx_envelope.png"))
     plt.close(fig)
-    clk = signal.rising_edges(t, plot["v(sclk)"], vdd / 2)
+
+    # constellation
+    clock = signal.rising_edges(t, plot["v(sclk)"], vdd / 2)
     t_en = signal.rising_edges(t, plot["v(en)"], vdd / 2)[0]
-    captures = clk[clk > t_en + 299e-9][:8]
+    captures = clock[clock > t_en + 299e-9][:8]
     symbols = [post.load_phasor(plot, edge + 10e-9, 73) for edge in captures]
     fig, ax = plt.subplots(figsize=(3.6, 3.6), dpi=90)
-    for (i, q), s in zip(post.QPSK, symbols):
-        ax.plot(s.real * 1e3, s.imag * 1e3, "o")
-        ax.annotate(f"({i},{q})", (s.real * 1e3, s.imag * 1e3), fontsize=7)
-    lim = 1.3 * max(abs(s) for s in symbols) * 1e3
-    ax.set_xlim(-lim, lim)
-    ax.set_ylim(-lim, lim)
+    for (i, q), symbol in zip(post.QPSK, symbols):
+        ax.plot(symbol.real * 1e3, symbol.imag * 1e3, "o")
+        ax.annotate(f"({i},{q})", (symbol.real * 1e3, symbol.imag * 1e3), fontsize=7)
+    limit = 1.3 * max(abs(symbol) for symbol in symbols) * 1e3
+    ax.set_xlim(-limit, limit)
+    ax.set_ylim(-limit, limit)
     ax.axhline(0, color="k", lw=0.5)
     ax.axvline(0, color="k", lw=0.5)
     ax.set_aspect("equal")

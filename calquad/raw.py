@@ -1,10 +1,3 @@
-"""A strict reader of ngspice raw files (binary or ASCII, real or complex).
-
-Every header line must be one that ngspice writes, the variable table must
-match its count, and the data must hold exactly the points that the header
-announces, each a finite number. Anything else raises RawError: a garbled,
-truncated or missing file never yields a figure.
-"""
 import math
 import os
 
@@ -12,15 +5,13 @@ import numpy as np
 
 
 class RawError(Exception):
-    """The raw file is missing, garbled or truncated."""
+    pass
 
 
 _HEADER_KEYS = ("Title", "Date", "Command", "Plotname", "Flags", "No. Variables", "No. Points", "Option")
 
 
 class Plot:
-    """One plot of a raw file: its name, flags and a vector for each variable."""
-
     def __init__(self, name, flags, names, data):
         self.name, self.flags, self.names = name, flags, names
         self.vectors = dict(zip((n.lower() for n in names), data))
@@ -40,7 +31,6 @@ class Plot:
 
 
 def read(path):
-    """All plots of the raw file at path, in order."""
     if not os.path.isfile(path):
         raise RawError(f"no raw file at {path}")
     with open(path, "rb") as stream:
@@ -57,7 +47,6 @@ def read(path):
 
 
 def read_one(path):
-    """The only plot of the raw file at path."""
     plots = read(path)
     if len(plots) != 1:
         raise RawError(f"{path} holds {len(plots)} plots, one was expected")
@@ -75,6 +64,7 @@ def _line(blob, at, path):
 
 
 def _read_plot(blob, at, path):
+    # header
     fields = {}
     while True:
         line, at = _line(blob, at, path)
@@ -108,6 +98,8 @@ def _read_plot(blob, at, path):
         raise RawError(f"{path}: flags {fields['Flags']!r} name neither real nor complex")
     if points < 1:
         raise RawError(f"{path}: the plot has no points")
+
+    # data
     if mode == "Binary":
         data, at = _binary(blob, at, len(names), points, complex_, path)
     else:

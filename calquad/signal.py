@@ -1,11 +1,3 @@
-"""Uniform resampling and carrier phasors of ngspice transients.
-
-ngspice steps unevenly, so a waveform is first interpolated onto a uniform
-grid of SAMPLES points a carrier period. The phasor of y over M whole periods
-from t0 is A = (2 / (M N)) sum_k y(t_k) exp(-j w t_k): for y = a cos(w t + p)
-it gives a exp(j p), so |A| is the peak amplitude and arg A the phase against
-cos(w t) at absolute time.
-"""
 import numpy as np
 
 F_LO = 2.44e9
@@ -13,11 +5,11 @@ SAMPLES = 64
 
 
 class WindowError(Exception):
-    """A measuring window is not whole: it starts before or ends after the data."""
+    pass
 
 
+# ngspice steps unevenly, so every measurement resamples onto a uniform grid
 def uniform(t, y, start, stop, count):
-    """y interpolated at count evenly spaced times from start (inclusive) to stop (exclusive)."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if t.ndim != 1 or t.shape != y.shape or t.size < 2:
@@ -31,8 +23,8 @@ def uniform(t, y, start, stop, count):
     return grid, np.interp(grid, t, y)
 
 
+# peak amplitude, with the phase against cos(w t) at absolute time
 def phasor(t, y, start, periods, freq=F_LO):
-    """Complex peak amplitude of y at freq over a whole number of periods from start."""
     if periods < 1 or int(periods) != periods:
         raise WindowError("a phasor takes a whole number of periods, one or more")
     periods = int(periods)
@@ -41,8 +33,8 @@ def phasor(t, y, start, periods, freq=F_LO):
     return 2.0 / count * np.sum(values * np.exp(-2j * np.pi * freq * grid))
 
 
+# one-period phasor magnitudes at the period centres
 def envelope(t, y, start, stop, freq=F_LO):
-    """One-period phasor magnitudes from start to stop: (period centres, magnitudes)."""
     periods = int(np.floor((stop - start) * freq + 1e-9))
     if periods < 1:
         raise WindowError("the envelope window is shorter than one period")
@@ -55,15 +47,14 @@ def envelope(t, y, start, stop, freq=F_LO):
 
 
 def rising_edges(t, y, level):
-    """Times where y rises through level, by linear interpolation."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float) - level
     index = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
     return t[index] - y[index] * (t[index + 1] - t[index]) / (y[index + 1] - y[index])
 
 
+# trapezoidal on the simulator's own points
 def mean_between(t, y, start, stop):
-    """Time average of y from start to stop (trapezoidal on the simulator's own points)."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if start < t[0] - 1e-15 or stop > t[-1] + 1e-15 or stop <= start:

@@ -1,30 +1,30 @@
-* calquad: the Calquad 2.44 GHz I/Q modulator IP, analog top level.
-* Bias, two LO buffers (I and Q phases) and the drawn core, with the
-* estimated wire loads between them. The thermometer inputs TI/TQ come from
-* the decoder (rtl/calquad_dec.sv), run in benches through d_cosim.
-* Ports: VDD VSS EN LOIP LOIN LOQP LOQN TI0..TI6 TQ0..TQ6 OUTP OUTN
-* OUTP/OUTN are open-drain current outputs to the balun primary.
+* calquad top level
 .subckt calquad VDD VSS EN LOIP LOIN LOQP LOQN TI0 TI1 TI2 TI3 TI4 TI5 TI6
 + TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 OUTP OUTN
+
+* blocks
 XBIAS VDD VSS EN NBIAS NCAS bias
 XLOBI VDD VSS EN LOIP LOIN LOI_P LOI_N lobuf
 XLOBQ VDD VSS EN LOQP LOQN LOQ_P LOQ_N lobuf
 XCORE VDD VSS TI0 TI1 TI2 TI3 TI4 TI5 TI6 TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6
 + NBIAS NCAS LOI_P LOI_N LOQ_P LOQ_N OUTP OUTN core
-* estimated wire loads between the blocks
-* LO lines, lobuf to quad: about 100 um of metal 2 each (included in the
-* 80 fF a line that the lobuf is sized for)
+
+* estimated wire loads
+* LO lines, about 100 um of metal 2
 CWLIP LOI_P VSS 20f
 CWLIN LOI_N VSS 20f
 CWLQP LOQ_P VSS 20f
 CWLQN LOQ_N VSS 20f
-* bias lines to both tail arrays: about 300 um each
+
+* bias lines, about 300 um
 CWNB NBIAS VSS 40f
 CWNC NCAS VSS 40f
-* outputs to the pads, and the pads themselves (about 150 fF a pad)
+
+* outputs, wire and a 150 fF pad
 CWOP OUTP VSS 160f
 CWON OUTN VSS 160f
-* thermometer lines from the decoder's flip-flops: about 150 um each
+
+* thermometer lines, about 150 um
 CWI0 TI0 VSS 12f
 CWI1 TI1 VSS 12f
 CWI2 TI2 VSS 12f

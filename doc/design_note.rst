@@ -1,80 +1,124 @@
 Calquad design note
 ===================
 
-What Calquad is
----------------
+Calquad is a 2.44 GHz digital-to-RF I/Q modulator IP on SKY130 at 1.8 V for
+the transmitter of a duty-cycled medical wearable radio. Each rail (I and Q)
+is a double-balanced Gilbert quad with no RF transconductor. Its tail is a
+signed 3-bit thermometer current DAC of seven cascoded unit cells, and each
+cell steers its current to the quad's left or right pair as the data decide.
+Code k gives the rail a level of 2k - 7 units, from -7 to +7 in steps of 2.
+The I and Q currents sum in current mode on a shared off-chip 4:1 balun.
 
-Calquad is a 2.44 GHz digital-to-RF I/Q modulator IP on SKY130 at 1.8 V
-(1.62-1.98 V, -20 to 85 C) for the transmitter of a duty-cycled medical
-wearable radio. Each rail (I and Q) is a double-balanced Gilbert quad with no
-RF transconductor: its tail is a signed 3-bit thermometer current DAC whose
-seven cascoded unit cells each steer their current to the quad's left or right
-pair as the data decide, so the rail's level runs from -7 to +7 units in steps
-of 2. I and Q sum in current mode on a shared off-chip 4:1 balun.
-
-Where it comes from
--------------------
+Origin
+------
 
 The combined DAC-mixer is that of "A 90 nm CMOS Low-Power 60 GHz Transceiver
-With Integrated Baseband Circuitry" (Section II, Figs. 2 and 3): a current DAC
+With Integrated Baseband Circuitry" (Section II, Figs. 2 and 3). A current DAC
 acts directly as the tail of the switching quad, so the baseband never exists
 as an analog voltage and no transconductor adds noise, power or distortion.
-What changed for the 2.4 GHz ISM band, with this design's numbers:
+The sections below give what changed for the 2.4 GHz ISM band and for SKY130.
 
-Cascoded tail cells for SKY130's output resistance
-   At 60 GHz in 90 nm a plain current source sufficed for a few codes. Here the
-   quad's common source moves by tens of millivolts with the code and with the
-   LO, and a single SKY130 nfet_01v8 at L = 0.5 has an output conductance of
-   about 80 uS at 285 uA: the unit current would follow the code. Each unit
-   cell stacks a current source (two nfet_01v8 W = 20 L = 0.5 halves, Vdsat
-   0.12-0.17 V), a cascode (nfet_01v8 W = 20 L = 0.15) and an lvt steering pair
-   in triode (W = 16, at most 50 mV across it). The block bench reads an INL of
-   0.003 LSB at typical (schematic, bench/blocks/rail_tb.sp).
+Design choices
+--------------
 
-A lumped balun in place of stacked transformers
-   At 2.44 GHz an on-chip transformer of useful Q would be larger than the
-   whole core; the IP drives an off-chip lumped 4:1 balun (bench fixture
-   bench/fixtures/balun.sp: coupling 0.8, Q = 10 windings, 200 ohm
-   differential at the primary, 50 ohm load). Its .ac run
-   (bench/balun_ac.sp, schematic of the fixture) gives zin = 200.8 - j2.9 ohm
-   and an insertion loss of 0.77 dB.
+Cascoded tail cells
+~~~~~~~~~~~~~~~~~~~
 
-1.8 V supply
-   The stack under each output is output (at VDD, swinging about 0.2 V a
-   side), quad switch, steering switch, cascode and current source. At
-   1.62 V and -20 C (ss_cold) this leaves the quad's common source near
-   0.56 V; the quad switches were widened from the plan's 14 um to 24 um (two
-   12 um halves) because body effect lifts the lvt threshold to 0.69 V there
-   (doc/failures.rst, T1).
+At 60 GHz in 90 nm a plain current source sufficed for a few codes. Here the
+quad's common source moves by tens of millivolts with the code and with the
+LO, and a single nfet_01v8 at L = 0.5 has an output conductance of about
+80 uS at 285 uA, which would let the unit current follow the code. Each unit
+cell therefore stacks a current source, a cascode and an lvt steering pair
+that runs in triode with at most 50 mV across it. The rail bench
+(bench/blocks/rail_tb.sp) reads an end-point INL of 0.003 LSB at tt on the
+schematic.
 
-A power-down path with fast-settling bias
-   The radio sleeps between packets, so the bias must wake in well under the
-   250 ns allowed and sleep under 5 uA. The bias is a beta multiplier that
-   primes a Vgs/R reference; its NBIAS and NCAS legs (at least 53 uA each)
-   drive the 14 tail gates and 14 cascode gates directly; EN low pulls every
-   PMOS gate to VDD and every NMOS gate, the beta multiplier's own included, to
-   VSS, so each wake starts from the same state. The LO buffers park their
-   outputs complementary and clamp their inputs in sleep.
+The cell driver makes before it breaks. Its final inverters have a strong
+pull-up, so the rising steering gate leads the falling one and the two gates
+cross high. Both switches conduct through every change and the cascode's
+drain never collapses.
 
-The blocks
-----------
+Off-chip lumped balun
+~~~~~~~~~~~~~~~~~~~~~
 
-- bias (cells/bias.spice): beta multiplier with start-up injector, Vgs/R
-  reference, cascoded PMOS mirrors, NBIAS from a replica of the unit source
-  held at its Vds by a replica cascode, NCAS from a diode cascode on a
-  res_high_po.
-- lobuf (cells/lobuf.spice): per side, a MIM coupling capacitor, an lvt
-  self-biased inverter with res_high_po feedback, three tapered inverters and
-  a weak cross-coupled pair that keeps the two sides complementary; a small
-  LO activity detector enables a push that sets the rest state (OUTP high,
-  OUTN low) when EN is high and the LO is absent, so one side of each quad
-  always conducts (doc/failures.rst, L9).
-- tail_cell, tail_array (cells/): the unit cell and seven separate instances
-  of it.
-- quad (cells/quad.spice): four lvt switches, each as two W = 12 halves.
-- core, calquad (cells/): the drawn core (both tail arrays and quads) and the
-  top level with the estimated wire loads between the blocks.
-- calquad_dec (rtl/calquad_dec.sv): binary to thermometer, both rails
-  registered on one SCLK edge, asynchronous reset to code 0.
+At 2.44 GHz an on-chip transformer of useful Q would be larger than the whole
+core. The IP drives an off-chip lumped 4:1 balun instead, which presents
+200 ohm differential at the primary and drives the 50 ohm load. The bench
+fixture (bench/fixtures/balun.sp) is a centre-tapped transformer with lossy
+coupled windings and two ideal tuning capacitors. Its values come from a
+least-squares fit that includes the core's estimated output capacitance
+(bench/fixtures/balun_fit.py).
 
-Figures are in the README's table, each with the run that made it.
+Headroom at 1.8 V
+~~~~~~~~~~~~~~~~~
+
+Under each output, which swings about 0.2 V a side below VDD, the stack holds
+a quad switch, a steering switch, the cascode and the current source. At
+1.62 V and -20 C (ss_cold) this leaves the quad's common source near 0.56 V.
+Body effect lifts the lvt threshold to 0.69 V there, and the quad switches
+are 24 um wide (two 12 um halves) to carry the tail current with the gate
+drive that remains (Design failures, T1).
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+The radio sleeps between packets, so the bias must settle quickly after EN
+rises and draw almost no current while EN is low. The bias is a beta
+multiplier that primes a Vgs/R reference. Its NBIAS and NCAS legs carry at
+least 53 uA each and drive the 14 tail gates and 14 cascode gates directly.
+When EN is low, every PMOS gate is pulled to VDD and every NMOS gate, the beta
+multiplier's own included, to VSS, and each wake starts from the same state.
+The LO buffers park their outputs complementary and clamp their inputs in
+sleep.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 64
+
+   * - Block
+     - Source
+     - Contents
+   * - bias
+     - cells/bias.spice
+     - Beta multiplier with a start-up injector, Vgs/R reference and cascoded
+       PMOS mirrors. NBIAS comes from a replica of the unit source, held at
+       its Vds by a replica cascode. NCAS comes from a diode cascode on a
+       res_high_po.
+   * - lobuf
+     - cells/lobuf.spice
+     - Per side, a MIM coupling capacitor, an lvt self-biased inverter with
+       res_high_po feedback and three tapered inverters. A weak cross-coupled
+       pair keeps the two sides complementary. A small LO activity detector
+       enables a push that sets the rest state (OUTP high, OUTN low) when EN
+       is high and the LO is absent, so one side of each quad always conducts
+       (Design failures, L9).
+   * - tail_cell
+     - cells/tail_cell.spice
+     - Unit current source, cascode, lvt steering pair and its driver.
+   * - tail_array
+     - cells/tail_array.spice
+     - Seven separate tail_cell instances for one rail.
+   * - quad
+     - cells/quad.spice
+     - Four lvt switches, each drawn as two halves.
+   * - core
+     - cells/core.spice
+     - The drawn core, which contains both tail arrays and both quads.
+   * - calquad
+     - cells/calquad.spice
+     - The top level, with the estimated wire loads between the blocks.
+   * - calquad_dec
+     - rtl/calquad_dec.sv
+     - Binary to thermometer decoder for both rails.
+
+The decoder sets thermometer line T[j] of a rail when the rail's code is
+greater than j, and T[j] high steers tail cell j to the quad's left pair.
+Both rails are registered on the same SCLK rising edge, so all 14 tail cells
+switch together. RST_N is asynchronous and active low. It sets both rails to
+code 0, with every line low and every cell steered right (level -7).
+
+The measured figures are in the results table of the README, each with the
+run that made it.

@@ -1,13 +1,11 @@
-// Calquad decoder as ngspice's d_cosim sees it (Verilator route, ngspice
-// vlnggen): one input vector and one output vector, since vlnggen orders
-// separate ports its own way. First listed bench node = most significant bit.
-//   IN  = {SCLK, RST_N, DI[2:0], DQ[2:0]}
-//   OUT = {TI[6:0], TQ[6:0]}
+// calquad decoder for d_cosim
+// ports are packed into one vector each because vlnggen orders separate ports its own way
 `timescale 1ns / 1ps
 module calquad_dec_cosim (
     input  logic [7:0]  IN,
     output logic [13:0] OUT
 );
+  // the first bench node is the most significant bit
   calquad_dec u_dec (
       .SCLK (IN[7]),
       .RST_N(IN[6]),

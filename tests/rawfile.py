@@ -1,4 +1,3 @@
-"""Writes small ngspice-style raw files for the tests (binary or ASCII)."""
 import numpy as np
 
 

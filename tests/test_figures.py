@@ -1,6 +1,3 @@
-"""The specification's figures on cases with known answers, and the design
-review's cases R5 (slow-tail envelope), R6 (a line off its rail), R7 (a window
-across a code change) and R8 (a bent code table)."""
 import math
 
 import numpy as np
@@ -18,7 +15,7 @@ def ideal(codes, gain=0.01, turn=0.0):
 
 
 def test_dbm_of_a_known_sine():
-    # 0.2 V peak across 50 ohm is 0.4 mW, -3.98 dBm; an RMS reading would be 3 dB off.
+    # 0.2 V peak across 50 ohm is 0.4 mW, so an rms reading would be 3 dB off
     assert figures.dbm(0.2) == pytest.approx(10 * math.log10(0.4), abs=1e-9)
     with pytest.raises(FigureError):
         figures.dbm(0)
@@ -30,7 +27,7 @@ def test_symbol_errors_clean_and_rotated():
 
 
 def test_symbol_errors_swapped_rail_shows():
-    """I and Q swapped is a mirror, which no rotation undoes: 4 of 8 off."""
+    # a swap of I and Q is a mirror, which no rotation undoes
     swapped = [figures.ideal_point(c).imag + 1j * figures.ideal_point(c).real for c in QPSK]
     assert figures.symbol_errors(swapped, QPSK, 1e-3) >= 4
 
@@ -52,36 +49,34 @@ def envelope_of(shape, t_en=50e-9, span=300e-9):
 
 
 def test_wake_clean_step_known_time():
-    centres, env = envelope_of(lambda t: np.where(t < 100e-9, 0.0, 1.0))
-    assert figures.wake_time(centres, env, 50e-9, 1.0) * 1e9 == pytest.approx(100, abs=0.5)
+    centres, envelope = envelope_of(lambda t: np.where(t < 100e-9, 0.0, 1.0))
+    assert figures.wake_time(centres, envelope, 50e-9, 1.0) * 1e9 == pytest.approx(100, abs=0.5)
 
 
 def test_wake_rising_and_falling_edge():
-    """An envelope that rises to 1 or falls to 1 from above (an overshoot)."""
     rise = envelope_of(lambda t: 1 - np.exp(-t / 20e-9))
     fall = envelope_of(lambda t: 1 + 2 * np.exp(-t / 20e-9))
-    # 1 dB low is 0.891: t = 20 ns ln(1/0.109); 1 dB high is 1.122: t = 20 ns ln(2/0.122)
+    # 1 dB low is 0.891 and 1 dB high is 1.122
     assert figures.wake_time(*rise, 50e-9, 1.0) * 1e9 == pytest.approx(20 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=0.5)
     assert figures.wake_time(*fall, 50e-9, 1.0) * 1e9 == pytest.approx(20 * math.log(2 / (10 ** (1 / 20) - 1)), abs=0.5)
 
 
 def test_wake_slow_tail_reads_300_or_more():
-    """R5: 6 dB exp(-t/300 ns) is within 1 dB only at 537 ns: the figure is 300 ns or more."""
-    centres, env = envelope_of(lambda t: 10 ** (-6 * np.exp(-t / 300e-9) / 20))
-    assert figures.wake_time(centres, env, 50e-9, 1.0) * 1e9 >= 300
+    # design review R5, within 1 dB only at 537 ns
+    centres, envelope = envelope_of(lambda t: 10 ** (-6 * np.exp(-t / 300e-9) / 20))
+    assert figures.wake_time(centres, envelope, 50e-9, 1.0) * 1e9 >= 300
 
 
 def test_wake_against_a_settled_final():
-    """A second review's case: 1.6 dB exp(-t/1 us) after a fast start. Against
-    the true final value the envelope is still over 1 dB low at 250 ns."""
-    centres, env = envelope_of(lambda t: np.where(t < 30e-9, 0.0, 10 ** (-1.6 * np.exp(-t / 1e-6) / 20)))
-    assert figures.wake_time(centres, env, 50e-9, 1.0) * 1e9 > 250
+    # design review S2, still over 1 dB low at 250 ns against the true final
+    centres, envelope = envelope_of(lambda t: np.where(t < 30e-9, 0.0, 10 ** (-1.6 * np.exp(-t / 1e-6) / 20)))
+    assert figures.wake_time(centres, envelope, 50e-9, 1.0) * 1e9 > 250
 
 
 def test_wake_window_must_be_whole():
-    centres, env = envelope_of(lambda t: np.ones_like(t), span=100e-9)
+    centres, envelope = envelope_of(lambda t: np.ones_like(t), span=100e-9)
     with pytest.raises(WindowError):
-        figures.wake_time(centres, env, 50e-9, 1.0)
+        figures.wake_time(centres, envelope, 50e-9, 1.0)
 
 
 def lines_case(change_at):
@@ -96,7 +91,7 @@ def test_lines_at_rails_pass():
 
 
 def test_line_off_rail_fails():
-    """R6: a line held at mid-rail (an unknown decoder output) fails the run."""
+    # design review R6, an unknown decoder output at mid-rail
     t, lines = lines_case(20e-9)
     lines["v(ti1)"] = np.full_like(t, 0.9)
     with pytest.raises(WindowError):
@@ -104,7 +99,7 @@ def test_line_off_rail_fails():
 
 
 def test_window_across_a_code_change_fails():
-    """R7: a window shifted across the code change is flagged."""
+    # design review R7
     t, lines = lines_case(45e-9)
     with pytest.raises(WindowError):
         figures.check_lines(t, lines, [(30e-9, 60e-9)], 1.8)
@@ -112,7 +107,7 @@ def test_window_across_a_code_change_fails():
 
 def bent_table(bend, rail_step=1.0):
     s = np.array([k + (bend if k == 3 else 0.0) for k in range(8)], dtype=complex) * rail_step
-    return s + 5.0 + 5.0j  # the other rail's constant cancels
+    return s + 5.0 + 5.0j  # the other rail cancels
 
 
 def test_inl_straight_and_bent():
@@ -132,7 +127,7 @@ def test_inl_am_pm_goes_to_quadrature():
 
 
 def test_inl_worst_rail_in_both_orders():
-    """R8: the worse rail is picked whichever rail it is."""
+    # design review R8
     a, _ = figures.inl(bent_table(0.1))
     b, _ = figures.inl(bent_table(-0.25))
     assert figures.worst_abs(a, b) == pytest.approx(0.25)
@@ -156,7 +151,7 @@ def test_phase_error_sign():
 
 
 def test_feedthrough_known():
-    # carrier 0.1 against state magnitudes of sqrt(2): 20 log10(0.1 / sqrt 2) with a small spread
+    # carrier against state magnitudes of sqrt(2), with a small spread
     value = figures.feedthrough_dbc(*four_states(carrier=0.01))
     assert value == pytest.approx(20 * math.log10(0.01 / math.sqrt(2)), abs=0.05)
     assert figures.feedthrough_dbc(*four_states()) < -200
@@ -185,7 +180,6 @@ def test_ripple_pct():
 
 
 def test_symbol_errors_q_rail_turned_180():
-    """Fault F2 (Q LO lines crossed): the Q rail's sign flips, a mirror of the
-    constellation that no common rotation undoes."""
+    # fault F2, Q LO lines crossed, mirrors the constellation
     flipped = [np.conj(s) for s in ideal(QPSK)]
     assert figures.symbol_errors(flipped, QPSK, 1e-3) >= 4

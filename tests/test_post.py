@@ -1,5 +1,3 @@
-"""The tx and match post scripts on synthetic raw files with known answers:
-worst-case picks in both orders, and inputs that must fail the run."""
 import math
 import os
 
@@ -7,21 +5,21 @@ import numpy as np
 import pytest
 
 from calquad import figures, post
+from calquad.signal import F_LO
 from rawfile import write
 
-F = 2.44e9
 VDD = 1.8
 QPSK = post.QPSK
 
 
+# codes change 0.2 ns after each capture edge
 def code_at(t, captures, codes, before=(0, 0), after=(0, 0)):
-    """The (i, q) code in force at each time, changing 0.2 ns after each capture edge."""
     index = np.searchsorted(np.asarray(captures) + 0.2e-9, t, side="right") - 1
     table = np.array([before] + list(codes) + [after])
     return table[np.clip(index + 1, 0, len(table) - 1)]
 
 
-def therm(codes_1d):
+def thermometer(codes_1d):
     return {j: np.where(codes_1d > j, VDD, 0.0) for j in range(7)}
 
 
@@ -38,26 +36,26 @@ def tx_files(folder, gains=None, tau=(20e-9, 20e-9), step=4e-12, final_gain=1.0,
         gain[(t >= captures[k] + 0.2e-9) & (t < captures[k] + 50.2e-9)] = gains[k]
     wake = np.where(t < en_up, 0.0, 1 - np.exp(-(t - en_up) / tau[0]))
     wake = np.where(t >= en_down, np.where(t < en_again, 0.0, 1 - np.exp(-(t - en_again) / tau[1])), wake)
-    load = np.real(unit * final_gain * gain * wake * point * np.exp(2j * np.pi * F * t))
+    load = np.real(unit * final_gain * gain * wake * point * np.exp(2j * np.pi * F_LO * t))
     clock = np.where((t % 50e-9) < 25e-9, VDD, 0.0)
     clock[t < 49e-9] = 0.0
     enable = np.where(((t > en_up) & (t < en_down)) | (t > en_again), VDD, 0.0)
     lines = {}
     for rail, column in (("i", 0), ("q", 1)):
-        for j, line in therm(codes[:, column]).items():
+        for j, line in thermometer(codes[:, column]).items():
             lines[f"v(t{rail}{j})"] = line
     if line_fault:
         lines["v(tq3)"] = np.where((t > 500e-9) & (t < 520e-9), VDD / 2, lines["v(tq3)"])
-    phase = (t * F) % 1
+    phase = (t * F_LO) % 1
     lo_p = np.where(phase < 0.5, 1.75, 0.05)
-    vectors = {"time": t, "v(load)": load, "v(lo_ref)": 0.4 * np.sin(2 * np.pi * F * t), "v(sclk)": clock, "v(en)": enable,
+    vectors = {"time": t, "v(load)": load, "v(lo_ref)": 0.4 * np.sin(2 * np.pi * F_LO * t), "v(sclk)": clock, "v(en)": enable,
                "v(vdd)": np.full_like(t, VDD), "i(vdd)": np.full_like(t, -10e-3), **lines,
                "v(xdut.loi_p)": lo_p, "v(xdut.loi_n)": 1.8 - lo_p, "v(xdut.loq_p)": lo_p, "v(xdut.loq_n)": 1.8 - lo_p}
     write(os.path.join(folder, "tx.raw"), vectors)
-    tr = np.arange(0, 90e-9, step)
+    t_ref = np.arange(0, 90e-9, step)
     write(os.path.join(folder, "tx_ref.raw"), {
-        "time": tr, "v(lo_ref)": 0.4 * np.sin(2 * np.pi * F * tr),
-        "v(load)": np.real(unit * (-7 - 7j) * np.exp(2j * np.pi * F * tr))})
+        "time": t_ref, "v(lo_ref)": 0.4 * np.sin(2 * np.pi * F_LO * t_ref),
+        "v(load)": np.real(unit * (-7 - 7j) * np.exp(2j * np.pi * F_LO * t_ref))})
     return unit
 
 
@@ -90,7 +88,7 @@ def test_tx_worse_wake_either_order(tmp_path, tau):
 
 
 def test_tx_final_from_settled_run(tmp_path):
-    """The burst never reaches the settled run's envelope: wake reads 300."""
+    # the burst never reaches the settled envelope
     tx_files(tmp_path, final_gain=10 ** (-1.5 / 20))
     assert post.tx(tmp_path)["wake_ns"] >= 300
 
@@ -132,19 +130,18 @@ MATCH_CODES = [(k, 7) for k in range(8)] + [(7, k) for k in range(8)] + [(0, 0)]
 
 
 def match_file(folder, table_i, table_q, carrier=0.0, step=5e-12):
-    """A match run whose rail phasors are table_i[k] and table_q[k] (complex, volts)."""
     t = np.arange(0, 222e-9, step)
     captures = [50e-9 + 10e-9 * k for k in range(17)]
     codes = code_at(t, captures, MATCH_CODES, before=(0, 7), after=(0, 0))
     s = np.asarray(table_i)[codes[:, 0]] + np.asarray(table_q)[codes[:, 1]] + carrier
-    load = np.real(s * np.exp(2j * np.pi * F * t))
+    load = np.real(s * np.exp(2j * np.pi * F_LO * t))
     clock = np.where((t % 10e-9) < 5e-9, VDD, 0.0)
     clock[t < 9e-9] = 0.0
     lines = {}
     for rail, column in (("i", 0), ("q", 1)):
-        for j, line in therm(codes[:, column]).items():
+        for j, line in thermometer(codes[:, column]).items():
             lines[f"v(t{rail}{j})"] = line
-    write(os.path.join(folder, "match.raw"), {"time": t, "v(load)": load, "v(lo_ref)": np.cos(2 * np.pi * F * t),
+    write(os.path.join(folder, "match.raw"), {"time": t, "v(load)": load, "v(lo_ref)": np.cos(2 * np.pi * F_LO * t),
                                               "v(sclk)": clock, "v(vdd)": np.full_like(t, VDD), **lines})
 
 

@@ -1,5 +1,3 @@
-"""The startup and sleep post scripts: worst picks in both orders, and broken
-inputs that must fail."""
 import os
 
 import numpy as np
@@ -10,7 +8,6 @@ from rawfile import write
 
 
 def startup_file(folder, tails, ripple=None, inject=(0.0, 0.0, 0.0), drop=None):
-    """Four raw files, one a start (a)-(d), each ending with its tail current."""
     stops = {"a": 11e-6, "b": 4e-6, "c": 2e-6, "d": 4e-6}
     injects = dict(zip("abd", inject)) | {"c": 0.0}
     for case, level in zip("abcd", tails):

@@ -1,10 +1,12 @@
-"""The raw reader: reads what ngspice writes, refuses anything else."""
 import os
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
 from calquad import raw
+from rawfile import write
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -32,7 +34,6 @@ def test_missing_vector_raises():
 
 
 def test_non_finite_value_raises(tmp_path):
-    from rawfile import write
     t = np.linspace(0, 1e-9, 5)
     write(tmp_path / "nan.raw", {"time": t, "v(a)": [0, 1, np.nan, 1, 0]})
     with pytest.raises(raw.RawError):
@@ -40,9 +41,6 @@ def test_non_finite_value_raises(tmp_path):
 
 
 def test_reads_ngspice_output(tmp_path):
-    """A file that ngspice itself wrote, both formats, where ngspice is installed."""
-    import shutil
-    import subprocess
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not installed")
     deck = tmp_path / "t.sp"

@@ -1,17 +1,15 @@
-"""Phasors and envelopes on tones with known answers."""
 import numpy as np
 import pytest
 
 from calquad import signal
-
-F = signal.F_LO
+from calquad.signal import F_LO
 
 
 def tone(amplitude, phase, stop=20e-9, step=2e-12, jitter=False):
     t = np.arange(0, stop, step)
     if jitter:  # uneven steps, as ngspice takes them
         t = np.sort(np.concatenate((t, t[:-1] + step * np.random.default_rng(1).random(t.size - 1))))
-    return t, amplitude * np.cos(2 * np.pi * F * t + phase)
+    return t, amplitude * np.cos(2 * np.pi * F_LO * t + phase)
 
 
 @pytest.mark.parametrize("jitter", [False, True])
@@ -23,9 +21,9 @@ def test_phasor_amplitude_and_phase(jitter):
 
 
 def test_phase_sign():
-    """A sine lags a cosine by 90 degrees: its phasor angle is -90."""
+    # a sine lags a cosine by 90 degrees
     t = np.arange(0, 10e-9, 2e-12)
-    a = signal.phasor(t, np.sin(2 * np.pi * F * t), 0, 10)
+    a = signal.phasor(t, np.sin(2 * np.pi * F_LO * t), 0, 10)
     assert np.degrees(np.angle(a)) == pytest.approx(-90, abs=0.1)
 
 
@@ -53,10 +51,10 @@ def test_window_outside_raises():
 
 def test_envelope_follows_a_step():
     t = np.arange(0, 40e-9, 2e-12)
-    y = np.where(t > 20e-9, 0.4, 0.1) * np.cos(2 * np.pi * F * t)
-    centres, mags = signal.envelope(t, y, 0, 40e-9)
-    assert mags[centres < 19e-9] == pytest.approx(0.1, rel=1e-3)
-    assert mags[centres > 21e-9] == pytest.approx(0.4, rel=1e-3)
+    y = np.where(t > 20e-9, 0.4, 0.1) * np.cos(2 * np.pi * F_LO * t)
+    centres, magnitudes = signal.envelope(t, y, 0, 40e-9)
+    assert magnitudes[centres < 19e-9] == pytest.approx(0.1, rel=1e-3)
+    assert magnitudes[centres > 21e-9] == pytest.approx(0.4, rel=1e-3)
 
 
 def test_rising_edges():

@@ -1,7 +1,10 @@
-* Calquad bench part: the load. The balun fixture (bench/fixtures/balun.sp)
-* with its centre tap on the bench's one VDD node through the ammeter VCT (0 V,
-* a current probe), and the 50 ohm load on node load.
+* calquad load bench part
+* balun
 .include ../fixtures/balun.sp
 XBAL outp outn vct load balun
+
+* centre-tap ammeter
 VCT vdd vct 0
+
+* load
 RLOAD load 0 50

@@ -1,6 +1,3 @@
-"""Generator of the raw-file cases in this folder (run from the project root:
-python tests/cases/make_cases.py). Each case is a small file that the raw
-reader must read, or must refuse."""
 import os
 import sys
 
@@ -10,10 +7,14 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import rawfile  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+
+# readable
 t = np.linspace(0, 1e-9, 11)
 good = {"time": t, "v(a)": np.sin(2 * np.pi * 1e9 * t), "v(b)": 0.5 + 0 * t}
 rawfile.write(os.path.join(HERE, "tone_ascii.raw"), good, binary=False)
 rawfile.write(os.path.join(HERE, "tone_binary.raw"), good, binary=True)
+
+# refused
 blob = open(os.path.join(HERE, "tone_binary.raw"), "rb").read()
 open(os.path.join(HERE, "truncated.raw"), "wb").write(blob[:-12])
 text = open(os.path.join(HERE, "tone_ascii.raw")).read()
