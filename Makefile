@@ -1,11 +1,11 @@
-# Calquad: build, test and sign-off entry points.
-#   make sim     tx at typical (one bench, one corner), with its plots
-#   make check   what CI runs: RTL, pytest, the sign-off run, the pending list
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON  ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/calquad.toml
+SOURCE  ?= schematic
 
 .PHONY: all rtl venv test sim plots check signoff balun blocks pending clean step-check
 
@@ -27,7 +27,7 @@ build/rtl/calquad_dec_cosim.so: rtl/calquad_dec.sv rtl/calquad_dec_cosim.sv
 	cp rtl/calquad_dec.sv build/rtl/vl/calquad_dec.v
 	cd build/rtl/vl && ngspice vlnggen -- -sv --top-module calquad_dec_cosim calquad_dec_cosim.v calquad_dec.v > vlnggen.log 2>&1
 	test -f build/rtl/vl/calquad_dec_cosim.so
-	cp build/rtl/vl/calquad_dec_cosim.so $@
+	cp build/rtl/vl/calquad_dec_cosim.so $@.new && mv $@.new $@
 
 venv: $(VENV)/.done
 
@@ -45,7 +45,7 @@ sim: rtl venv
 	$(MAKE) plots
 
 plots: venv
-	$(PY) -m calquad.plots build/signoff/calquad.sim.tx/spec/tx/tt doc/plots
+	$(PY) -m calquad.plots build/signoff/calquad.sim.tx/spec/tx/tt doc/plots "make sim, tt, $(SOURCE)"
 
 # Model headers for the block benches' hand runs (bench/corner_header.py).
 build/corners/%.spice: bench/corner_header.py
@@ -69,13 +69,18 @@ blocks: build/corners/tt.spice
 
 # The fixture alone: zin and insertion loss of the balun at 2.44 GHz.
 balun:
-	cd bench && ngspice -b balun_ac.sp | grep ' = '
+	ngspice -b bench/balun_ac.sp | grep ' = '
 
-# The match bench's 10 ns code step against 50 ns steps, at typical: the
-# seventeen phasors of each run, and their largest difference.
+# The coarse step and short timelines against the fine ones, at typical: tx and
+# rewake rerun at a 10 ps step (tx with its longer reference run), match
+# against 50 ns code steps at 10 ps.
+STEPRUN := build/signoff/calquad.sim.tx+rewake+match+match50/spec
 step-check: rtl venv
-	$(SIGNOFF) sim $(CONFIG) match match50 --corner tt --samples 0 | tee build/step-check.log
-	$(PY) -m calquad.stepcheck build/signoff/calquad.sim.match+match50/spec/match/tt/post.log build/signoff/calquad.sim.match+match50/spec/match50/tt/post.log
+	mkdir -p build/step-check
+	$(SIGNOFF) sim $(CONFIG) tx rewake match match50 --corner tt --samples 0 | tee build/step-check.log
+	$(PY) -m calquad.stepcheck match $(STEPRUN)/match/tt/post.log $(STEPRUN)/match50/tt/post.log | tee -a build/step-check.log
+	$(PY) -m calquad.stepcheck rerun tx $(STEPRUN)/tx/tt build/step-check/tx | tee -a build/step-check.log
+	$(PY) -m calquad.stepcheck rerun rewake $(STEPRUN)/rewake/tt build/step-check/rewake | tee -a build/step-check.log
 
 signoff: rtl venv
 	$(SIGNOFF) run $(CONFIG)

@@ -1,13 +1,4 @@
-* Calquad match bench: code sweep of both rails for INL, I/Q gain imbalance
-* and carrier feedthrough (run over fixed-seed mismatch samples at typical)
-*
-* The whole circuit as in tx. EN is high from the operating point; reset low
-* from 0 to 5 ns; SCLK 100 MHz rising at multiples of 10 ns, data launched on
-* the falling edges. After 50 ns to settle, 17 codes are captured at 50, 60,
-* ..., 210 ns: I = 0..7 with Q = 7, then Q = 0..7 with I = 7, then (0,0). Each
-* phasor is taken over the last 10 LO periods before the next capture edge.
-* calquad/post.py (match) reads match.raw and prints the figures; it fails the
-* run when the first full-code phasor is under 10 mV (the bias did not start).
+* calquad match testbench
 .include ../cells/tail_array.spice
 .include ../cells/core.spice
 .include ../cells/calquad.spice
@@ -15,32 +6,39 @@
 .include common/load.sp
 .include common/decoder.sp
 
+* dut
 VDD vdd 0 {vdd}
 XDUT vdd 0 en loip loin loqp loqn ci0 ci1 ci2 ci3 ci4 ci5 ci6
 + cq0 cq1 cq2 cq3 cq4 cq5 cq6 outp outn calquad
+
+* sources
 VEN en_s 0 {vdd}
 REN en_s en 50
 VRST rst_s 0 pwl(0 0 4.5n 0 5.5n {vdd})
 RRST rst_s rst_n 50
-VCLK clk_s 0 pulse(0 {vdd} 9.5n 1n 1n 4n 10n)
+* clock and data, written by bench/match_codes.py 8 16
+VCLK clk_s 0 pulse(0 {vdd} 7.5n 1n 1n 3n 8n)
 RCLK clk_s sclk 50
-* data bits (code of step m launched at 45 + 10 m ns)
-VDI2 di2_s 0 pwl(0 {vdd*0} 84.5n {vdd*0} 85.5n {vdd*1} 204.5n {vdd*1} 205.5n {vdd*0})
+VDI2 di2_s 0 pwl(0 {vdd*0} 43.5n {vdd*0} 44.5n {vdd*1} 139.5n {vdd*1} 140.5n {vdd*0})
 RDI2 di2_s di2 50
-VDI1 di1_s 0 pwl(0 {vdd*0} 64.5n {vdd*0} 65.5n {vdd*1} 84.5n {vdd*1} 85.5n {vdd*0} 104.5n {vdd*0} 105.5n {vdd*1} 204.5n {vdd*1} 205.5n {vdd*0})
+VDI1 di1_s 0 pwl(0 {vdd*0} 27.5n {vdd*0} 28.5n {vdd*1} 43.5n {vdd*1} 44.5n {vdd*0} 59.5n {vdd*0} 60.5n {vdd*1} 139.5n {vdd*1} 140.5n {vdd*0})
 RDI1 di1_s di1 50
-VDI0 di0_s 0 pwl(0 {vdd*0} 54.5n {vdd*0} 55.5n {vdd*1} 64.5n {vdd*1} 65.5n {vdd*0} 74.5n {vdd*0} 75.5n {vdd*1} 84.5n {vdd*1} 85.5n {vdd*0} 94.5n {vdd*0} 95.5n {vdd*1} 104.5n {vdd*1} 105.5n {vdd*0} 114.5n {vdd*0} 115.5n {vdd*1} 204.5n {vdd*1} 205.5n {vdd*0})
+VDI0 di0_s 0 pwl(0 {vdd*0} 19.5n {vdd*0} 20.5n {vdd*1} 27.5n {vdd*1} 28.5n {vdd*0} 35.5n {vdd*0} 36.5n {vdd*1} 43.5n {vdd*1} 44.5n {vdd*0} 51.5n {vdd*0} 52.5n {vdd*1} 59.5n {vdd*1} 60.5n {vdd*0} 67.5n {vdd*0} 68.5n {vdd*1} 139.5n {vdd*1} 140.5n {vdd*0})
 RDI0 di0_s di0 50
-VDQ2 dq2_s 0 pwl(0 {vdd*1} 124.5n {vdd*1} 125.5n {vdd*0} 164.5n {vdd*0} 165.5n {vdd*1} 204.5n {vdd*1} 205.5n {vdd*0})
+VDQ2 dq2_s 0 pwl(0 {vdd*1} 75.5n {vdd*1} 76.5n {vdd*0} 107.5n {vdd*0} 108.5n {vdd*1} 139.5n {vdd*1} 140.5n {vdd*0})
 RDQ2 dq2_s dq2 50
-VDQ1 dq1_s 0 pwl(0 {vdd*1} 124.5n {vdd*1} 125.5n {vdd*0} 144.5n {vdd*0} 145.5n {vdd*1} 164.5n {vdd*1} 165.5n {vdd*0} 184.5n {vdd*0} 185.5n {vdd*1} 204.5n {vdd*1} 205.5n {vdd*0})
+VDQ1 dq1_s 0 pwl(0 {vdd*1} 75.5n {vdd*1} 76.5n {vdd*0} 91.5n {vdd*0} 92.5n {vdd*1} 107.5n {vdd*1} 108.5n {vdd*0} 123.5n {vdd*0} 124.5n {vdd*1} 139.5n {vdd*1} 140.5n {vdd*0})
 RDQ1 dq1_s dq1 50
-VDQ0 dq0_s 0 pwl(0 {vdd*1} 124.5n {vdd*1} 125.5n {vdd*0} 134.5n {vdd*0} 135.5n {vdd*1} 144.5n {vdd*1} 145.5n {vdd*0} 154.5n {vdd*0} 155.5n {vdd*1} 164.5n {vdd*1} 165.5n {vdd*0} 174.5n {vdd*0} 175.5n {vdd*1} 184.5n {vdd*1} 185.5n {vdd*0} 194.5n {vdd*0} 195.5n {vdd*1} 204.5n {vdd*1} 205.5n {vdd*0})
+VDQ0 dq0_s 0 pwl(0 {vdd*1} 75.5n {vdd*1} 76.5n {vdd*0} 83.5n {vdd*0} 84.5n {vdd*1} 91.5n {vdd*1} 92.5n {vdd*0} 99.5n {vdd*0} 100.5n {vdd*1} 107.5n {vdd*1} 108.5n {vdd*0} 115.5n {vdd*0} 116.5n {vdd*1} 123.5n {vdd*1} 124.5n {vdd*0} 131.5n {vdd*0} 132.5n {vdd*1} 139.5n {vdd*1} 140.5n {vdd*0})
 RDQ0 dq0_s dq0 50
+
+* a 15 ps step and reltol 3e-3 hold the figures of 10 ps and 1e-3 (make step-check)
+.option reltol=3e-3
 
 .control
 save time v(load) v(lo_ref) v(sclk) v(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
-tran 2p 222n 0 10p
+tran 2p 154n 0 15p
 write match.raw time v(load) v(lo_ref) v(sclk) v(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
+rusage totalcputime
 .endc
 .end

@@ -1,14 +1,4 @@
-* Calquad match bench with 50 ns code steps: the check of the match bench's
-* 10 ns step (the same 17 codes, SCLK 20 MHz; its phasors must agree with the
-* 10 ns run's to 0.05 dB). Run by `make step-check`; no row uses it.
-*
-* The whole circuit as in tx. EN is high from the operating point; reset low
-* from 0 to 5 ns; SCLK 20 MHz rising at multiples of 50 ns, data launched on
-* the falling edges. After 50 ns to settle, 17 codes are captured at 50, 100,
-* ..., 850 ns: I = 0..7 with Q = 7, then Q = 0..7 with I = 7, then (0,0). Each
-* phasor is taken over the last 10 LO periods before the next capture edge.
-* calquad/post.py (match) reads match.raw and prints the figures; it fails the
-* run when the first full-code phasor is under 10 mV (the bias did not start).
+* calquad match testbench with 50 ns code steps
 .include ../cells/tail_array.spice
 .include ../cells/core.spice
 .include ../cells/calquad.spice
@@ -25,7 +15,7 @@ VRST rst_s 0 pwl(0 0 4.5n 0 5.5n {vdd})
 RRST rst_s rst_n 50
 VCLK clk_s 0 pulse(0 {vdd} 49.5n 1n 1n 24n 50n)
 RCLK clk_s sclk 50
-* data bits (code of step m launched at 25 + 50 m ns; written by a short script)
+* data, written by bench/match_codes.py 50 50
 VDI2 di2_s 0 pwl(0 {vdd*0} 224.5n {vdd*0} 225.5n {vdd*1} 824.5n {vdd*1} 825.5n {vdd*0})
 RDI2 di2_s di2 50
 VDI1 di1_s 0 pwl(0 {vdd*0} 124.5n {vdd*0} 125.5n {vdd*1} 224.5n {vdd*1} 225.5n {vdd*0} 324.5n {vdd*0} 325.5n {vdd*1} 824.5n {vdd*1} 825.5n {vdd*0})
@@ -43,5 +33,6 @@ RDQ0 dq0_s dq0 50
 save time v(load) v(lo_ref) v(sclk) v(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
 tran 2p 902n 0 10p
 write match.raw time v(load) v(lo_ref) v(sclk) v(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
+rusage totalcputime
 .endc
 .end

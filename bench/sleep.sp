@@ -1,11 +1,4 @@
-* Calquad sleep bench: supply current with EN low and the LO static
-*
-* The whole circuit as in tx, at the fast and hot corner. VDD ramps from 0 in
-* 100 ns with EN low, the LO sources at rest, reset held low (the decoder's
-* registers at code (0,0), so no undefined level reaches the cell drivers),
-* SCLK and data static. After 1 us, the mean VDD current over the last 200 ns
-* is the sleep current (from a transient, never an operating point).
-* calquad/post.py (sleep) reads sleep.raw.
+* calquad sleep testbench
 .include ../cells/tail_array.spice
 .include ../cells/core.spice
 .include ../cells/calquad.spice
@@ -35,5 +28,6 @@ RDQ0 di_s dq0 50
 save time v(vdd) i(vdd)
 tran 100p 1000n 0 1n
 write sleep.raw time v(vdd) i(vdd)
+rusage totalcputime
 .endc
 .end

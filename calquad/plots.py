@@ -13,10 +13,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m calquad.plots RUN_FOLDER OUT_FOLDER", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python -m calquad.plots RUN_FOLDER OUT_FOLDER SOURCE", file=sys.stderr)
         return 2
-    folder, out = argv
+    folder, out, source = argv
     plot = raw.read_one(os.path.join(folder, "tx.raw"))
     t = plot.time
     vdd = float(np.median(plot["v(vdd)"]))
@@ -28,7 +28,7 @@ def main(argv=None):
     ax.plot(t * 1e9, plot["v(en)"] / vdd * envelope.max() * 1e3 * 1.05, lw=0.8, ls="--", label="EN (scaled)")
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("mV peak at 50 ohm")
-    ax.set_title("Calquad tx bench at tt, schematic (transistors): wake, 8 QPSK symbols, re-wake", fontsize=9)
+    ax.set_title(f"tx bench, wake and 8 QPSK symbols ({source})", fontsize=9)
     ax.legend(fontsize=7, loc="upper right")
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -53,7 +53,7 @@ def main(argv=None):
     ax.set_aspect("equal")
     ax.set_xlabel("Re (mV)")
     ax.set_ylabel("Im (mV)")
-    ax.set_title("QPSK symbols at the load, tt, schematic", fontsize=8)
+    ax.set_title(f"QPSK symbols at the load ({source})", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "tx_constellation.png"))
     plt.close(fig)

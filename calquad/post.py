@@ -1,12 +1,4 @@
-"""Post scripts of the whole-circuit benches: python -m calquad.post BENCH [FOLDER]
-
-Reads the raw files that the bench deck wrote in FOLDER (default
-$SIGNOFF_DIR), prints each figure as 'name = value' and exits non-zero, with
-the reason on stderr, when an input is missing or garbled, a window is not
-whole, a thermometer line is off its rail inside a window, or the envelope is
-not final. The timelines are the plan's; the deck and this file state the same
-ones, and the post finds every edge in the waveforms themselves.
-"""
+"""Post scripts of the whole-circuit testbenches: python -m calquad.post BENCH [FOLDER]"""
 import math
 import os
 import sys
@@ -21,6 +13,9 @@ PERIOD = 1.0 / F_LO
 QPSK = [(7, 7), (0, 7), (0, 0), (7, 0), (0, 0), (7, 7), (7, 0), (0, 7)]
 LINES = [f"v(t{rail}{j})" for rail in "iq" for j in range(7)]
 FLOOR_V = 0.010  # a full-code phasor under 10 mV at the load: the circuit did not start
+SYMBOL_PERIODS = 73
+WAKE_SPAN = 300e-9
+SETTLE = 15e-9
 
 
 class PostError(Exception):
@@ -37,7 +32,6 @@ def _edges(plot, name, vdd):
 
 
 def _phase_ref(plot, start, periods):
-    """Unit phasor of the LOIP source over the same window."""
     ref = signal.phasor(plot.time, plot["v(lo_ref)"], start, periods)
     if abs(ref) < 1e-3:
         raise FigureError("the LOIP source is not running in the window")
@@ -45,7 +39,6 @@ def _phase_ref(plot, start, periods):
 
 
 def load_phasor(plot, start, periods):
-    """Load-voltage phasor measured against the LOIP source phase."""
     return signal.phasor(plot.time, plot["v(load)"], start, periods) / _phase_ref(plot, start, periods)
 
 
@@ -56,35 +49,32 @@ def tx(folder):
     t = main.time
     en_edges = _edges(main, "v(en)", vdd)
     clk = _edges(main, "v(sclk)", vdd)
-    if en_edges.size != 2:
-        raise PostError(f"tx: {en_edges.size} enable edges where the timeline has two (wake, re-wake)")
+    if en_edges.size != 1:
+        raise PostError(f"tx: {en_edges.size} enable edges where the timeline has one")
     t_en = en_edges[0]
-    captures = clk[clk > t_en + 300e-9 - 1e-9][:8]
+    captures = clk[clk > t_en + WAKE_SPAN - 1e-9][:8]
     if captures.size != 8:
         raise PostError(f"tx: {captures.size} symbol capture edges after the hold, 8 expected")
-    # Symbol windows: 73 LO periods from 10 ns after each capturing SCLK edge.
-    periods = 73
-    windows = [(edge + 10e-9, edge + 10e-9 + periods * PERIOD) for edge in captures]
+
+    # symbol windows from 10 ns after each capture edge
+    windows = [(edge + 10e-9, edge + 10e-9 + SYMBOL_PERIODS * PERIOD) for edge in captures]
     for (start, stop), edge in zip(windows, list(captures[1:]) + [captures[-1] + 50e-9]):
         if stop > edge:
             raise WindowError("tx: a symbol window runs past the next capture edge")
     lines = {name: main[name] for name in LINES}
     figures.check_lines(t, lines, windows, vdd)
-    symbols = [load_phasor(main, start, periods) for start, _ in windows]
+    symbols = [load_phasor(main, start, SYMBOL_PERIODS) for start, _ in windows]
     powers = [figures.dbm(s) for s in symbols]
-    # Final envelope: the (0,0) state of a run started at the operating point
-    # with EN high and the reset held (code (0,0)), 50 ns after the start.
-    ref_start = 50e-9
-    final = abs(load_phasor(ref, ref_start, periods))
+
+    # final envelope from the settled reference run, checked against symbols 3 and 5
+    final = settled(ref, ref.time[-1])
     s3, s5 = abs(symbols[2]), abs(symbols[4])
     if abs(20 * math.log10(s3 / s5)) > 0.1:
         raise PostError(f"tx: symbols 3 and 5, both (0,0), differ by {20 * math.log10(s3 / s5):.3f} dB: not final")
-    wakes = []
-    for edge in en_edges:
-        centres, env = signal.envelope(t, main["v(load)"], edge, edge + 300e-9 + PERIOD)
-        wakes.append(figures.wake_time(centres, env, edge, final))
-    # The (0,0) hold from each enable edge must have a whole thermometer code.
-    figures.check_lines(t, lines, [(e, e + 300e-9) for e in en_edges], vdd)
+    centres, envelope = signal.envelope(t, main["v(load)"], t_en, t_en + WAKE_SPAN + PERIOD)
+    wake = figures.wake_time(centres, envelope, t_en, final)
+    figures.check_lines(t, lines, [(t_en, t_en + WAKE_SPAN)], vdd)
+
     start, stop = captures[0], captures[-1] + 50e-9
     power_mw = -signal.mean_between(t, main["i(vdd)"] * main["v(vdd)"], start, stop) * 1e3
     highs, crosses = [], []
@@ -95,14 +85,40 @@ def tx(folder):
     return {
         "pout_dbm": min(powers),
         "pout_max_dbm": max(powers),
-        "wake_ns": max(wakes) * 1e9,
-        "wake_first_ns": wakes[0] * 1e9,
-        "wake_again_ns": wakes[1] * 1e9,
+        "wake_ns": wake * 1e9,
         "final_dbm": figures.dbm(final),
         "power_mw": power_mw,
         "symbol_errors": figures.symbol_errors(symbols, QPSK, FLOOR_V),
         "lo_high_v": min(highs),
         "lo_cross_v": min(crosses),
+    }
+
+
+def settled(plot, stop):
+    start = stop - SYMBOL_PERIODS * PERIOD
+    if start < SETTLE:
+        raise WindowError(f"the settled window starts {start * 1e9:.1f} ns after the operating point, "
+                          f"under {SETTLE * 1e9:.0f} ns")
+    return abs(load_phasor(plot, start, SYMBOL_PERIODS))
+
+
+def rewake(folder):
+    plot = raw.read_one(os.path.join(folder, "rewake.raw"))
+    vdd = _vdd(plot)
+    t = plot.time
+    falls = signal.rising_edges(t, -plot["v(en)"], -vdd / 2)
+    rises = _edges(plot, "v(en)", vdd)
+    if falls.size != 1 or rises.size != 1 or not falls[0] < rises[0]:
+        raise PostError(f"rewake: {falls.size} falling and {rises.size} rising enable edges, one of each expected")
+    final = settled(plot, falls[0] - 1e-9)
+    t_en = rises[0]
+    lines = {name: plot[name] for name in LINES}
+    figures.check_lines(t, lines, [(0.0, t[-1])], vdd)
+    centres, envelope = signal.envelope(t, plot["v(load)"], t_en, t_en + WAKE_SPAN + PERIOD)
+    return {
+        "wake_ns": figures.wake_time(centres, envelope, t_en, final) * 1e9,
+        "sleep_ns": (t_en - falls[0]) * 1e9,
+        "final_dbm": figures.dbm(final),
     }
 
 
@@ -112,12 +128,12 @@ def match(folder):
     t = plot.time
     clk = _edges(plot, "v(sclk)", vdd)
     steps = 17
-    first = clk[clk > 45e-9]
+    first = clk[clk > 15e-9]
     if first.size < steps + 1:
         raise PostError(f"match: {first.size} capture edges after the settling time, {steps + 1} needed")
     captures = first[:steps + 1]
-    # Window: the last 10 LO periods before the next capture edge.
-    windows = [(nxt - 10 * PERIOD, nxt) for nxt in captures[1:]]
+    # window over the last 10 LO periods before the next capture edge
+    windows = [(edge - 10 * PERIOD, edge) for edge in captures[1:]]
     figures.check_lines(t, {name: plot[name] for name in LINES}, windows, vdd)
     s = [load_phasor(plot, start, 10) for start, _ in windows]
     s_i, s_q = s[0:8], s[8:16]
@@ -152,8 +168,7 @@ def startup(folder):
     plots = {case: raw.read_one(os.path.join(folder, f"startup_{case}.raw")) for case in "abcd"}
 
     def last(case, name):
-        """Mean of a vector over the last 200 ns of its case's run. ngspice
-        writes a vector made by let as NAME or as i(NAME), as it types it."""
+        # ngspice writes a vector made by let as NAME or as i(NAME)
         plot, t = plots[case], plots[case].time
         if name not in plot and f"i({name})" in plot:
             name = f"i({name})"
@@ -171,8 +186,7 @@ def startup(folder):
         if reference <= 0:
             raise FigureError(f"startup: case {case} has no bias reference current")
         inject.append(100.0 * abs(last(case, "i_inj")) / reference)
-    # Case (d) sleeps from 1 us to 2 us after its active start: the supply
-    # current over the last 200 ns of that sleep (LO at rest).
+    # supply current at the end of the sleep of case d, after its active start
     idd_after = -signal.mean_between(plots["d"].time, plots["d"]["i(vdd)"], 1.795e-6, 1.995e-6)
     return {
         "iref_ratio": min(starts),
@@ -185,7 +199,7 @@ def startup(folder):
     }
 
 
-BENCHES = {"tx": tx, "match": match, "sleep": sleep, "startup": startup}
+BENCHES = {"tx": tx, "rewake": rewake, "match": match, "sleep": sleep, "startup": startup}
 
 
 def main(argv=None):

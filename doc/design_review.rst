@@ -112,12 +112,13 @@ or run that covers each case in this project.
        sleep still sits near 0.4 V; an injector that senses it stays off and
        the loop regrows from nanoamperes over microseconds
      - can ship a failed re-wake
-     - EN low also pulls the loop's NMOS gate to VSS; tx wakes twice (after
-       reset, and again after an active burst and 200 ns of sleep) and
-       wake_ns prints the worse; startup case (d) wakes after activity and
-       1 us of sleep
-     - tx (wake_first_ns, wake_again_ns); startup case (d) in iref_ratio,
-       and its supply current at the end of that sleep (idd_sleep_after_ua)
+     - EN low also pulls the loop's NMOS gate to VSS; the rewake bench
+       wakes the circuit after an active period and 200 ns of sleep, held
+       to the wake limit by a row of its own at every corner; startup case
+       (d) wakes after activity and 1 us of sleep
+     - rewake bench (row rewake); startup case (d) in iref_ratio and
+       iref_ratio_max, and its supply current at the end of that sleep
+       (idd_sleep_after_ua)
    * - S2
      - the 0.1 dB agreement of symbols 3 and 5 lets a wake of about 470 ns
        pass when the envelope has a slow deficit of 1.6 dB exp(-t/1 us)
@@ -127,3 +128,54 @@ or run that covers each case in this project.
        and code (0,0)
      - tx deck (tx_ref.raw); tests/test_figures.py and tests/test_post.py
        (a burst below the settled envelope reads 300 ns or more)
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was read again on its netlists and waveforms, with
+reruns of tx, startup and sleep. Each finding, its fix and the run that covers
+it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - the sign-off took about 245 CPU-minutes and tx 27-30 a corner: on a
+       two-core machine CI passes its 120 minutes, and tx nears the
+       30-minute time-out of a run
+     - blocks landing
+     - tx keeps one wake (EN at 10 ns instead of 50 ns) and a 50 ns
+       reference run; the wake after activity moves to the rewake bench,
+       started from the operating point; match settles for 16 ns and steps
+       every 8 ns; tx, rewake and match run at a 15 ps maximum step
+     - the README's CPU table from the clean-clone run; `make step-check`
+       (coarse against fine step, short against long timeline)
+   * - V2
+     - fault F1 (the injector never fires) is not caught: the bias starts on
+       its Vgs/R loop alone and settles 16-27 % high, and the start-up row
+       bounds the ratio from below only
+     - hides a failed start
+     - the locked row startup_high bounds startup.iref_ratio_max, the
+       highest start over the reference, at 1.05; F1 aims at it
+     - fault F1 in signoff/calquad.toml; tests/test_post_startup_high.py
+   * - V3
+     - cells and decks opened with port and figure headers that repeated
+       the README and had drifted from it
+     - misleads the next designer
+     - every cell, deck and module rewritten with a title line, short labels
+       and each size's reason beside its device; figures live in the README
+       only
+     - netlist lines compared with comments stripped (no change)
+   * - V4
+     - output 0.9 dB above (2/pi)^2 (7 Iu)^2 x 200 ohm less the balun's
+       loss, at the same tail current, with no stated cause
+     - weakens the model's basis
+     - the mechanism is found with one block run and stated in the design
+       note
+     - the design note's run; the model's agreement row when it is built

@@ -23,36 +23,35 @@ def thermometer(codes_1d):
     return {j: np.where(codes_1d > j, VDD, 0.0) for j in range(7)}
 
 
-def tx_files(folder, gains=None, tau=(20e-9, 20e-9), step=4e-12, final_gain=1.0, line_fault=False):
+def tx_files(folder, gains=None, tau=20e-9, step=4e-12, final_gain=1.0, line_fault=False):
     gains = gains or [1.0] * 8
-    t = np.arange(0, 1265e-9, step)
-    en_up, en_down, en_again = 50e-9, 760e-9, 960e-9
-    captures = [350e-9 + 50e-9 * k for k in range(8)] + [750e-9]
+    t = np.arange(0, 712e-9, step)
+    en_up = 10e-9
+    captures = [310e-9 + 50e-9 * k for k in range(8)] + [710e-9]
     codes = code_at(t, captures, QPSK + [(0, 0)])
     unit = 0.1 / 7  # load volts a level step
     point = (2 * codes[:, 0] - 7) + 1j * (2 * codes[:, 1] - 7)
     gain = np.ones_like(t)
     for k in range(8):
         gain[(t >= captures[k] + 0.2e-9) & (t < captures[k] + 50.2e-9)] = gains[k]
-    wake = np.where(t < en_up, 0.0, 1 - np.exp(-(t - en_up) / tau[0]))
-    wake = np.where(t >= en_down, np.where(t < en_again, 0.0, 1 - np.exp(-(t - en_again) / tau[1])), wake)
+    wake = np.where(t < en_up, 0.0, 1 - np.exp(-(t - en_up) / tau))
     load = np.real(unit * final_gain * gain * wake * point * np.exp(2j * np.pi * F_LO * t))
-    clock = np.where((t % 50e-9) < 25e-9, VDD, 0.0)
-    clock[t < 49e-9] = 0.0
-    enable = np.where(((t > en_up) & (t < en_down)) | (t > en_again), VDD, 0.0)
+    clock = np.where(((t - 10e-9) % 50e-9) < 25e-9, VDD, 0.0)
+    clock[t < 9e-9] = 0.0
+    enable = np.where(t > en_up, VDD, 0.0)
     lines = {}
     for rail, column in (("i", 0), ("q", 1)):
         for j, line in thermometer(codes[:, column]).items():
             lines[f"v(t{rail}{j})"] = line
     if line_fault:
-        lines["v(tq3)"] = np.where((t > 500e-9) & (t < 520e-9), VDD / 2, lines["v(tq3)"])
+        lines["v(tq3)"] = np.where((t > 460e-9) & (t < 480e-9), VDD / 2, lines["v(tq3)"])
     phase = (t * F_LO) % 1
     lo_p = np.where(phase < 0.5, 1.75, 0.05)
     vectors = {"time": t, "v(load)": load, "v(lo_ref)": 0.4 * np.sin(2 * np.pi * F_LO * t), "v(sclk)": clock, "v(en)": enable,
                "v(vdd)": np.full_like(t, VDD), "i(vdd)": np.full_like(t, -10e-3), **lines,
                "v(xdut.loi_p)": lo_p, "v(xdut.loi_n)": 1.8 - lo_p, "v(xdut.loq_p)": lo_p, "v(xdut.loq_n)": 1.8 - lo_p}
     write(os.path.join(folder, "tx.raw"), vectors)
-    t_ref = np.arange(0, 90e-9, step)
+    t_ref = np.arange(0, 50e-9, step)
     write(os.path.join(folder, "tx_ref.raw"), {
         "time": t_ref, "v(lo_ref)": 0.4 * np.sin(2 * np.pi * F_LO * t_ref),
         "v(load)": np.real(unit * (-7 - 7j) * np.exp(2j * np.pi * F_LO * t_ref))})
@@ -80,11 +79,52 @@ def test_tx_weakest_symbol_either_place(tmp_path, place):
     assert values["pout_dbm"] == pytest.approx(figures.dbm(unit * abs(7 + 7j)) - 2, abs=0.01)
 
 
-@pytest.mark.parametrize("tau", [(20e-9, 60e-9), (60e-9, 20e-9)])
-def test_tx_worse_wake_either_order(tmp_path, tau):
+@pytest.mark.parametrize("tau", [20e-9, 60e-9])
+def test_tx_wake_known_time(tmp_path, tau):
     tx_files(tmp_path, tau=tau)
     values = post.tx(tmp_path)
-    assert values["wake_ns"] == pytest.approx(60 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.0)
+    assert values["wake_ns"] == pytest.approx(tau * 1e9 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.0)
+
+
+def test_tx_short_reference_fails(tmp_path):
+    tx_files(tmp_path)
+    t_ref = np.arange(0, 40e-9, 4e-12)
+    write(tmp_path / "tx_ref.raw", {"time": t_ref, "v(lo_ref)": 0.4 * np.sin(2 * np.pi * F_LO * t_ref),
+                                    "v(load)": np.real(0.1 * np.exp(2j * np.pi * F_LO * t_ref))})
+    assert post.main(["tx", str(tmp_path)]) == 1
+
+
+def rewake_file(folder, tau=20e-9, active_gain=1.0, step=4e-12, fall=52e-9, rise=252e-9, drop_edge=False):
+    t = np.arange(0, 553e-9, step)
+    unit = 0.1 / 7
+    envelope = np.where(t < fall, active_gain, np.where(t < rise, 0.0, 1 - np.exp(-(t - rise) / tau)))
+    load = np.real(unit * envelope * (-7 - 7j) * np.exp(2j * np.pi * F_LO * t))
+    enable = np.where((t < fall) | (t > rise), VDD, 0.0)
+    if drop_edge:
+        enable = np.where(t < fall, VDD, 0.0)
+    vectors = {"time": t, "v(load)": load, "v(lo_ref)": 0.4 * np.sin(2 * np.pi * F_LO * t), "v(en)": enable,
+               "v(vdd)": np.full_like(t, VDD)}
+    vectors |= {name: np.zeros_like(t) for name in post.LINES}
+    write(os.path.join(folder, "rewake.raw"), vectors)
+
+
+@pytest.mark.parametrize("tau", [20e-9, 60e-9])
+def test_rewake_known_time(tmp_path, tau):
+    rewake_file(tmp_path, tau=tau)
+    values = post.rewake(tmp_path)
+    assert values["wake_ns"] == pytest.approx(tau * 1e9 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.0)
+    assert values["sleep_ns"] == pytest.approx(200, abs=0.1)
+
+
+def test_rewake_final_from_the_active_period(tmp_path):
+    # a re-wake that settles 1.5 dB under the active envelope never arrives
+    rewake_file(tmp_path, active_gain=10 ** (1.5 / 20))
+    assert post.rewake(tmp_path)["wake_ns"] >= 300
+
+
+def test_rewake_missing_edge_fails(tmp_path):
+    rewake_file(tmp_path, drop_edge=True)
+    assert post.main(["rewake", str(tmp_path)]) == 1
 
 
 def test_tx_final_from_settled_run(tmp_path):
@@ -130,8 +170,8 @@ MATCH_CODES = [(k, 7) for k in range(8)] + [(7, k) for k in range(8)] + [(0, 0)]
 
 
 def match_file(folder, table_i, table_q, carrier=0.0, step=5e-12):
-    t = np.arange(0, 222e-9, step)
-    captures = [50e-9 + 10e-9 * k for k in range(17)]
+    t = np.arange(0, 192e-9, step)
+    captures = [20e-9 + 10e-9 * k for k in range(17)]
     codes = code_at(t, captures, MATCH_CODES, before=(0, 7), after=(0, 0))
     s = np.asarray(table_i)[codes[:, 0]] + np.asarray(table_q)[codes[:, 1]] + carrier
     load = np.real(s * np.exp(2j * np.pi * F_LO * t))
