@@ -199,7 +199,29 @@ def startup(folder):
     }
 
 
-BENCHES = {"tx": tx, "rewake": rewake, "match": match, "sleep": sleep, "startup": startup}
+def core(folder):
+    plot = raw.read_one(os.path.join(folder, "core.raw"))
+    t = plot.time
+    vdd = _vdd(plot)
+
+    # code (7,7) over the 20 periods before 36 ns, (7,0) over 20 from 44 ns
+    periods = 20
+    windows = [(36e-9 - periods * PERIOD, 36e-9), (44e-9, 44e-9 + periods * PERIOD)]
+    figures.check_lines(t, {name: plot[name] for name in LINES}, windows, vdd)
+    output = plot["v(outp)"] - plot["v(outn)"]
+    s77, s70 = [signal.phasor(t, output, start, periods) / _phase_ref(plot, start, periods) for start, _ in windows]
+    if abs(s77) < FLOOR_V:
+        raise FigureError(f"core: the full-code output is {abs(s77) * 1e3:.2f} mV: the tail did not start")
+    rail_i, rail_q = (s77 + s70) / 2, (s77 - s70) / 2
+    return {
+        "amp_i_mv": abs(rail_i) * 1e3,
+        "amp_q_mv": abs(rail_q) * 1e3,
+        "amp_mv": min(abs(rail_i), abs(rail_q)) * 1e3,
+        "iq_phase_deg": math.degrees(np.angle(rail_q / rail_i)),
+    }
+
+
+BENCHES = {"tx": tx, "rewake": rewake, "match": match, "sleep": sleep, "startup": startup, "core": core}
 
 
 def main(argv=None):
