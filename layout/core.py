@@ -13,9 +13,9 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # every stripe of source, drain or tap sits on one 0.86 um grid
 PITCH = 0.86
 CELLS = 14
+SPAN = 8 * CELLS + 4
 SLOTS = 2 * CELLS
-FINGERS = 4 * SLOTS + 4
-ROW_END = FINGERS * PITCH
+FINGERS = 2 * SLOTS + 4
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -156,7 +156,7 @@ Y_PTOP = 5.0
 Y_NBOT = Y_PTOP + 4.1
 LEVEL = {name: Y_NBOT - 0.55 - 0.6 * k for k, name in enumerate("EABCDF")}
 Y_PTAP1 = Y_NBOT + 0.84 + 0.55
-X_LEFT, X_RIGHT = -3.0, ROW_END + 3.0
+X_LEFT, X_RIGHT = -3.0, SPAN * PITCH + 3.0
 
 tap_row(X_LEFT, X_RIGHT, Y_NTAP, kind="n")
 box("nwell", X_LEFT - 0.2, Y_NTAP - 0.2, X_RIGHT + 0.2, Y_PTOP + 1.2)
@@ -218,12 +218,16 @@ for c in range(CELLS):
     for k in (5, 7):
         stack(grid(g + k), Y_NBOT + 0.42, "met3")
 
-# current sources: one row, both halves of every cell mirrored about the centre
-Y_DUMMY1 = Y_PTAP1 + 1.4
-Y_NBIAS = Y_DUMMY1 + 0.42 + 0.6
+# current sources: one row of W=10 fingers, centred under the columns, both
+# halves of every cell mirrored about the centre
+ROW_FIRST = (SPAN - FINGERS) // 2
+ROW_LAST = ROW_FIRST + FINGERS
+SOURCE_W = 10.0
+Y_COMB1 = Y_PTAP1 + 0.95
+Y_NBIAS = Y_PTAP1 + 2.0
 Y_SOURCE = Y_NBIAS + 0.6
-Y_DUMMY2 = Y_SOURCE + 5.0 + 0.55
-Y_PTAP2 = Y_DUMMY2 + 0.42 + 1.0
+Y_COMB2 = Y_SOURCE + SOURCE_W + 1.0
+Y_PTAP2 = Y_SOURCE + SOURCE_W + 1.5
 
 
 def slot_owner(s):
@@ -231,36 +235,37 @@ def slot_owner(s):
     return c if s % 2 == 0 else CELLS - 1 - c
 
 
-# edge dummies above and below the row, gates tied to VSS at the ends
-for y, bar, tap in ((Y_DUMMY1, Y_DUMMY1 - 0.55, Y_PTAP1 + 0.25), (Y_DUMMY2, Y_DUMMY2 + 0.97, Y_PTAP2 + 0.25)):
-    below = 0.55 if bar < y else 0.13
-    mos(0, FINGERS, y, 0.42, 0.5, poly_below=below, poly_above=0.68 - below)
-    box("poly", grid(-0.5), bar - 0.165, grid(FINGERS + 0.5), bar + 0.165)
-    for g in (-0.5, FINGERS + 0.5):
+# dummy poly over field above and below the row, tied to VSS at its ends, so the
+# outer gates see the same poly neighbours as the inner ones without adding a device
+for bar, y1, y2, tap in ((Y_COMB1, Y_COMB1, Y_NBIAS - 0.4, Y_PTAP1 + 0.25),
+                         (Y_COMB2, Y_SOURCE + SOURCE_W + 0.34, Y_COMB2, Y_PTAP2 + 0.25)):
+    box("poly", grid(ROW_FIRST - 0.5) - 0.135, bar - 0.165, grid(ROW_LAST + 0.5) + 0.135, bar + 0.165)
+    for g in range(ROW_FIRST, ROW_LAST):
+        box("poly", grid(g + 0.5) - 0.25, y1, grid(g + 0.5) + 0.25, y2)
+    for g in (ROW_FIRST - 0.5, ROW_LAST + 0.5):
         poly_contact(grid(g), bar)
         vwire("li", grid(g), min(tap, bar), max(tap, bar), 0.17)
-    for g in range(FINGERS + 1):
-        vwire("li", grid(g), min(tap, y + 0.21), max(tap, y + 0.21), 0.17)
 
-# the row itself, with two end dummies a side
-mos(0, FINGERS, Y_SOURCE, 5.0, 0.5, poly_below=0.13)
-for g in range(2, FINGERS - 2):
+# the row itself, with two end dummies a side (every terminal on VSS) so the outer
+# sources see the same diffusion and gates as the inner ones
+mos(ROW_FIRST, FINGERS, Y_SOURCE, SOURCE_W, 0.5, poly_below=0.13)
+for g in range(ROW_FIRST + 2, ROW_LAST - 2):
     x = grid(g + 0.5)
     box("poly", x - 0.25, Y_NBIAS, x + 0.25, Y_SOURCE)
     poly_contact(x, Y_NBIAS)
     mcon(x, Y_NBIAS)
     via1(x, Y_NBIAS)
-hwire("met2", -1.0, grid(FINGERS) + 1.0, Y_NBIAS, 0.32)
-# end dummies take VSS from the lower dummy row
-for g in (0.5, 1.5, FINGERS - 1.5, FINGERS - 0.5):
-    box("poly", grid(g) - 0.25, Y_DUMMY1 + 0.42, grid(g) + 0.25, Y_SOURCE)
+hwire("met2", grid(ROW_FIRST - 2) - 0.2, grid(ROW_LAST + 2) + 0.2, Y_NBIAS, 0.32)
+# end dummy gates down to the lower stripes
+for g in (ROW_FIRST + 0.5, ROW_FIRST + 1.5, ROW_LAST - 1.5, ROW_LAST - 0.5):
+    box("poly", grid(g) - 0.25, Y_COMB1, grid(g) + 0.25, Y_SOURCE)
 
 # source and drain stripes: VSS down to the tap, S up to the channel
-for g in range(FINGERS + 1):
+for g in range(ROW_FIRST, ROW_LAST + 1):
     x = grid(g)
-    if g % 2 == 0 or g < 2 or g > FINGERS - 2:
-        cuts("mcon", x, Y_SOURCE + 0.1, Y_SOURCE + 4.9, 0.17, 0.19)
-        vwire("met1", x, Y_PTAP1 + 0.05, Y_SOURCE + 5.0, 0.23)
+    if (g - ROW_FIRST) % 2 == 0 or g < ROW_FIRST + 2 or g > ROW_LAST - 2:
+        cuts("mcon", x, Y_SOURCE + 0.1, Y_SOURCE + SOURCE_W - 0.1, 0.17, 0.19)
+        vwire("met1", x, Y_PTAP1 + 0.05, Y_SOURCE + SOURCE_W, 0.23)
         vwire("li", x, Y_PTAP1 + 0.25, Y_SOURCE + 0.5, 0.17)
 
 # channel: one met2 track a cell for its node S
@@ -270,12 +275,11 @@ reach = {c: [grid(column(c) + 4), grid(column(c) + 6)] for c in range(CELLS)}
 for s in range(SLOTS):
     c = slot_owner(s)
     y = Y_TRACK0 + TRACK * c
-    for k in (1, 3):
-        x = grid(2 + 4 * s + k)
-        reach[c].append(x)
-        cuts("mcon", x, Y_SOURCE + 0.1, Y_SOURCE + 4.9, 0.17, 0.19)
-        vwire("met1", x, Y_SOURCE, y + 0.16, 0.23)
-        via1(x, y)
+    x = grid(ROW_FIRST + 3 + 2 * s)
+    reach[c].append(x)
+    cuts("mcon", x, Y_SOURCE + 0.1, Y_SOURCE + SOURCE_W - 0.1, 0.17, 0.19)
+    vwire("met1", x, Y_SOURCE, y + 0.16, 0.23)
+    via1(x, y)
 for c, xs in reach.items():
     hwire("met2", min(xs) - 0.16, max(xs) + 0.16, Y_TRACK0 + TRACK * c, 0.32)
 tap_row(X_LEFT, X_RIGHT, Y_PTAP2, metal=False)
@@ -305,8 +309,8 @@ for c in range(CELLS):
         vwire("met1", x, y - 0.16, Y_CASCODE + 10.0, 0.23)
         via1(x, y)
 
-# NBIAS from the bus down to the source gates at both ends
-for x in (-1.0, grid(FINGERS) + 1.0):
+# NBIAS from the bus down to the source gates at both ends, clear of the SL and SR lines
+for x in (grid(ROW_FIRST - 2), grid(ROW_LAST + 2)):
     via2(x, Y_NBIAS)
     via2(x, Y_BUS_NBIAS)
     vwire("met3", x, Y_NBIAS, Y_BUS_NBIAS, 0.4)
@@ -363,8 +367,8 @@ STRIPES = ("TL", "OUTP", "TR", "OUTN", "TL", "OUTN", "TR", "OUTP", "TL")
 GATES = "PNPNNPNP"
 LINES = {"TR": Y_QUAD + 2.0, "OUTN": Y_QUAD + 5.5, "OUTP": Y_QUAD + 6.5, "TL": Y_QUAD + 10.0}
 Y_LO_LOW, Y_LO_HIGH = Y_QUAD + 12.0 + 1.2, Y_QUAD + 12.0 + 2.4
-centre = grid(FINGERS / 2)
-quad_first = {"I": round(FINGERS / 2) - 12, "Q": round(FINGERS / 2) + 4}
+centre = grid(SPAN / 2)
+quad_first = {"I": SPAN // 2 - 12, "Q": SPAN // 2 + 4}
 for name, first in quad_first.items():
     mos(first, 8, Y_QUAD, 12.0, 0.15, lvt=True, poly_above=0.5)
     for k, net in enumerate(STRIPES):
