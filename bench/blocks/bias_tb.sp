@@ -1,24 +1,15 @@
-* bias_tb.sp -- block bench of cells/bias.spice (schematic, transistors)
-* Three copies of the bias, each loaded by the real 14 unit tail cells
-* (2 x nfet W=20 L=0.5 sources + nfet W=20 L=0.15 cascode, drain to VDD
-* through a 0 V ammeter) and 0.3 pF of estimated wire on NBIAS and NCAS:
-*   A: VDD ramps 0 -> vdd over 10 us, EN tied high (through 50 ohm)   case (a)
-*   B: VDD steady; EN low 0-1 us, high 1-3 us, low 3-4 us, high 4-11 us
-*      case (b) = end of 1-3 us; re-wake = 4 us edge; sleep = 3.8-4.0 us
-*   C: VDD steady, EN high, started from its operating point          case (c)
-* Figures: itail_ma (case c, 14 cells / 2 = 7 Iu of one rail), iref_ua,
-* wake_ns, rewake_ns, iref_ratio, ripple_pct, inject_pct, idd_sleep_ua,
-* pbias_mw, and the unit source's drain voltage with the cascode drain at
-* VDD (vsrc_vdd_v) and at the quad's common source, 0.6 V (vsrc_06_v).
-* Swap the header line for a corner.
+* calquad bias generator, block bench
+* model header, swapped for another corner
 .include ../../build/corners/tt.spice
 .include ../../cells/bias.spice
 
+* unit tail cell without its steering pair
 .subckt tcell VT VSS NBIAS NCAS
 XA X NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XB X NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XC VT NCAS X VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends
+* the 14 cells of both rails and 0.3 pF of wire on each gate line
 .subckt load14 VT VSS NBIAS NCAS
 X1 VT VSS NBIAS NCAS tcell
 X2 VT VSS NBIAS NCAS tcell
@@ -38,28 +29,28 @@ CWB NBIAS VSS 0.3p
 CWC NCAS VSS 0.3p
 .ends
 
-* ---- A: supply ramp, EN tied high
+* case a, supply ramp over 10 us with EN tied high
 VSA SA 0 PWL(0 0 10u {vdd})
 VIA SA VDDA 0
 VTA SA TA 0
 RENA SA ENA 50
 XBA VDDA 0 ENA NBA NCA bias
 XLA TA 0 NBA NCA load14
-* ---- B: EN toggled, 1 ns edges through 50 ohm
+* case b, wake at 1 us, sleep at 3 us and re-wake at 4 us
 VDDB VDDB 0 {vdd}
 VTB TB 0 {vdd}
 VENB ENS 0 PWL(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd})
 RENB ENS ENB 50
 XBB VDDB 0 ENB NBB NCB bias
 XLB TB 0 NBB NCB load14
-* ---- C: from the operating point
+* case c, from the operating point
 VDDC VDDC 0 {vdd}
 VTC TC 0 {vdd}
 RENC VDDC ENC 50
 XBC VDDC 0 ENC NBC NCC bias
 XLC TC 0 NBC NCC load14
-* one more unit cell on case C with its drain at the quad's common source
-* (0.6 V): its source drain is the headroom figure of the real circuit
+* one more cell on case c with its drain at the quad's common source
+
 VQC QC 0 0.6
 XPC QC 0 NBC NCC tcell
 
@@ -79,7 +70,7 @@ let iinjb = abs(@m.xbb.xminj.msky130_fd_pr__nfet_01v8[id])
 let irefa = abs(@m.xba.xmpd.msky130_fd_pr__pfet_01v8_lvt[id])
 let irefb = abs(@m.xbb.xmpd.msky130_fd_pr__pfet_01v8_lvt[id])
 let irefc = abs(@m.xbc.xmpd.msky130_fd_pr__pfet_01v8_lvt[id])
-* sentinels: a failed meas leaves them negative and the run fails
+* a failed meas leaves its sentinel negative and the run fails
 let fa = -1
 let fb = -1
 let fc = -1
@@ -110,7 +101,7 @@ if fa <= 0 or fb <= 0 or fr <= 0 or fc <= 0 or irc <= 0 or ppa < 0 or ppb < 0 or
   echo "bias_tb: a measurement failed"
   quit 1
 end
-* wake: last time after the EN edge that itail is outside +-11 % of final
+* wake is the last time after the EN edge with itail outside 11 % of its final value
 let t0 = 1.0005u
 let outb = (abs(itb - fb) gt 0.11*fb) * (time gt t0) * (time lt 3u)
 let wake = (vecmax(outb*time) - t0)*1e9

@@ -1,44 +1,13 @@
-* lobuf_tb: block bench of the limiting LO buffer (one phase), transistor level
-*
-* Stimulus, one transient (max step 10 ps), each LO side and EN through 50 ohm:
-*    0-5 ns     VDD ramps 0 -> {vdd}; EN low, LO sources at rest (0 V)
-*   50-70 ns    sleep current (EN low, LO at rest; a transient, never an operating point)
-*   70 ns       EN rises with the LO still at rest: the rest state with EN high
-*   270 ns      (EN + 200 ns) rest_p_v, rest_n_v read; then the LO starts (2.44 GHz,
-*               {alo} V peak open circuit, INN in antiphase) with EN still high
-*   350 ns      EN falls with the LO running (parking with the LO on)
-*   370 ns      EN rises with the LO running (wake); settled figures at the end, 530 ns
-* Load per output: the quad's LO line, four nfet_01v8_lvt W=7 L=0.15 gates
-* (sources at 0.6 V, drains at VDD, each from its own source so their currents
-* stay out of the power figure) plus 20 fF of wire.
-* Figures over the last 20 LO periods (the settled state):
-*   lo_high_v, lo_low_v  OUTP/OUTN at the middle of their high/low phase (worse output)
-*   lo_cross_v           OUTP where OUTP - OUTN crosses zero, lowest of 16 crossings
-*   rise_ps, fall_ps     20-80 % of VDD, slower output
-*   duty_pct             fraction of the period with OUTP > OUTN, 8 periods
-*   duty_se_pct          fraction of the period with OUTP > VDD/2 (shows the overlap)
-*   power_mw             mean VDD power over 8 whole periods
-*   wake_ns              EN edge (370 ns) to the end of the last LO period whose OUTP - OUTN
-*                        swing is outside 1 dB of the settled swing
-*   bias_ns              the same for the input bias (S1's input averaged over the 5 periods
-*                        from each period's start, within 10 mV of its settled value)
-*   idd_sleep_ua         EN low, LO at rest (judged at ff_hot)
-*   idd_sleep_lo_ua, park_outp_v, park_outn_v   EN low with the LO running (at 369 ns)
-*   rest_p_v, rest_n_v   OUTP, OUTN 200 ns after EN rose with the LO at rest; the run
-*                        fails unless one is above 0.9 VDD and the other below 0.1 VDD
-*                        over the last 100 ns of that rest (rest_swing_mv: their largest
-*                        drift in that window); idd_rest_ua the supply current there
-*   late_ns              LO start (270 ns, EN high) to the end of the last period whose
-*                        OUTP - OUTN swing is outside 1 dB of the settled swing (0: none)
-*   late_swing_v         OUTP - OUTN peak-to-peak over 330-350 ns (the LO started late)
-* Any failed measurement ends the run with exit code 3.
+* calquad lo buffer, block bench
 
-* model header for hand runs (swap in ss_hot, ss_cold, ff_hot, tt_mm); signoff supplies its own
+* model header, swapped for another corner
 .include ../../build/corners/tt.spice
 .include ../../cells/lobuf.spice
 
+* EN high at 70 ns with the LO at rest, LO from 270 ns, sleep 350-370 ns with the LO running
 .param tlo=270n ten1=70n toff=350n ten=370n tstop=530n flo=2.44e9 alo=0.4
 
+* sources, each LO side and EN through 50 ohm
 VDD vdd 0 PWL(0 0 5n {vdd})
 VEN en_s 0 PWL(0 0 {ten1} 0 {ten1+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ten} 0 {ten+1n} {vdd})
 REN en_s en 50
@@ -47,11 +16,10 @@ VLN lon 0 SIN(0 {-alo} {flo} {tlo} 0 0)
 RLP lop inp 50
 RLN lon inn 50
 
+* dut
 XDUT vdd 0 en inp inn outp outn lobuf
 
-* quad LO-line loads (fixture): each line drives two quad switches, each two
-* nfet_01v8_lvt W=12 L=0.15 halves (cells/quad.spice), at the DC levels of the
-* real circuit, plus 20 fF of wire
+* load, two quad switches of two W=12 halves on each line at their DC levels, and 20 fF of wire
 VQD qd 0 {vdd}
 VQS qs 0 0.6
 XLP1 qd outp qs 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -76,7 +44,7 @@ let tw0 = tstop - 20*per
 let vd = v(outp) - v(outn)
 let bad = 0
 
-* ---- supply value and the EN edge
+* supply and the EN edge
 let vddv = -1e30
 meas tran vddv avg v(vdd) from=$&tw0 to=$&tstop
 if vddv < -1e29
@@ -93,11 +61,11 @@ if ten < -1e29
   quit 3
 end
 
-* ---- sleep current (EN low, LO at rest)
+* sleep current, EN low and the LO at rest
 let isl = -1e30
 meas tran isl avg i(vdd) from=50n to=70n
 let idd_sleep_ua = -1e6*isl
-* parked outputs at the end of sleep, with the LO running (70-90 ns)
+* parked outputs and sleep current with the LO running
 let tpk = ten - 1e-9
 let park_outp_v = -1e30
 let park_outn_v = -1e30
@@ -110,7 +78,7 @@ if (isl < -1e29) | (park_outp_v < -1e29) | (park_outn_v < -1e29) | (isl_lo < -1e
   let bad = 1
 end
 
-* ---- rest state: EN high (70 ns), LO at rest, read 200 ns later and checked over 170-270 ns
+* rest state with EN high and the LO at rest, one output above 0.9 VDD and the other below 0.1 VDD
 let rest_p_v = -1e30
 let rest_n_v = -1e30
 meas tran rest_p_v find v(outp) at=270n
@@ -141,7 +109,7 @@ if (rnmin > 0.9*vddv) & (rpmax < 0.1*vddv)
   let rest_ok = 1
 end
 
-* ---- edges, levels and crossing, both outputs, over the settled window
+* edges and levels of both outputs over the last 20 periods
 let rise_ps = 0
 let fall_ps = 0
 let lo_high_v = 1e3
@@ -166,7 +134,7 @@ foreach nd outp outn
   if tf > fall_ps
     let fall_ps = tf
   end
-  * high level at the middle of the high phase, low level at the middle of the low phase
+  * levels at the middle of the high and low phases
   let tu = -1e30
   let tdn = -1e30
   let tu2 = -1e30
@@ -193,7 +161,7 @@ foreach nd outp outn
   end
 end
 
-* ---- crossing of OUTP and OUTN, differential and single-ended duty, power: 8 whole periods
+* crossing, duty and power over 8 whole periods
 let nper = 8
 let k = 1
 let lo_cross_v = 1e3
@@ -244,7 +212,7 @@ if ip < -1e29
 end
 let power_mw = -1e3*ip*vddv
 
-* ---- wake: per-period swing of OUTP-OUTN (and the input bias) from the EN edge
+* wake, per-period swing within 1 dB and the input bias within 10 mV
 let amp_fin = -1e30
 meas tran amp_fin pp vd from=$&tw0 to=$&tstop
 let xb_fin = -1e30
@@ -259,8 +227,8 @@ while t0 + per < tw0
   let t1 = t0 + per
   let ak = -1e30
   meas tran ak pp vd from=$&t0 to=$&t1
-  * bias: mean over 5 whole periods (one period's mean is off by up to 8 mV: the
-  * window edges fall between time steps)
+  * the bias is averaged over 5 periods because a single period's mean is off by up to
+  * 8 mV where the window edges fall between time steps
   let t5 = t0 + 5*per
   let xk = -1e30
   meas tran xk avg v(xdut.xp) from=$&t0 to=$&t5
@@ -279,7 +247,7 @@ if wake_ns = 0
   let bad = 1
 end
 
-* ---- the LO starting late (270 ns) with EN high: per-period swing against the settled one
+* the LO starting late with EN high
 let tl0 = 270e-9
 let late_ns = 0
 let tq = tl0

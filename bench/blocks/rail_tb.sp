@@ -1,42 +1,6 @@
-* rail_tb -- one Calquad rail: tail_array -> quad -> load, code sweep k = 0..7
-*
-* Schematic (transistor) block bench. Hand run, from this folder:
-*   ngspice -b rail_tb.sp
-* The first .include below is the hand-run model header (kit models, .temp,
-* .param vdd) written by bench/corner_header.py; point it at another corner
-* (ss_cold, ss_hot, ff_hot, tt_mm with .option seed=N) to run there. Under
-* signoff, which supplies models, temperature, seed and cells itself, that
-* line must go. Device probes (@m...) are read only with 'set devprobe'
-* (schematic runs; an extracted netlist renumbers devices).
-* Figures printed as  name = value; the run exits non-zero when the
-* transient is short or the full code or tail current is missing.
-*
-* Stimulus (ideal sources only as stimulus, each behind a real impedance):
-*  - LO: complementary 0..LOHI square waves, 60 ps edges, 2.44 GHz, through
-*    50 ohm, with 20 fF of estimated wire on each LO line.
-*  - T0..T6 through 1 kohm from pulse sources with 100 ps edges; code k is
-*    held from 10k ns to 10(k+1) ns, T[j] = (k > j).
-*  - bias: bench-only replica (not IP). NBIAS: Iu/4 = 71.25 uA into a
-*    W=10 L=0.5 diode held at the unit's drain voltage by a W=5 L=0.15
-*    replica cascode (both a quarter of the unit cell). NCAS: 71.25 uA into
-*    a cascode-density diode (W=5 L=0.15) on a triode nfet (gate NCAS, its
-*    drop rises with temperature) in series with a res_high_po (its drop
-*    follows the R corner): the source's drain sits at 0.26-0.31 V over
-*    tt, ss_cold, ss_hot and ff_hot.
-*  - load: 100 ohm from OUTP and OUTN to VDD (half the balun's 200 ohm
-*    differential), 0.2 pF each (estimated pad and wire).
-*  - 20 fF of estimated wire on TL and TR between the array and the quad.
-* Figures: amp_k (mV, fundamental of v(OUTP) - v(OUTN), DFT over 9 whole LO
-* periods in the last 4 ns of each code), ph_k (deg, against the LOP
-* source's fundamental), itail_ma (code 7), vcs_v, vds_src_v, vds_cas_v,
-* vds_steer_mv (means over the code-7 window) and their minima; inl_lsb and
-* inl_quad_lsb (end-point INL of the phasors); lo_line_ff (LOP line load
-* from its charge per edge); iu_ua_j (each unit current at the operating
-* point) and iu_sigma_pct; op_* (DC headroom at the LO top: code 0, LON
-* high, the full tail through one switch).
-
+* calquad rail, block bench
+* model header for hand runs, removed under signoff
 .include ../../build/corners/tt.spice
-* (hand-run model header: remove under signoff)
 .include ../../cells/tail_cell.spice
 .include ../../cells/tail_array.spice
 .include ../../cells/quad.spice
@@ -46,7 +10,8 @@
 
 VDD vdd 0 {vdd}
 
-* ---- bench-only replica bias
+* replica bias, bench only, Iu/4 into quarter-size replicas of the unit's source and cascode
+* NCAS rides on a triode nfet and a res_high_po so the source drain tracks the corners
 IB vdd nbias {iref}
 XRC nbias ncas nb1 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRS nb1 nbias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -55,7 +20,7 @@ XNC1 ncas ncas nc1 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=
 XNC2 nc1 ncas nc2 0 sky130_fd_pr__nfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNCR nc2 0 0 sky130_fd_pr__res_high_po w=1 l=4
 
-* ---- thermometer code: T[j] rises at 10(j+1) ns (100 ps edge), via 1 kohm
+* thermometer code, T[j] rises at 10(j+1) ns, through 1 kohm
 VT0 t0s 0 PULSE(0 {vdd} 10n 100p 100p 1 2)
 VT1 t1s 0 PULSE(0 {vdd} 20n 100p 100p 1 2)
 VT2 t2s 0 PULSE(0 {vdd} 30n 100p 100p 1 2)
@@ -71,8 +36,8 @@ RT4 t4s t4 1k
 RT5 t5s t5 1k
 RT6 t6s t6 1k
 
-* ---- LO: LOP rises at t = 0, LON falls at t = 0 (so the operating point
-*      has LON at its top and the full tail current flowing)
+* lo, 60 ps edges through 50 ohm and 20 fF of wire
+* LON starts high so the operating point has the full tail through one switch
 VLOP lops 0 PULSE(0 {lohi} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
 VLON lons 0 PULSE({lohi} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
 RLOP lops lop 50
@@ -80,13 +45,13 @@ RLON lons lon 50
 CWLP lop 0 20f
 CWLN lon 0 20f
 
-* ---- the rail
+* dut, with 20 fF of wire on TL and TR
 XARR vdd 0 t0 t1 t2 t3 t4 t5 t6 nbias ncas tl tr tail_array
 CWTL tl 0 20f
 CWTR tr 0 20f
 XQ 0 tl tr lop lon outp outn quad
 
-* ---- load (half of the 200 ohm differential balun primary, CT at VDD)
+* load, half the balun primary on each side and 0.2 pF of pad and wire
 RLP vdd outp 100
 RLN vdd outn 100
 CLP outp 0 0.2p
@@ -98,10 +63,9 @@ CLN outn 0 0.2p
 .control
 set num_threads=1
 set noaskquit
-* device probes on (schematic); unset for an extracted netlist
+* device probes need the schematic, as an extracted netlist renumbers devices
 set devprobe
-* ---------------- operating point: code 0, LON at its top, LOP low:
-* the DC state of the LO top, full 7 Iu through one switch of the right pair
+* operating point, code 0 at the LO top
 op
 if $?devprobe
 let iu = vector(7)
@@ -125,7 +89,7 @@ while j lt 7
 end
 echo "iu_mean_ua = $&iumean_ua"
 echo "iu_sigma_pct = $&iusig_pct"
-* headroom at the LO top (DC): current source, cascode, steering, quad switch
+* headroom at the LO top
 let op_vs = v(xarr.xc0.s)
 let op_vx = v(xarr.xc0.x)
 let op_vcs = v(tr)
@@ -147,7 +111,7 @@ echo "op_ncas_v = $&op_ncas"
 echo "op_nbias_v = $&op_nbias"
 
 end
-* ---------------- transient: codes 0..7, 10 ns each
+* transient, codes 0 to 7 for 10 ns each
 tran 2p 80n 0 10p
 let tstop = time[length(time)-1]
 if tstop lt 79.99e-9
@@ -191,7 +155,7 @@ while k lt 8
   echo "ph_$&k = $&tmpp"
   let k = k + 1
 end
-* code-7 window: tail current and DC levels of the stack
+* tail current and levels of the stack at code 7
 let t2 = 80e-9 - 50e-12
 let t1 = t2 - tw
 let iload = (2*v(vdd) - v(outp) - v(outn))/100
@@ -219,8 +183,7 @@ echo "vds_cas_v = $&vcasm"
 echo "vds_cas_min_v = $&vcasmin"
 echo "vds_steer_mv = $&vds_steer_mv"
 echo "pdd_mw = $&pdd_mw"
-* LO line load: charge LOP's source delivers over one rising half period
-* (code-7 window) over the LO swing; includes the 20 fF of bench wire
+* lo line load from the charge of one rising half period, bench wire included
 let nlo = floor(78.5e-9*flo)
 let tr1 = nlo/flo - 10e-12
 let tr2 = tr1 + 0.5/flo
@@ -229,8 +192,7 @@ meas tran lohi_v max v(lop) from=$&tr1 to=$&tr2
 meas tran lolo_v min v(lop) from=$&tr1 to=$&tr2
 let lo_line_ff = -qlo/(lohi_v - lolo_v)*1e15
 echo "lo_line_ff = $&lo_line_ff"
-* end-point INL of the phasors (the project's definition):
-*   INL_k = 7 Re{(s_k - s_0)/(s_7 - s_0)} - k, and the same with Im (AM-PM)
+* end-point inl of the phasors, and the same with Im (am-pm)
 let dre = sre - sre[0]
 let dim = sim - sim[0]
 let d7 = dre[7]^2 + dim[7]^2
@@ -240,8 +202,7 @@ let inl_lsb = vecmax(abs(inlre))
 let inl_quad_lsb = vecmax(abs(inlim))
 echo "inl_lsb = $&inl_lsb"
 echo "inl_quad_lsb = $&inl_quad_lsb"
-* unit currents seen at the output: step k -> k+1 moves cell k from TR to
-* TL, so |s_(k+1) - s_k| = 2 Iu_k x gain; their spread is the units' spread
+* unit currents from the code steps, each step moves one cell from TR to TL
 let ustep = vector(7)*0
 let k = 0
 while k lt 7
@@ -251,7 +212,7 @@ end
 let umean = mean(ustep)
 let iu_step_sigma_pct = floor(1e4*100*sqrt(mean((ustep - umean)^2)*7/6)/umean + 0.5)/1e4
 echo "iu_step_sigma_pct = $&iu_step_sigma_pct"
-* sanity: every figure finite and the full code present, or the run fails
+* the run fails without the full code or the tail current
 let a7 = amp[7]
 if a7 lt 50
   echo "FAIL: full-code amplitude $&a7 mV"
