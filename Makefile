@@ -5,9 +5,9 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/calquad.toml
-SOURCE  ?= schematic
+SOURCE  ?= extracted core
 
-.PHONY: all rtl venv test sim plots check signoff balun blocks pending clean step-check
+.PHONY: all rtl venv test sim plots check signoff layout balun blocks pending clean step-check step-sims step-match step-tx step-rewake extra_corners
 
 all: rtl venv
 
@@ -40,7 +40,7 @@ test: venv
 	$(PY) -m pytest -q tests
 
 # One bench at one corner while working.
-sim: rtl venv
+sim: rtl venv layout
 	$(SIGNOFF) sim $(CONFIG) tx --corner tt
 	$(MAKE) plots
 
@@ -71,19 +71,42 @@ blocks: build/corners/tt.spice
 balun:
 	ngspice -b bench/balun_ac.sp | grep ' = '
 
-# The coarse step and short timelines against the fine ones, at typical: tx and
-# rewake rerun at a 10 ps step (tx with its longer reference run), match
-# against 50 ns code steps at 10 ps.
+# The coarse step and short timelines against the fine ones, at typical on the
+# schematic: tx and rewake rerun at a 10 ps step and reltol 1e-3 (tx with its
+# longer reference run), match against 50 ns code steps at 10 ps. Run it as
+# make -j3 step-check.
 STEPRUN := build/signoff/calquad.sim.tx+rewake+match+match50/spec
-step-check: rtl venv
+step-sims: rtl venv layout
 	mkdir -p build/step-check
-	$(SIGNOFF) sim $(CONFIG) tx rewake match match50 --corner tt --samples 0 | tee build/step-check.log
-	$(PY) -m calquad.stepcheck match $(STEPRUN)/match/tt/post.log $(STEPRUN)/match50/tt/post.log | tee -a build/step-check.log
-	$(PY) -m calquad.stepcheck rerun tx $(STEPRUN)/tx/tt build/step-check/tx | tee -a build/step-check.log
-	$(PY) -m calquad.stepcheck rerun rewake $(STEPRUN)/rewake/tt build/step-check/rewake | tee -a build/step-check.log
+	$(SIGNOFF) sim $(CONFIG) tx rewake match match50 --corner tt --samples 0 --schematic > build/step-check/sims.log
 
-signoff: rtl venv
+step-match: step-sims
+	$(PY) -m calquad.stepcheck match $(STEPRUN)/match/tt/post.log $(STEPRUN)/match50/tt/post.log > build/step-check/match.log
+
+step-tx step-rewake: step-%: step-sims
+	$(PY) -m calquad.stepcheck rerun $* $(STEPRUN)/$*/tt build/step-check/$* > build/step-check/$*.log
+
+step-check: step-match step-tx step-rewake
+	cat build/step-check/sims.log build/step-check/match.log build/step-check/tx.log build/step-check/rewake.log
+
+# A whole-circuit bench at the crossed corners that the sign-off leaves out,
+# recorded in doc/extra_corners.rst (make extra_corners BENCH=tx).
+BENCH ?= tx
+extra_corners: rtl venv layout
+	$(PY) bench/extra_corners.py $(BENCH)
+
+# The core drawn from the schematic's sizes (the GDS is never committed).
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py | venv
+	mkdir -p build/gds
+	$(PY) layout/core.py $@.new.gds && mv $@.new.gds $@
+
+# Every configuration, then each ngspice run's elapsed time.
+signoff: rtl venv layout
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
+	$(PY) -m calquad.cputime build/signoff/core build/signoff/calquad
 
 pending:
 	@echo "signoff/pending (open items):"

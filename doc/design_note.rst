@@ -71,6 +71,40 @@ multiplier's own included, to VSS, and each wake starts from the same state.
 The LO buffers park their outputs complementary and clamp their inputs in
 sleep.
 
+Output amplitude
+~~~~~~~~~~~~~~~~
+
+The output is about 1 dB above the square-wave estimate (2/pi)^2 (7 Iu)^2 x
+200 ohm less the balun's loss. The tail itself is modulated at twice the LO
+rate: the quad's common source dips at each LO crossing, and the capacitance
+of the steering and cascode drains gives back charge in the dip and takes it
+mid-phase, so the current that reaches the quad swings from 0.12 mA at the
+crossings to 3.35 mA mid-phase (a second harmonic of 0.90 mA on 2.02 mA of
+DC, rail bench at tt, code 7, schematic). The switching mixes that harmonic
+into the carrier, and the differential output current's fundamental is
+3.01 mA against 2.57 mA for a square wave of the DC tail (+1.4 dB at the
+quad, +1.0 dB at the load), while the same quad on an ideal DC source gives
+only +0.3 dB. A model of the output power must therefore take the rail's
+fundamental from a block run, not from (2/pi) 7 Iu.
+
+Core layout
+~~~~~~~~~~~
+
+The core (both tail arrays and both quads) is drawn by layout/core.py. The 28
+current-source halves stand in one row of two-finger devices, I and Q
+columns alternating, and the two halves of each cell sit at mirrored slots
+about the row centre, so every cell has the row's centroid and a linear
+gradient along the row cancels within each rail and between the rails. End
+dummies close the row, and dummy poly over field runs above and below it.
+Each cell's cascode and steering pair stand in its column above the sources,
+and the cell drivers have a row of their own at the far side from the quads.
+Each quad switch is drawn as two halves, laid cross-coupled (gates P N P N
+N P N P). The LO lines enter from the sides and swap tracks over their
+quad's centre, so the two lines of a rail have equal length, and OUTP and
+OUTN leave as a mirrored pair.
+
+.. image:: plots/core_layout.png
+
 Blocks
 ------
 
@@ -109,7 +143,8 @@ Blocks
      - The drawn core, which contains both tail arrays and both quads.
    * - calquad
      - cells/calquad.spice
-     - The top level, with the estimated wire loads between the blocks.
+     - The top level, with the estimated wire loads between the blocks
+       (the drawn core carries its own, extracted).
    * - calquad_dec
      - rtl/calquad_dec.sv
      - Binary to thermometer decoder for both rails.

@@ -179,3 +179,43 @@ it:
      - the mechanism is found with one block run and stated in the design
        note
      - the design note's run; the model's agreement row when it is built
+
+Crossed corners
+---------------
+
+Each block's own bench was run once at crossings of the MOS, resistor and
+capacitor corners, supply and temperature that the four sign-off corners
+leave out (Design failures, C1 to C3, with every figure). The LO buffer and
+every sleep current met their budgets at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - tail current outside 1.8-2.3 mA a rail where the MOS and resistor
+       corners do not offset: 3.04 mA at ss, R/C low, -20 C; 1.66 mA at ff,
+       R/C high, 85 C, 1.62 V (bias bench, schematic)
+     - leaves the block's budget; output power and headroom move with it
+     - none yet: three recorded attempts reached a spread of 1.72 against
+       the 1.28 that the window allows; a PTAT term or a trim of R2 is needed
+     - signoff/pending (crossing_tail_current); tx at the crossings in
+       doc/extra_corners.rst
+   * - C2
+     - bias wake of 110.4 ns at ss_cold and 83-84 ns at two cold crossings,
+       over the block's 80 ns
+     - eats the wake margin
+     - a second start-up injector (XMINJ2) pulls the reference mirror's gate
+       down until the beta multiplier is up: 72.9 ns at worst
+     - bias bench at every crossing; rows wake and rewake; startup rows
+   * - C3
+     - cascode margin at the LO crossing 0.024-0.038 V at fs, 85 C, 1.62 V,
+       against 0.05 V (no worse than ss_hot, 0.000 V)
+     - headroom, no failed row
+     - open with C1
+     - signoff/pending (crossing_headroom); tx at the crossings

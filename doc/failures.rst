@@ -204,3 +204,92 @@ X6. The LO buffer's block bench still loaded each line with the plan's first
     3.30 mW into the real load; ss_cold 53/38 ps). Fix: the bench loads the
     real quad gates (4 x W = 12); every target still holds. The whole-circuit
     tx bench had the real load throughout.
+
+Core layout (layout/core.py, signoff/core.toml)
+-----------------------------------------------
+
+K1. The first drawn core failed DRC on poly spacing, on licon and mcon
+    overlaps where tap rows meet tap columns, and on met3 spacing. Fix: the
+    tap rows and columns share one grid with the device stripes, and the met3
+    risers were spread.
+
+K2. The extracted core read 4 % under the schematic at ss_cold (core bench,
+    298.0 against 311.1 mV). Cause: each W=20 source half was drawn as four
+    W=5 fingers, and in a DC check at the same gate voltage four W=5 fingers
+    carry 8.5 % less current than one W=20 at ss_cold (5 % at tt, 2 % at
+    ff_hot), from the model's width dependence. Fix: two W=10 fingers, within
+    0.3-1.1 % of W=20.
+
+K3. The whole-circuit benches ran about three times slower on the first
+    extracted core than on the schematic. Cause: Magic extracts every finger
+    and every dummy as its own device, and the full dummy rows above and below
+    the source row alone gave 232 transistors (588 in the core against the
+    schematic's 226). Fix: dummy poly over field in place of those rows (the
+    end dummies in the row stay), and two fingers a source half: 300
+    devices.
+
+Crossed corners
+---------------
+
+The block benches were run once at crossings of MOS corner (tt, ss, ff, sf,
+fs), resistor and capacitor corner (nominal, high, low), supply (1.62 V,
+1.98 V) and temperature (-20 C, 85 C) that the four sign-off corners leave
+out. A crossing is written as MOS, R/C, temperature and supply. The LO buffer
+met its budget at every crossing, and so did every sleep current (bias at most
+0.24 uA, both LO chains 0.02 uA, core 0.003 uA, all at 85 C). The notes below
+are the bias and the rail.
+
+C1. Tail current outside 1.8-2.3 mA where the resistor and MOS corners do not
+    offset each other: 7 Iu = 3.04 mA at ss, low, -20 C, 1.62 V (and 1.98 V),
+    2.73 mA at ff, low, -20 C, 1.98 V, 2.61 mA at fs, nominal, -20 C,
+    2.41 mA at ss, low, 85 C, 1.98 V, 2.31 mA at sf, nominal, -20 C, and
+    1.66 mA at ff, high, 85 C, 1.62 V. An operating-point sweep of the bias
+    over the 40 crossings of five MOS corners, R/C low and high, both
+    temperatures and both supplies spans 1.63-3.06 mA, a ratio of 1.88 where
+    the window allows 1.28. Cause: Iref = Vgs(XM1)/R2 carries the full
+    res_high_po sheet spread (+13.8 %, -14.8 %), and a little more because
+    Vgs rises with the current, so Iref moves 1.39-1.42x between R/C high and
+    low. It also falls 11 % from -20 C to 85 C. The Ib share (1/(mu R^2))
+    cancels part of the resistor term but adds to the temperature term, as Ib
+    rises 45 % over the same range. The sign-off corners pair ss with R high
+    and ff with R low, where the MOS and resistor terms offset. Attempts, each
+    the same sweep, judged by the ratio of the largest to the smallest 7 Iu
+    (the replica ratio can set the level afterwards):
+
+    - a larger Ib share, XMQB W = 5, 7 and 9, with R2 at l = 16, 20 and 23.5
+      and XM1 at W = 3, 5 and 10: 1.78 at best;
+    - a denser XM1 (W = 5 and 3), to bring its Vgs nearer the zero
+      temperature coefficient point: 1.76 at best (XM1 W = 5, R2 l = 20);
+    - Ib added to the NBIAS leg instead of taken from it (an lvt pfet on PG
+      into LB, W = 2 to 12, XMQB removed), to cancel the temperature term:
+      1.72 at best (XM1 W = 5, W = 2, R2 l = 34: 1.85-3.20 mA).
+
+    Open: no sizing of this structure reaches 1.28, so the circuit is
+    unchanged. Centred, the best attempt would span 1.55-2.67 mA. Holding the
+    window needs a term that neither Vgs/R nor Ib provides, such as a PTAT
+    current with the Ib share still cancelling the resistor, or a trim of R2.
+
+C2. Bias wake over 80 ns at the cold corners: 110.4 ns at ss_cold, 83.4 ns at
+    ss, low, -20 C, 1.62 V and 84.1 ns at fs, nominal, -20 C, 1.62 V
+    (bias_tb, case b). Cause: once the beta multiplier is up (NG high about
+    15 ns after EN), PO, the gate of the 3 pF reference mirror, is pulled down
+    only by the native follower's small current until the Ib/16 prime has
+    lifted Y, so PO slides at about 14 mV/ns and the tail current arrives
+    70-80 ns after EN at ss, low, -20 C. Attempts: the prime at Ib/4 (XMPYB
+    W = 2, L = 2): 89.4 ns at ss_cold, but typical 7 Iu rose to 2.299 mA; an
+    injector of W = 1 on PO: 102.5 ns. Fix: an injector XMINJ2 (W = 4,
+    L = 0.5) from PO to VSS, gated by S like XMINJ, so it is off once NG is
+    up. Wake 72.9 ns at ss_cold, 56.9 ns at ss, low, -20 C, 52.8 ns at fs,
+    nominal, -20 C and 42.7 ns at tt, every crossing within 80 ns, and no DC
+    figure moved at any corner or crossing.
+
+C3. Cascode headroom at the LO crossing (rail_tb, the cascode's least Vds over
+    the code 7 window less its Vdsat at the LO top): 0.038 V at fs, nominal,
+    85 C, 1.62 V and 0.024 V at fs, high, 85 C, 1.62 V, against 0.05 V. The
+    sign-off corner ss_hot gives 0.000 V in the same run (T5, open), so no
+    crossing is worse than it; at the LO top the margin is 0.16 V or more.
+    The bench's LO crosses at VDD/2, the lowest the buffer's budget allows,
+    and the buffer's own crossing is 1.11 V at these corners. With the
+    replica bias scaled to the 3.04 mA of C1 (ss, low, -20 C, 1.62 V) the
+    cascode leaves saturation at the crossing (-0.046 V) and keeps 0.092 V at
+    the LO top, while INL stays at 0.004 LSB. Open, with C1.

@@ -12,7 +12,7 @@ def test_fine_deck_sets_every_step():
 
 
 def test_fine_deck_lengthens_the_tx_reference():
-    deck = ".option reltol=3e-3\ntran 2p 712n 0 20p\ntran 2p 50n 0 20p\n"
+    deck = ".option reltol=3e-3\ntran 2p 712n 0 15p\ntran 2p 50n 0 15p\n"
     text, _ = stepcheck.fine_deck(deck, "tx")
     assert "tran 2p 90n 0 10p" in text and "tran 2p 712n 0 10p" in text
 
@@ -29,7 +29,7 @@ def test_fine_deck_without_the_coarse_option_fails():
 
 def test_tx_reference_line_missing_fails():
     with pytest.raises(ValueError):
-        stepcheck.fine_deck(".option reltol=3e-3\ntran 2p 712n 0 20p\n", "tx")
+        stepcheck.fine_deck(".option reltol=3e-3\ntran 2p 712n 0 15p\n", "tx")
 
 
 def phasors(db_shift=0.0, deg_shift=0.0, bent=None):
