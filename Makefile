@@ -6,6 +6,8 @@ PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/calquad.toml
 SOURCE  ?= extracted core
+# half the cores, at least two: runs on every core each take about a third longer
+JOBS    ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 
 .PHONY: all rtl venv test sim plots check signoff layout balun blocks pending clean step-check step-sims step-match step-tx step-rewake extra_corners
 
@@ -104,8 +106,8 @@ build/gds/core.gds: layout/core.py | venv
 
 # Every configuration, then each ngspice run's elapsed time.
 signoff: rtl venv layout
-	$(SIGNOFF) run signoff/core.toml
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) signoff/core.toml
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 	$(PY) -m calquad.cputime build/signoff/core build/signoff/calquad
 
 pending:

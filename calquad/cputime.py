@@ -1,4 +1,5 @@
 """Table the elapsed seconds of every ngspice run of a sign-off: python -m calquad.cputime FOLDER..."""
+import json
 import os
 import re
 import sys
@@ -33,6 +34,15 @@ def main(argv=None):
             longest = max(longest, (seconds, label))
             print(f"{label}: {seconds / 60:.2f} min")
     print(f"runs with a time: {total / 60:.1f} min in all; longest {longest[0] / 60:.2f} min ({longest[1]})")
+    # wall seconds of each check, from the sign-off's own report
+    for folder in argv:
+        report = os.path.join(folder, "report.json")
+        if not os.path.exists(report):
+            print(f"{folder}: no report.json")
+            continue
+        checks = json.load(open(report)).get("checks", {})
+        print(f"{os.path.basename(folder.rstrip('/'))} checks, wall seconds: "
+              + ", ".join(f"{name} {check.get('seconds', 0):.0f}" for name, check in checks.items()))
     if missing:
         print(f"{len(missing)} runs printed no elapsed time, so the sum leaves them out")
     return 0
