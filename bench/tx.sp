@@ -1,6 +1,4 @@
 * calquad tx testbench
-.include ../cells/tail_array.spice
-.include ../cells/core.spice
 .include ../cells/calquad.spice
 .include common/lo.sp
 .include common/load.sp

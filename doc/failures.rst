@@ -205,6 +205,23 @@ X6. The LO buffer's block bench still loaded each line with the plan's first
     real quad gates (4 x W = 12); every target still holds. The whole-circuit
     tx bench had the real load throughout.
 
+X7. The sign-off took about 245 CPU-minutes with tx at 27-30 a corner, over
+    the 150 CPU-minutes and 15 a run that a two-core CI machine allows.
+    Measured on a 150 ns tx window at tt (schematic, side by side with three
+    other runs): 168 s at a 10 ps step, 139 s at 20 ps, 142 s at 15 ps; the
+    final envelope was 0.085 dB low at 20 ps and 0.033 dB at 15 ps. reltol
+    3e-3 at 15 ps took 103 s against 132 s for 1e-3 with the same envelope;
+    abstol 1e-10 with vntol 1e-5 gained nothing, bypass=1 was slower and
+    glitched the envelope by up to 5.6 dB, and 30 ps was slower than 20 ps.
+    A 2 ns step in the startup bench read a ripple of 2.05 % against 0.08 %
+    at 1 ns (numerical), so it stays at 1 ns. Fix: tx keeps one wake, the
+    wake after activity has the rewake bench, match settles 16 ns and steps
+    every 8 ns, and those three run at 15 ps with reltol 3e-3 (make
+    step-check: tx output power 0.021 dB, wake-up 0.0 ns, rewake 0.0 ns,
+    match phasors 0.047 dB and 0.10 degrees from the fine runs, schematic,
+    tt). The sign-off runs on half the cores, where each run is about a
+    quarter faster than with every core busy.
+
 Core layout (layout/core.py, signoff/core.toml)
 -----------------------------------------------
 
