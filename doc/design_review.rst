@@ -153,9 +153,13 @@ it:
      - tx keeps one wake (EN at 10 ns instead of 50 ns) and a 50 ns
        reference run; the wake after activity moves to the rewake bench,
        started from the operating point; match settles for 16 ns and steps
-       every 8 ns; tx, rewake and match run at a 15 ps maximum step
-     - the README's CPU table from the clean-clone run; `make step-check`
-       (coarse against fine step, short against long timeline)
+       every 8 ns; tx, rewake and match run at a 15 ps maximum step with
+       reltol 3e-3; the extracted core carries 300 devices, not 588; the
+       sign-off runs on half the cores. Still over: 171.4 minutes in all,
+       15.7 for the longest run (Design failures X8)
+     - the README's CPU table from the clean-clone run; `make -j3
+       step-check` (coarse against fine step, short against long
+       timeline); signoff/pending (signoff_time)
    * - V2
      - fault F1 (the injector never fires) is not caught: the bias starts on
        its Vgs/R loop alone and settles 16-27 % high, and the start-up row

@@ -222,6 +222,25 @@ X7. The sign-off took about 245 CPU-minutes with tx at 27-30 a corner, over
     tt). The sign-off runs on half the cores, where each run is about a
     quarter faster than with every core busy.
 
+X8. Sign-off time on the extracted core, still over the budget after three
+    attempts. Attempt 1 (X7): one wake in tx, the rewake bench, a shorter
+    match, a 15 ps step and reltol 3e-3; tx on the schematic took 10.7
+    minutes at tt beside four other runs, against 27-30 before. Attempt 2
+    (K3): the extracted core cut from 588 to 300 devices; the core bench at
+    tt took 77 s against 160 s. Attempt 3: the sign-off on half the cores;
+    tx took 9.6-10.1 minutes a corner, against 14.0 for the same deck with
+    eight runs side by side. The clean-clone run then read 171.4 minutes in
+    all, and the fault F2's rerun of tx at tt took 15.7 minutes, where the
+    same deck took 10.1 in the main run. The rewake deck at tt took 7.7
+    minutes with one other run beside it and 10.5-11.2 in the clean-clone
+    run, and make sim's tx at tt took 12.4 minutes on an idle machine
+    against 10.1 in the clean-clone run, so a run's time moves by a third
+    from one hour to the next on this machine. Cause: the whole
+    circuit with the LO running costs about 67 accepted time points a
+    nanosecond at 3.9 Newton iterations each, 75 % of it in device loading
+    (rewake at tt, 2,608 equations), and the row set needs about 8.5 us of
+    such transients. Open, on signoff/pending with these figures.
+
 Core layout (layout/core.py, signoff/core.toml)
 -----------------------------------------------
 

@@ -20,83 +20,175 @@ least -12 dBm at every corner, to wake within 250 ns and to sleep under 5 uA.
 
 ## Results
 
-Figures from one run of `make check` (`signoff run signoff/calquad.toml`) on
-a clean clone, 2026-12-19, on the schematic: every block as transistors,
-nothing drawn or extracted yet. Corners: tt (1.8 V, 25 C), ss_cold (1.62 V,
--20 C, R and C high), ss_hot (1.62 V, 85 C, R and C high), ff_hot (1.98 V,
-85 C, R and C low); mismatch: 16 fixed-seed samples at tt. Verdict SIGNOFF
-OPEN: every measured row is met; what is open is in signoff/pending.
+Figures from one run of `.ci/run` (`make check`) on a clean clone with an
+empty HOME, 2026-12-20. The whole-circuit rows are judged with the core drawn
+and extracted (capacitance) and the bias and LO buffers as schematic
+transistors. Corners: tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C, R and C
+high), ss_hot (1.62 V, 85 C, R and C high) and ff_hot (1.98 V, 85 C, R and C
+low), with 16 fixed-seed mismatch samples at tt. The core's own
+configuration ends SIGNOFF PASS and the whole circuit's SIGNOFF OPEN. Every
+measured row is met, and what is open (parts not built, the crossed-corner
+cases and the sign-off time) is in signoff/pending.
 
-| Row (specification) | Limit | Typical (tt) | Worst | Status |
+| Row (specification) | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Output power, both rails at full code, into 50 ohm | >= -12 dBm, extracted core | -3.67 dBm | -5.21 dBm at ss_hot | met on the schematic |
-| Wake-up, enable to within 1 dB of the final envelope (worse of the wake and the re-wake) | <= 250 ns | 60.7 ns | 107.8 ns at ss_cold | met |
-| Sleep current, LO static | <= 5 uA at ff_hot | | 0.315 uA at ff_hot | met |
-| Active power, full code | <= 19 mW at tt | 14.9 mW | (18.0 mW at ff_hot, no limit) | met |
-| Amplitude INL over the eight codes | <= 0.4 LSB, 16 samples | | 0.031 LSB (sample 8) | met |
-| I/Q gain imbalance | <= 0.5 dB, 16 samples | | 0.062 dB (sample 1) | met |
-| Carrier feedthrough, untrimmed | <= -25 dBc, 16 samples | | -63.1 dBc (sample 12) | met |
-| QPSK EVM at 2 Msym/s (stretch) | <= 8 %, model | | | model not built |
-| Output power at typical (stretch) | >= -9 dBm, extracted core | -3.67 dBm | | met on the schematic |
+| Output power, both rails at full code, into 50 ohm | at least -12 dBm, extracted core | -3.50 dBm | -5.10 dBm at ss_hot | met, extracted core |
+| Wake-up, enable to within 1 dB of the final envelope | at most 250 ns | 40.6 ns | 70.5 ns at ss_cold | met |
+| Wake-up after an active period and 200 ns of sleep (rewake, own row) | at most 250 ns | 39.3 ns | 69.3 ns at ss_cold | met |
+| Sleep current, LO static | at most 5 uA at ff_hot | | 0.326 uA at ff_hot | met |
+| Active power, full code | at most 19 mW at tt | 15.2 mW | (18.5 mW at ff_hot, no limit) | met |
+| Amplitude INL over the eight codes | at most 0.4 LSB, 16 samples | | 0.044 LSB (sample 14) | met |
+| I/Q gain imbalance | at most 0.5 dB, 16 samples | | 0.108 dB (sample 9) | met |
+| Carrier feedthrough, untrimmed | at most -25 dBc, 16 samples | | -52.4 dBc (sample 8) | met |
+| QPSK EVM at 2 Msym/s (stretch) | at most 8 %, model | | | model not built |
+| Output power at typical (stretch) | at least -9 dBm, extracted core | -3.50 dBm | | met, extracted core |
 | Function: QPSK symbols off their point | 0 | 0 | 0 at every corner | met |
-| Start-up: tail current from a supply ramp, a wake and a re-wake over the reference | >= 0.95 | 1.000 | 1.000 | met |
-| Stability: tail ripple over the last 200 ns | <= 1 % | 0.003 % | 0.005 % at ss_hot | met |
-| Start-up release: injector current over the reference | <= 1 % | 1.4e-7 % | 7.0e-6 % at ff_hot | met |
-| Model agreement; logic bench and reset; flow violations, setup, hold | | | | not built (signoff/pending) |
+| Start-up: tail current from a supply ramp, a wake and a re-wake over the reference | at least 0.95 | 1.000 | 1.000 | met |
+| Start-up high: the same, the highest start | at most 1.05 | 1.000 | 1.000 | met |
+| Stability: tail ripple over the last 200 ns | at most 1 % | 0.101 % | 0.119 % at ss_hot | met |
+| Start-up release: injector current over the reference | at most 1 % | 1.4e-7 % | 7.0e-6 % at ff_hot | met |
+| Core alone: the lower rail's full-code fundamental, 100 ohm a side (own row) | at least 260 mV, extracted core | 311.9 mV | 292.4 mV at ff_hot | met, extracted core |
+| Model agreement, logic bench and reset, flow violations, setup, hold | | | | not built (signoff/pending) |
+
+The faults are caught: F1 (the beta multiplier's start-up injector never
+fires) lifts iref_ratio_max to 4.46 at tt, F2 (the Q LO lines crossed into
+the core) gives 4 symbol errors at tt, and F3 (a cascode gate strap on NBIAS
+in the layout) fails LVS of the core.
 
 Printed figures of the same run: LO at the quad gates, per-period high level
-1.91 V at tt (with overshoot), 1.73 V at ss_hot; LO crossing 1.17 V at tt,
-1.08 V at ss_cold (the plan asks VDD/2); 7 Iu = 2.23 mA a rail at tt, 2.23 at
-ss_cold, 1.84 at ss_hot, 2.13 at ff_hot (startup); sleep current after an
-active period 0.036 uA at tt, 0.317 uA at ff_hot (startup case (d)); the
-re-wake after the burst 59.4 ns at tt, 105.7 ns at ss_cold; over the 16
-mismatch samples (match post logs) INL in quadrature (AM-PM) at most
-0.034 LSB and the I/Q phase error -1.86 to +1.55 degrees.
+1.89 V at tt and 1.72 V at ss_hot, crossing 1.15 V at tt and 1.04 V at
+ss_cold; 7 Iu = 2.21 mA a rail at tt, 2.20 at ss_cold, 1.82 at ss_hot and
+2.13 at ff_hot (startup); sleep current after an active period 0.039 uA at tt
+and 0.325 uA at ff_hot; over the 16 mismatch samples the INL in quadrature is
+at most 0.048 LSB and the I/Q phase error -3.09 to +1.61 degrees. The balun
+fixture alone (`make balun`) gives zin = 200.8 - j2.9 ohm and 0.77 dB of
+insertion loss.
 
-Other records (schematic, tt):
+## Schematic against the extracted core
 
-- Balun fixture alone (bench/balun_ac.sp, `make balun`): zin = 200.8 - j2.9
-  ohm, insertion loss 0.77 dB.
-- Code step: the match bench's 10 ns steps against 50 ns steps
-  (`make step-check`, a `signoff sim` run): the seventeen phasors agree to
-  0.0042 dB and 0.03 degrees (the plan asks 0.05 dB).
-- Power split against the plan's budget (block benches, tt): tail DACs
-  2 x 2.26 mA x 1.8 V = 8.1 mW (budget 7.2: the bias centres typical at
-  2.26 mA, doc/failures.rst B7), LO buffers 2 x 3.30 mW = 6.6 mW into the quad load (budget 9),
-  bias 0.52 mW (budget 0.6); the whole circuit 14.9 mW (tx; budget 17,
-  limit 19).
-- CPU minutes a run, one thread, in the CI run above with eight runs side by
-  side on eight cores: tx 27-30 at each corner; match 4.6-5.4 a sample (82
-  for the 16); startup 2.4; sleep 0.2. With fewer runs side by side tx took
-  20-22 (`signoff sim`, three corners at once). A CI run holds about 245
-  CPU-minutes (the fault F2 reruns tx at tt, F1 startup at four corners) and
-  took about an hour on eight cores: over the plan's 150 CPU-minutes, and tx
-  is about three times the plan's 10 minutes (doc/failures.rst X5).
+The same testbenches with every block as schematic transistors (`signoff sim
+signoff/calquad.toml tx --schematic`, one corner a run, 2026-12-20) against
+the clean-clone run above with the core extracted. The core bench
+(signoff/core.toml) runs the core alone with the bias and both LO buffers into 100 ohm a side;
+its schematic figures are from `signoff sim signoff/core.toml core
+--schematic`, its extracted ones from the clean-clone run.
+
+| Corner | pout, schematic | pout, extracted | wake, schematic | wake, extracted | core amp_mv, schematic | core amp_mv, extracted |
+|---|---|---|---|---|---|---|
+| tt | -3.69 dBm | -3.50 dBm | 39.8 ns | 40.6 ns | 304.9 mV | 311.9 mV |
+| ss_cold | -3.39 dBm | -3.21 dBm | 70.1 ns | 70.5 ns | 311.1 mV | 319.1 mV |
+| ss_hot | -5.23 dBm | -5.10 dBm | 48.8 ns | 49.6 ns | | |
+| ff_hot | -4.29 dBm | -4.10 dBm | 21.3 ns | 23.0 ns | 286.2 mV | 292.4 mV |
+
+The extracted core gives 0.13-0.19 dB more output than the schematic. A
+likely cause, not yet shown by a run, is that Magic's junctions on the shared
+source and drain stripes of the quads and steering pairs are smaller than the
+schematic's nf = 1 estimates. The extracted wiring is 778.7 fF in all, with
+16.3 fF on each output, 8 fF on each LO line and 37-43 fF on each common
+source. The core measures 105.8 um by 79.8 um (8,444 um^2).
+
+![core layout](doc/plots/core_layout.png)
+
+## Crossed corners
+
+Each block's own bench was run once at crossings of the MOS, resistor and
+capacitor corners, supply and temperature that the sign-off corners leave out
+(schematic, Design failures C1 to C3). The LO buffer and every sleep current
+met their budgets everywhere. The bias now wakes within 73 ns at every
+crossing. Its tail current leaves the 1.8-2.3 mA window where the MOS and
+resistor corners do not offset (1.66 mA at ff, R/C high, 85 C, 1.62 V;
+3.04 mA at ss, R/C low, -20 C), which stays open in signoff/pending.
+`make extra_corners` runs the tx bench at eight such crossings and writes
+doc/extra_corners.rst: every crossing sends its eight
+symbols without error, with output power from -6.39 dBm (ff, R/C high, 85 C,
+1.62 V) to -1.12 dBm (ss, R/C low, -20 C, 1.62 V) and wake-up within 55 ns
+(schematic, 2026-12-20).
+
+## Testbenches
+
+Every whole-circuit testbench runs the real decoder (d_cosim), the bias, both
+LO buffers and the core into the balun fixture and 50 ohm, with one VDD source
+for the IP and the balun's centre tap. LO, SCLK, data and EN come through
+50 ohm, logic with 1 ns edges, and RST_N is low from t = 0. Data are launched
+on SCLK falling edges, and every window is placed from the SCLK rising edge
+that captures its code. calquad/post.py reads each raw file, takes carrier
+phasors by DFT over whole LO periods against the LOIP source, and prints the
+figures. A run fails rather than print a stale figure.
+
+| Testbench | Corners | Timeline (from t = 0) | Figures |
+|---|---|---|---|
+| tx | all four | from the sleep operating point: reset released at 5 ns, EN rises at 10 ns, code (0,0) to 310 ns; SCLK 20 MHz rising at 10 + 50k ns; eight QPSK symbols captured at 310, 360, ..., 660 ns: (7,7) (0,7) (0,0) (7,0) (0,0) (7,7) (7,0) (0,7); ends at 712 ns. Then a 50 ns reference run from the operating point with EN high and code (0,0) | pout_dbm, the lowest symbol power over 73 LO periods from 10 ns after its capture edge; wake_ns, from EN to the last time within 300 ns that the one-period envelope is outside 1 dB of the reference run's envelope (its last 73 periods), with symbols 3 and 5 within 0.1 dB of each other; power_mw over the eight symbols; symbol_errors (45 degrees or 3 dB after the best common rotation); lo_high_v, lo_cross_v at the quad gates |
+| rewake | all four | from the operating point with EN high, code (0,0); EN falls at 52 ns and rises at 252 ns; ends at 553 ns | wake_ns, against the envelope of the 73 LO periods before EN falls |
+| match | tt, 16 mismatch samples | from the operating point with EN high; SCLK 125 MHz; 17 codes captured at 16 + 8m ns: I = 0..7 with Q = 7, Q = 0..7 with I = 7, then (0,0); ends at 154 ns | phasors over the last 10 LO periods before the next capture edge: inl_lsb, inl_quad_lsb, gain_imb_db, ft_dbc, phase_err_deg |
+| sleep | ff_hot | VDD ramps over 100 ns with EN low, LO at rest; 1 us | idd_ua, the mean supply current over the last 200 ns |
+| startup | all four | LO at rest, code 0: (a) VDD ramps over 10 us with EN high, 11 us; (b) EN low for 1 us, then high, 4 us; (c) from the bias's operating point, 2 us; (d) as (c) with EN low from 1 to 2 us, 4 us | iref_ratio and iref_ratio_max, the lowest and highest tail current of (a), (b), (d) over (c); ripple_pct; inject_pct; itail_ma; idd_sleep_after_ua |
+| core (signoff/core.toml) | tt, ss_cold, ff_hot | the drawn core with the bias and both LO buffers, 100 ohm from each output to VDD, from the operating point; code (7,7) to 36.5 ns, then (7,0); ends at 52.5 ns | amp_i_mv, amp_q_mv, each rail's full-code fundamental of v(OUTP) - v(OUTN); amp_mv, the lower; iq_phase_deg |
+
+tx, rewake and match run at a 15 ps maximum step with reltol 3e-3.
+`make -j3 step-check` reruns them against a 10 ps step with reltol 1e-3 (tx
+with a 90 ns reference run) and match against 50 ns code steps. Its limits are
+0.05 dB on output power and the match phasors, 0.3 degrees on the phasors and
+2 ns on wake-up. Its run on the schematic at tt (2026-12-20) read 0.021 dB on
+tx output power, 0.0 ns on tx and rewake wake-up, 0.029 and 0.021 dB on their
+settled envelopes, and 0.047 dB and 0.10 degrees on the match phasors.
+
+## CPU time
+
+Elapsed minutes of each one-thread ngspice run in the clean-clone run above
+(`.ci/run`, 2026-12-20, eight cores, the sign-off on four at once), as each
+deck prints it and `python -m calquad.cputime` tables it at the end of
+`make check`. A one-thread run's elapsed time bounds its CPU time from above.
+
+| Runs | Count | Minutes each | Minutes in all |
+|---|---|---|---|
+| tx | 4 | 9.6-10.1 | 39.4 |
+| rewake | 4 | 10.5-11.2 | 43.3 |
+| match (mismatch samples) | 16 | 1.8-3.1 | 40.6 |
+| startup | 4 | 3.5-3.6 | 14.2 |
+| sleep | 1 | 0.1 | 0.1 |
+| fault F1 (startup at every corner) | 4 | 3.5-3.6 | 14.2 |
+| fault F2 (tx at tt) | 1 | 15.7 | 15.7 |
+| core bench (signoff/core.toml) | 3 | 1.1-1.2 | 3.5 |
+| core DRC, LVS, extraction, fault F3 (wall, from report.json) | | | 0.4 |
+| In all | | | 171.4 |
+
+This is over the 150 CPU-minutes that a two-core CI machine allows, and the
+fault F2 rerun of tx took 15.7 minutes against 15 (the same deck took
+10.1 minutes in the main run). Three recorded attempts (Design failures X7,
+K3 and X8) brought the landed 245 minutes this far, and the item stays on
+signoff/pending. The whole `.ci/run` took 54 minutes of wall time.
 
 ## Commands
 
-- `make sim`: the tx bench at typical (one bench at one corner), and its
-  plots in doc/plots/.
+- `make sim`: the tx bench at typical on the extracted core (one bench at one
+  corner) and its plots in doc/plots/. From a fresh clone it took 13.8 minutes
+  on an otherwise idle machine (2026-12-20), 12.4 of them the tx run itself and
+  the rest the Python environment, the decoder, the layout and its extraction.
 - `make check`: what CI runs (`.ci/run` installs what it needs, then calls
-  it): builds the decoder, runs the tests (pytest), runs the sign-off on
-  signoff/calquad.toml and prints signoff/pending.
+  it). It builds the decoder and the core's layout, runs the tests (pytest),
+  runs the sign-off on signoff/core.toml and signoff/calquad.toml, tables each
+  run's time and prints signoff/pending.
 
-Other targets: `make balun` (the fixture's zin and loss), `make step-check`
-(the match bench's 10 ns code step against 50 ns steps), `make rtl`,
-`make test`.
+Other targets: `make -j3 step-check` (the coarse step against the fine one),
+`make extra_corners` (tx at the crossed corners), `make balun` (the
+fixture's zin and loss), `make blocks` (each block's bench at typical),
+`make layout`, `make rtl`, `make test`.
 
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`), besides ngspice 45 with XSPICE and Verilator support,
-Icarus Verilog and Python 3 with venv. `signoff run` ends with one verdict
-line; only SIGNOFF PASS is signed off. Until every row is met it ends SIGNOFF
+Icarus Verilog, Magic, Netgen, KLayout and Python 3 with venv (numpy, scipy,
+matplotlib and klayout from PyPI). `signoff run` ends with one verdict line,
+and only SIGNOFF PASS is signed off. Until every row is met it ends SIGNOFF
 OPEN, with each open item listed in signoff/pending and its reason.
 
 ## Layout of the project
 
 cells/ (one SPICE subcircuit a block), rtl/ (the decoder, SystemVerilog),
-bench/ (ngspice decks: the whole-circuit benches tx, match, sleep, startup;
-fixtures/ with the balun; blocks/ with each block's own bench), calquad/
-(Python: raw reader, phasors, figures, post scripts, plots), tests/ (pytest;
-cases/ with hand-made raw files, faults/ with the planted faults), signoff/
-(the configuration, the copy of the locked limits, the pending list), doc/
-(design note, design review, failures, plots).
+layout/ (the core's klayout.db script and its plot), bench/ (ngspice decks:
+the whole-circuit benches tx, rewake, match, sleep, startup and the core
+bench; fixtures/ with the balun; blocks/ with each block's own bench; the
+extra-corner runner), calquad/ (Python: raw reader, phasors, figures, post
+scripts, step check, CPU table, plots), tests/ (pytest; cases/ with hand-made
+raw files, faults/ with the planted faults), signoff/ (the configurations, the
+copy of the locked limits, the pending list), doc/ (design note, design
+review, failures, extra corners, plots).
