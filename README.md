@@ -89,6 +89,9 @@ source. The core measures 105.8 um by 79.8 um (8,444 um^2).
 
 ![core layout](doc/plots/core_layout.png)
 
+The picture is written by `.venv/bin/python layout/plot.py` from
+build/gds/core.gds; the tx plots in doc/plots are written by `make sim`.
+
 ## Crossed corners
 
 Each block's own bench was run once at crossings of the MOS, resistor and
