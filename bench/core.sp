@@ -15,6 +15,14 @@ XDUT vdd 0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 tq0 tq1 tq2 tq3 tq4 tq5 tq6
 ROUTP vdd outp 100
 ROUTN vdd outn 100
 
+* estimated wire from the buffers and the bias, as in the top level
+CWLIP loi_p 0 20f
+CWLIN loi_n 0 20f
+CWLQP loq_p 0 20f
+CWLQN loq_n 0 20f
+CWNB nbias 0 40f
+CWNC ncas 0 40f
+
 * codes (7,7) then (7,0)
 VTI ti_s 0 {vdd}
 VTQ tq_s 0 pwl(0 {vdd} 36.45n {vdd} 36.55n 0)

@@ -47,7 +47,7 @@ cases and the sign-off time) is in signoff/pending.
 | Start-up high: the same, the highest start | at most 1.05 | 1.000 | 1.000 | met |
 | Stability: tail ripple over the last 200 ns | at most 1 % | 0.101 % | 0.119 % at ss_hot | met |
 | Start-up release: injector current over the reference | at most 1 % | 1.4e-7 % | 7.0e-6 % at ff_hot | met |
-| Core alone: the lower rail's full-code fundamental, 100 ohm a side (own row) | at least 260 mV, extracted core | 311.9 mV | 292.4 mV at ff_hot | met, extracted core |
+| Core alone: the lower rail's full-code fundamental, 100 ohm a side (own row) | at least 260 mV, extracted core | 324.9 mV | 302.6 mV at ff_hot | met, extracted core (see below) |
 | Model agreement, logic bench and reset, flow violations, setup, hold | | | | not built (signoff/pending) |
 
 The faults are caught: F1 (the beta multiplier's start-up injector never
@@ -69,16 +69,19 @@ insertion loss.
 The same testbenches with every block as schematic transistors (`signoff sim
 signoff/calquad.toml tx --schematic`, one corner a run, 2026-12-20) against
 the clean-clone run above with the core extracted. The core bench
-(signoff/core.toml) runs the core alone with the bias and both LO buffers into 100 ohm a side;
-its schematic figures are from `signoff sim signoff/core.toml core
---schematic`, its extracted ones from the clean-clone run.
+(signoff/core.toml) runs the core alone with the bias, both LO buffers and
+the top level's estimated wire into 100 ohm a side. Its bench gained that
+wire after the clean-clone run, so its figures come from a later `signoff run
+signoff/core.toml` (extracted, SIGNOFF PASS, 2026-12-20) and from `signoff sim
+signoff/core.toml core --schematic` at each corner. Without the wire the
+clean-clone run read 311.9 mV at tt and 292.4 mV at ff_hot.
 
 | Corner | pout, schematic | pout, extracted | wake, schematic | wake, extracted | core amp_mv, schematic | core amp_mv, extracted |
 |---|---|---|---|---|---|---|
-| tt | -3.69 dBm | -3.50 dBm | 39.8 ns | 40.6 ns | 304.9 mV | 311.9 mV |
-| ss_cold | -3.39 dBm | -3.21 dBm | 70.1 ns | 70.5 ns | 311.1 mV | 319.1 mV |
+| tt | -3.69 dBm | -3.50 dBm | 39.8 ns | 40.6 ns | 317.6 mV | 324.9 mV |
+| ss_cold | -3.39 dBm | -3.21 dBm | 70.1 ns | 70.5 ns | 328.3 mV | 335.5 mV |
 | ss_hot | -5.23 dBm | -5.10 dBm | 48.8 ns | 49.6 ns | | |
-| ff_hot | -4.29 dBm | -4.10 dBm | 21.3 ns | 23.0 ns | 286.2 mV | 292.4 mV |
+| ff_hot | -4.29 dBm | -4.10 dBm | 21.3 ns | 23.0 ns | 296.0 mV | 302.6 mV |
 
 The extracted core gives 0.13-0.19 dB more output than the schematic. A
 likely cause, not yet shown by a run, is that Magic's junctions on the shared
@@ -151,7 +154,7 @@ deck prints it and `python -m calquad.cputime` tables it at the end of
 | sleep | 1 | 0.1 | 0.1 |
 | fault F1 (startup at every corner) | 4 | 3.5-3.6 | 14.2 |
 | fault F2 (tx at tt) | 1 | 15.7 | 15.7 |
-| core bench (signoff/core.toml) | 3 | 1.1-1.2 | 3.5 |
+| core bench (signoff/core.toml, before it gained the wire; 1.6 after) | 3 | 1.1-1.2 | 3.5 |
 | core DRC, LVS, extraction, fault F3 (wall, from report.json) | | | 0.4 |
 | In all | | | 171.4 |
 
