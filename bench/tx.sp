@@ -18,15 +18,15 @@ REN en_s en 50
 VRST rst_s 0 pwl(0 0 4.5n 0 5.5n {vdd*(1-refrun)})
 RRST rst_s rst_n 50
 
-* symbol clock, rising at 10 + 50k ns
-VCLK clk_s 0 pulse(0 {vdd} 9.5n 1n 1n 24n 50n)
+* symbol clock, rising at 20 + 50k ns
+VCLK clk_s 0 pulse(0 {vdd} 19.5n 1n 1n 24n 50n)
 RCLK clk_s sclk 50
 
 * qpsk data, launched on falling edges, all bits of a rail alike
-VDI di_s 0 pwl(0 0 284.5n 0 285.5n {vdd} 334.5n {vdd} 335.5n 0 434.5n 0 435.5n {vdd}
-+ 484.5n {vdd} 485.5n 0 534.5n 0 535.5n {vdd} 634.5n {vdd} 635.5n 0)
-VDQ dq_s 0 pwl(0 0 284.5n 0 285.5n {vdd} 384.5n {vdd} 385.5n 0 534.5n 0 535.5n {vdd}
-+ 584.5n {vdd} 585.5n 0 634.5n 0 635.5n {vdd} 684.5n {vdd} 685.5n 0)
+VDI di_s 0 pwl(0 0 244.5n 0 245.5n {vdd} 294.5n {vdd} 295.5n 0 394.5n 0 395.5n {vdd}
++ 444.5n {vdd} 445.5n 0 494.5n 0 495.5n {vdd} 594.5n {vdd} 595.5n 0)
+VDQ dq_s 0 pwl(0 0 244.5n 0 245.5n {vdd} 344.5n {vdd} 345.5n 0 494.5n 0 495.5n {vdd}
++ 544.5n {vdd} 545.5n 0 594.5n 0 595.5n {vdd} 644.5n {vdd} 645.5n 0)
 RDI2 di_s di2 50
 RDI1 di_s di1 50
 RDI0 di_s di0 50
@@ -40,7 +40,7 @@ RDQ0 dq_s dq0 50
 
 .control
 save time v(load) v(lo_ref) v(sclk) v(en) v(vdd) i(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
-tran 2p 712n 0 15p
+tran 2p 672n 0 15p
 write tx.raw time v(load) v(lo_ref) v(sclk) v(en) v(vdd) i(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
 alterparam refrun=1
 reset

@@ -29,7 +29,32 @@ def ideal_point(codes):
     return complex(level(codes[0]), level(codes[1]))
 
 
-def symbol_errors(phasors, codes, floor_v, max_deg=45.0, max_db=3.0):
+def rail_ratio(phasors, codes):
+    s = np.asarray(phasors, dtype=complex)
+    levels = np.array([[level(i), level(q)] for i, q in codes], dtype=float)
+    if s.size != len(codes):
+        raise FigureError("one phasor a symbol is needed")
+
+    # least-squares fit s = a_i I + a_q Q + c
+    design = np.column_stack((levels, np.ones(len(codes))))
+    if np.linalg.matrix_rank(design) < 3:
+        raise FigureError("the codes do not move both rails apart")
+    (a_i, a_q, _), *_ = np.linalg.lstsq(design.astype(complex), s, rcond=None)
+    if abs(a_i) == 0:
+        return math.inf if abs(a_q) else math.nan
+    return a_q / a_i
+
+
+# Q leads I, of equal size
+def rails_in_quadrature(ratio, max_deg=45.0, max_db=3.0):
+    if not np.isfinite(ratio) or abs(ratio) == 0:
+        return False
+    off_db = abs(20.0 * math.log10(abs(ratio)))
+    off_deg = abs((math.degrees(np.angle(ratio)) - 90.0 + 180.0) % 360.0 - 180.0)
+    return off_db <= max_db and off_deg <= max_deg
+
+
+def symbol_misses(phasors, codes, floor_v, max_deg=45.0, max_db=3.0):
     s = np.asarray(phasors, dtype=complex)
     p = np.array([ideal_point(c) for c in codes])
     if s.size != p.size or s.size == 0:
@@ -41,18 +66,47 @@ def symbol_errors(phasors, codes, floor_v, max_deg=45.0, max_db=3.0):
     turned = s * np.exp(-1j * rotation)
 
     # a symbol under the floor is an error whatever its angle
-    errors = 0
-    for value, point in zip(turned, p):
+    misses = np.zeros(s.size, dtype=bool)
+    for k, (value, point) in enumerate(zip(turned, p)):
         if abs(value) < floor_v:
-            errors += 1
+            misses[k] = True
             continue
         off_deg = abs(math.degrees(np.angle(value / point)))
         off_db = abs(20.0 * math.log10(abs(value) / (scale * abs(point))))
-        errors += off_deg > max_deg or off_db > max_db
-    return errors
+        misses[k] = off_deg > max_deg or off_db > max_db
+
+    # A collapsed or swapped rail passes the rotation and scale fit (a Q rail at
+    # 20 % leaves every symbol 33.7 degrees off), so a failed rail fit misses
+    # every symbol.
+    if not rails_in_quadrature(rail_ratio(s, codes), max_deg, max_db):
+        misses[:] = True
+    return misses
 
 
-def wake_time(centres, magnitudes, t_en, final, span=300e-9, limit_db=1.0):
+def symbol_errors(phasors, codes, floor_v, max_deg=45.0, max_db=3.0):
+    return int(np.count_nonzero(symbol_misses(phasors, codes, floor_v, max_deg, max_db)))
+
+
+# thermometer lines high against the code sent, at each window's centre
+def line_misses(t, lines, windows, codes, vdd):
+    if len(windows) != len(codes):
+        raise FigureError("one window a code is needed")
+    t = np.asarray(t, dtype=float)
+    misses = np.zeros(len(codes), dtype=bool)
+    for k, ((start, stop), code) in enumerate(zip(windows, codes)):
+        centre = (start + stop) / 2
+        if not t[0] <= centre <= t[-1]:
+            raise WindowError(f"the window at {centre * 1e9:.2f} ns is not inside the data")
+        for rail, sent in zip("iq", code):
+            names = [f"v(t{rail}{j})" for j in range(7)]
+            if missing := [name for name in names if name not in lines]:
+                raise FigureError(f"no line {missing[0]}")
+            high = sum(np.interp(centre, t, np.asarray(lines[name], dtype=float)) > vdd / 2 for name in names)
+            misses[k] |= high != sent
+    return misses
+
+
+def wake_time(centres, magnitudes, t_en, final, span, limit_db=1.0):
     centres = np.asarray(centres, dtype=float)
     magnitudes = np.asarray(magnitudes, dtype=float)
     if final <= 0:

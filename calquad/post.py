@@ -1,4 +1,5 @@
 """Post scripts of the whole-circuit testbenches: python -m calquad.post BENCH [FOLDER]"""
+import functools
 import math
 import os
 import sys
@@ -14,8 +15,11 @@ QPSK = [(7, 7), (0, 7), (0, 0), (7, 0), (0, 0), (7, 7), (7, 0), (0, 7)]
 LINES = [f"v(t{rail}{j})" for rail in "iq" for j in range(7)]
 FLOOR_V = 0.010  # a full-code phasor under 10 mV at the load: the circuit did not start
 SYMBOL_PERIODS = 73
-WAKE_SPAN = 300e-9
+WAKE_SPAN = 260e-9
+REWAKE_SLEEP = 100e-9
 SETTLE = 15e-9
+SLEEP_STOP = 1e-6
+STARTUP_STOPS = {"a": 11e-6, "b": 4e-6, "c": 2e-6, "d": 4e-6}
 
 
 class PostError(Exception):
@@ -42,7 +46,7 @@ def load_phasor(plot, start, periods):
     return signal.phasor(plot.time, plot["v(load)"], start, periods) / _phase_ref(plot, start, periods)
 
 
-def tx(folder):
+def tx(folder, span=WAKE_SPAN):
     main = raw.read_one(os.path.join(folder, "tx.raw"))
     ref = raw.read_one(os.path.join(folder, "tx_ref.raw"))
     vdd = _vdd(main)
@@ -52,9 +56,12 @@ def tx(folder):
     if en_edges.size != 1:
         raise PostError(f"tx: {en_edges.size} enable edges where the timeline has one")
     t_en = en_edges[0]
-    captures = clk[clk > t_en + WAKE_SPAN - 1e-9][:8]
+    captures = clk[clk > t_en + span - 1e-9][:8]
     if captures.size != 8:
         raise PostError(f"tx: {captures.size} symbol capture edges after the hold, 8 expected")
+    if captures[0] > t_en + span + 1e-9:
+        raise PostError(f"tx: the first symbol is captured {(captures[0] - t_en) * 1e9:.1f} ns after the enable edge, "
+                        f"not {span * 1e9:.0f} ns")
 
     # symbol windows from 10 ns after each capture edge
     windows = [(edge + 10e-9, edge + 10e-9 + SYMBOL_PERIODS * PERIOD) for edge in captures]
@@ -64,6 +71,7 @@ def tx(folder):
     lines = {name: main[name] for name in LINES}
     figures.check_lines(t, lines, windows, vdd)
     symbols = [load_phasor(main, start, SYMBOL_PERIODS) for start, _ in windows]
+    misses = figures.symbol_misses(symbols, QPSK, FLOOR_V) | figures.line_misses(t, lines, windows, QPSK, vdd)
     powers = [figures.dbm(s) for s in symbols]
 
     # final envelope from the settled reference run, checked against symbols 3 and 5
@@ -71,9 +79,9 @@ def tx(folder):
     s3, s5 = abs(symbols[2]), abs(symbols[4])
     if abs(20 * math.log10(s3 / s5)) > 0.1:
         raise PostError(f"tx: symbols 3 and 5, both (0,0), differ by {20 * math.log10(s3 / s5):.3f} dB: not final")
-    centres, envelope = signal.envelope(t, main["v(load)"], t_en, t_en + WAKE_SPAN + PERIOD)
-    wake = figures.wake_time(centres, envelope, t_en, final)
-    figures.check_lines(t, lines, [(t_en, t_en + WAKE_SPAN)], vdd)
+    centres, envelope = signal.envelope(t, main["v(load)"], t_en, t_en + span + PERIOD)
+    wake = figures.wake_time(centres, envelope, t_en, final, span)
+    figures.check_lines(t, lines, [(t_en, t_en + span)], vdd)
 
     start, stop = captures[0], captures[-1] + 50e-9
     power_mw = -signal.mean_between(t, main["i(vdd)"] * main["v(vdd)"], start, stop) * 1e3
@@ -88,7 +96,7 @@ def tx(folder):
         "wake_ns": wake * 1e9,
         "final_dbm": figures.dbm(final),
         "power_mw": power_mw,
-        "symbol_errors": figures.symbol_errors(symbols, QPSK, FLOOR_V),
+        "symbol_errors": int(np.count_nonzero(misses)),
         "lo_high_v": min(highs),
         "lo_cross_v": min(crosses),
     }
@@ -102,7 +110,7 @@ def settled(plot, stop):
     return abs(load_phasor(plot, start, SYMBOL_PERIODS))
 
 
-def rewake(folder):
+def rewake(folder, sleep=REWAKE_SLEEP, span=WAKE_SPAN):
     plot = raw.read_one(os.path.join(folder, "rewake.raw"))
     vdd = _vdd(plot)
     t = plot.time
@@ -110,13 +118,15 @@ def rewake(folder):
     rises = _edges(plot, "v(en)", vdd)
     if falls.size != 1 or rises.size != 1 or not falls[0] < rises[0]:
         raise PostError(f"rewake: {falls.size} falling and {rises.size} rising enable edges, one of each expected")
+    if abs(rises[0] - falls[0] - sleep) > 1e-9:
+        raise PostError(f"rewake: EN is low for {(rises[0] - falls[0]) * 1e9:.1f} ns, not {sleep * 1e9:.0f} ns")
     final = settled(plot, falls[0] - 1e-9)
     t_en = rises[0]
     lines = {name: plot[name] for name in LINES}
     figures.check_lines(t, lines, [(0.0, t[-1])], vdd)
-    centres, envelope = signal.envelope(t, plot["v(load)"], t_en, t_en + WAKE_SPAN + PERIOD)
+    centres, envelope = signal.envelope(t, plot["v(load)"], t_en, t_en + span + PERIOD)
     return {
-        "wake_ns": figures.wake_time(centres, envelope, t_en, final) * 1e9,
+        "wake_ns": figures.wake_time(centres, envelope, t_en, final, span) * 1e9,
         "sleep_ns": (t_en - falls[0]) * 1e9,
         "final_dbm": figures.dbm(final),
     }
@@ -158,14 +168,18 @@ def sleep(folder):
     plot = raw.read_one(os.path.join(folder, "sleep.raw"))
     t = plot.time
     stop = t[-1]
-    if stop < 0.99e-6:
-        raise WindowError("sleep: the run is shorter than 1 us")
+    if abs(stop - SLEEP_STOP) > 1e-9:
+        raise WindowError(f"sleep: the run ends at {stop * 1e9:.1f} ns, not at {SLEEP_STOP * 1e9:.0f} ns")
     idd = -signal.mean_between(t, plot["i(vdd)"], stop - 200e-9, stop)
     return {"idd_ua": idd * 1e6}
 
 
 def startup(folder):
     plots = {case: raw.read_one(os.path.join(folder, f"startup_{case}.raw")) for case in "abcd"}
+    for case, stop in STARTUP_STOPS.items():
+        end = plots[case].time[-1]
+        if abs(end - stop) > 1e-9:
+            raise WindowError(f"startup: case {case} ends at {end * 1e6:.4g} us, not at {stop * 1e6:.0f} us")
 
     def last(case, name):
         # ngspice writes a vector made by let as NAME or as i(NAME)
@@ -221,7 +235,10 @@ def core(folder):
     }
 
 
-BENCHES = {"tx": tx, "rewake": rewake, "match": match, "sleep": sleep, "startup": startup, "core": core}
+# tx_wake300 and rewake_sleep200 are the longer timelines that make step-check holds the short ones to
+BENCHES = {"tx": tx, "rewake": rewake, "match": match, "sleep": sleep, "startup": startup, "core": core,
+           "tx_wake300": functools.partial(tx, span=300e-9),
+           "rewake_sleep200": functools.partial(rewake, sleep=200e-9, span=300e-9)}
 
 
 def main(argv=None):

@@ -2,6 +2,7 @@
 
 python -m calquad.stepcheck match FAST_POST_LOG SLOW_POST_LOG
 python -m calquad.stepcheck rerun BENCH RUN_FOLDER OUT_FOLDER
+python -m calquad.stepcheck timeline BENCH SHORT_POST_LOG LONG_POST_LOG
 """
 import math
 import os
@@ -77,14 +78,29 @@ def rerun(bench, run_folder, out_folder):
     post = subprocess.run([sys.executable, "-m", "calquad.post", bench, out_folder], capture_output=True, text=True,
                           check=True)
     open(os.path.join(out_folder, "post.log"), "w").write(post.stdout)
-    coarse, fine = parse(os.path.join(run_folder, "post.log")), parse(os.path.join(out_folder, "post.log"))
+    return held_differences(bench, parse(os.path.join(run_folder, "post.log")),
+                            parse(os.path.join(out_folder, "post.log")))
+
+
+# each held figure of the second run less that of the first, with its limit
+def held_differences(bench, first, second):
+    if "wake_ns" not in first or "wake_ns" not in second:
+        raise KeyError(f"{bench}: wake_ns missing")
     result = {}
     for name, limit in HELD.items():
-        if name in coarse or name in fine:
-            if name not in coarse or name not in fine:
+        if name in first or name in second:
+            if name not in first or name not in second:
                 raise KeyError(f"{bench}: {name} printed by one run only")
-            result[f"{name}_diff"] = (fine[name] - coarse[name], limit)
+            result[f"{name}_diff"] = (second[name] - first[name], limit)
     return result
+
+
+def report(prefix, diffs):
+    worst = 0
+    for name, (value, limit) in diffs.items():
+        print(f"{prefix}_{name} = {value:.4f}")
+        worst = max(worst, int(not abs(value) <= limit))
+    return worst
 
 
 def main(argv=None):
@@ -95,11 +111,9 @@ def main(argv=None):
             print(f"{name} = {value:.4f}")
         return 0 if diffs["step_diff_db"] <= MAX_DB and diffs["step_diff_deg"] <= MAX_DEG else 1
     if len(argv) == 4 and argv[0] == "rerun":
-        worst = 0
-        for name, (value, limit) in rerun(*argv[1:]).items():
-            print(f"{argv[1]}_{name} = {value:.4f}")
-            worst = max(worst, abs(value) > limit)
-        return worst
+        return report(argv[1], rerun(*argv[1:]))
+    if len(argv) == 4 and argv[0] == "timeline":
+        return report(f"{argv[1]}_timeline", held_differences(argv[1], parse(argv[3]), parse(argv[2])))
     print(__doc__.strip(), file=sys.stderr)
     return 2
 

@@ -23,32 +23,44 @@ def thermometer(codes_1d):
     return {j: np.where(codes_1d > j, VDD, 0.0) for j in range(7)}
 
 
-def tx_files(folder, gains=None, tau=20e-9, step=4e-12, final_gain=1.0, line_fault=False):
+# 10 mA over the first four symbols and 14 mA over the last four; other values outside
+def supply(t, captures):
+    return np.select([t < captures[0], t < captures[4], t < captures[8]], [-4e-3, -10e-3, -14e-3], -30e-3)
+
+
+def tx_files(folder, gains=None, tau=20e-9, step=4e-12, final_gain=1.0, line_fault=False, span=260e-9,
+             complement=False, swapped=False):
     gains = gains or [1.0] * 8
-    t = np.arange(0, 712e-9, step)
     en_up = 10e-9
-    captures = [310e-9 + 50e-9 * k for k in range(8)] + [710e-9]
+    captures = [en_up + span + 50e-9 * k for k in range(9)]
+    t = np.arange(0, captures[7] + 52e-9, step)
     codes = code_at(t, captures, QPSK + [(0, 0)])
+    if complement:
+        codes = 7 - codes
     unit = 0.1 / 7  # load volts a level step
     point = (2 * codes[:, 0] - 7) + 1j * (2 * codes[:, 1] - 7)
+    if swapped:
+        codes = codes[:, ::-1]
+        point = point * 1j
     gain = np.ones_like(t)
     for k in range(8):
         gain[(t >= captures[k] + 0.2e-9) & (t < captures[k] + 50.2e-9)] = gains[k]
     wake = np.where(t < en_up, 0.0, 1 - np.exp(-(t - en_up) / tau))
     load = np.real(unit * final_gain * gain * wake * point * np.exp(2j * np.pi * F_LO * t))
-    clock = np.where(((t - 10e-9) % 50e-9) < 25e-9, VDD, 0.0)
-    clock[t < 9e-9] = 0.0
+    first = captures[0] % 50e-9
+    clock = np.where(((t - first) % 50e-9) < 25e-9, VDD, 0.0)
+    clock[t < first - 1e-9] = 0.0
     enable = np.where(t > en_up, VDD, 0.0)
     lines = {}
     for rail, column in (("i", 0), ("q", 1)):
         for j, line in thermometer(codes[:, column]).items():
             lines[f"v(t{rail}{j})"] = line
     if line_fault:
-        lines["v(tq3)"] = np.where((t > 460e-9) & (t < 480e-9), VDD / 2, lines["v(tq3)"])
+        lines["v(tq3)"] = np.where((t > captures[3]) & (t < captures[3] + 20e-9), VDD / 2, lines["v(tq3)"])
     phase = (t * F_LO) % 1
     lo_p = np.where(phase < 0.5, 1.75, 0.05)
     vectors = {"time": t, "v(load)": load, "v(lo_ref)": 0.4 * np.sin(2 * np.pi * F_LO * t), "v(sclk)": clock, "v(en)": enable,
-               "v(vdd)": np.full_like(t, VDD), "i(vdd)": np.full_like(t, -10e-3), **lines,
+               "v(vdd)": np.full_like(t, VDD), "i(vdd)": supply(t, captures), **lines,
                "v(xdut.loi_p)": lo_p, "v(xdut.loi_n)": 1.8 - lo_p, "v(xdut.loq_p)": lo_p, "v(xdut.loq_n)": 1.8 - lo_p}
     write(os.path.join(folder, "tx.raw"), vectors)
     t_ref = np.arange(0, 50e-9, step)
@@ -63,7 +75,7 @@ def test_tx_clean(tmp_path):
     values = post.tx(tmp_path)
     assert values["pout_dbm"] == pytest.approx(figures.dbm(unit * abs(7 + 7j)), abs=0.01)
     assert values["symbol_errors"] == 0
-    assert values["power_mw"] == pytest.approx(18.0, rel=1e-3)
+    assert values["power_mw"] == pytest.approx(1.8 * 12.0, rel=1e-3)
     # 1 dB below final: t = 20 ns ln(1 / (1 - 10^(-1/20)))
     assert values["wake_ns"] == pytest.approx(20 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=0.6)
     assert values["lo_high_v"] == pytest.approx(1.75, abs=1e-3)
@@ -86,6 +98,31 @@ def test_tx_wake_known_time(tmp_path, tau):
     assert values["wake_ns"] == pytest.approx(tau * 1e9 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.0)
 
 
+def test_tx_reference_timeline(tmp_path):
+    tx_files(tmp_path, tau=60e-9, span=300e-9)
+    values = post.BENCHES["tx_wake300"](tmp_path)
+    assert values["wake_ns"] == pytest.approx(60 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.0)
+    assert values["symbol_errors"] == 0
+
+
+@pytest.mark.parametrize("bench, span", [("tx", 300e-9), ("tx_wake300", 260e-9)])
+def test_tx_other_timeline_fails(tmp_path, bench, span):
+    tx_files(tmp_path, span=span)
+    assert post.main([bench, str(tmp_path)]) == 1
+
+
+def test_tx_complemented_lines_fail(tmp_path):
+    # complemented codes on both rails turn the constellation by 180 degrees, so only the lines show them
+    tx_files(tmp_path, complement=True)
+    assert post.tx(tmp_path)["symbol_errors"] == 8
+
+
+def test_tx_swapped_lines_fail(tmp_path):
+    # I/Q swapped with one rail inverted is a 90 degree turn; the lines differ on the four symbols with I unlike Q
+    tx_files(tmp_path, swapped=True)
+    assert post.tx(tmp_path)["symbol_errors"] == 4
+
+
 def test_tx_short_reference_fails(tmp_path):
     tx_files(tmp_path)
     t_ref = np.arange(0, 40e-9, 4e-12)
@@ -94,8 +131,8 @@ def test_tx_short_reference_fails(tmp_path):
     assert post.main(["tx", str(tmp_path)]) == 1
 
 
-def rewake_file(folder, tau=20e-9, active_gain=1.0, step=4e-12, fall=52e-9, rise=252e-9, drop_edge=False):
-    t = np.arange(0, 553e-9, step)
+def rewake_file(folder, tau=20e-9, active_gain=1.0, step=4e-12, fall=52e-9, rise=152e-9, drop_edge=False, span=260e-9):
+    t = np.arange(0, rise + span + 1e-9, step)
     unit = 0.1 / 7
     envelope = np.where(t < fall, active_gain, np.where(t < rise, 0.0, 1 - np.exp(-(t - rise) / tau)))
     load = np.real(unit * envelope * (-7 - 7j) * np.exp(2j * np.pi * F_LO * t))
@@ -113,13 +150,26 @@ def test_rewake_known_time(tmp_path, tau):
     rewake_file(tmp_path, tau=tau)
     values = post.rewake(tmp_path)
     assert values["wake_ns"] == pytest.approx(tau * 1e9 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.0)
-    assert values["sleep_ns"] == pytest.approx(200, abs=0.1)
+    assert values["sleep_ns"] == pytest.approx(100, abs=0.1)
 
 
 def test_rewake_final_from_the_active_period(tmp_path):
     # a re-wake that settles 1.5 dB under the active envelope never arrives
     rewake_file(tmp_path, active_gain=10 ** (1.5 / 20))
-    assert post.rewake(tmp_path)["wake_ns"] >= 300
+    assert post.rewake(tmp_path)["wake_ns"] == pytest.approx(260)
+
+
+def test_rewake_reference_timeline(tmp_path):
+    rewake_file(tmp_path, tau=60e-9, rise=252e-9, span=300e-9)
+    values = post.BENCHES["rewake_sleep200"](tmp_path)
+    assert values["wake_ns"] == pytest.approx(60 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.0)
+    assert values["sleep_ns"] == pytest.approx(200, abs=0.1)
+
+
+@pytest.mark.parametrize("bench, rise", [("rewake", 252e-9), ("rewake_sleep200", 152e-9)])
+def test_rewake_other_sleep_fails(tmp_path, bench, rise):
+    rewake_file(tmp_path, rise=rise, span=300e-9)
+    assert post.main([bench, str(tmp_path)]) == 1
 
 
 def test_rewake_missing_edge_fails(tmp_path):
@@ -130,7 +180,7 @@ def test_rewake_missing_edge_fails(tmp_path):
 def test_tx_final_from_settled_run(tmp_path):
     # the burst never reaches the settled envelope
     tx_files(tmp_path, final_gain=10 ** (-1.5 / 20))
-    assert post.tx(tmp_path)["wake_ns"] >= 300
+    assert post.tx(tmp_path)["wake_ns"] == pytest.approx(260)
 
 
 def test_tx_symbols_3_and_5_must_agree(tmp_path):
@@ -185,23 +235,30 @@ def match_file(folder, table_i, table_q, carrier=0.0, step=5e-12):
                                               "v(sclk)": clock, "v(vdd)": np.full_like(t, VDD), **lines})
 
 
-def rail(step, bend=0.0, at=3, turn=0.0):
+# bend and quad in LSB, along and across the rail
+def rail(step, bend=0.0, at=3, turn=0.0, quad=0.0):
     values = np.array([(2 * k - 7) * step for k in range(8)], dtype=complex)
-    values[at] += bend * 2 * step
+    values[at] += (bend + 1j * quad) * 2 * step
     return values * np.exp(1j * turn)
 
 
 @pytest.mark.parametrize("order", ["i_worse", "q_worse"])
 def test_match_known_tables(tmp_path, order):
     bends = (0.2, 0.05) if order == "i_worse" else (0.05, 0.2)
-    table_i = rail(0.01, bends[0])
-    table_q = rail(0.01 * 10 ** (-0.25 / 20), bends[1], at=5, turn=math.pi / 2)
+    quads = (0.03, 0.12) if order == "i_worse" else (0.12, 0.03)
+    g_q = 10 ** (-0.25 / 20)
+    table_i = rail(0.01, bends[0], quad=quads[0])
+    table_q = rail(0.01 * g_q, bends[1], at=5, turn=math.pi / 2, quad=quads[1])
     match_file(tmp_path, table_i, table_q, carrier=0.001)
     values = post.match(tmp_path)
-    assert values["inl_lsb"] == pytest.approx(0.2, abs=0.01)
-    assert values["gain_imb_db"] == pytest.approx(0.25, abs=0.01)
-    assert values["phase_err_deg"] == pytest.approx(0.0, abs=0.2)
-    assert values["ft_dbc"] < -20
+    assert values["inl_lsb"] == pytest.approx(0.2, abs=0.005)
+    assert values["inl_quad_lsb"] == pytest.approx(0.12, abs=0.005)
+    assert values["gain_imb_db"] == pytest.approx(0.25, abs=0.005)
+    assert values["phase_err_deg"] == pytest.approx(0.0, abs=0.05)
+    # 1 mV of carrier against the four full-code states, each 70 mV a rail
+    states = [abs(0.07 * (i + 1j * q * g_q) + 0.001) for i in (1, -1) for q in (1, -1)]
+    assert values["ft_dbc"] == pytest.approx(20 * math.log10(0.001 / np.mean(states)), abs=0.05)
+    assert values["ft_dbc"] == pytest.approx(-39.7, abs=0.1)
 
 
 def test_match_bias_not_started(tmp_path):

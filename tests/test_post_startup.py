@@ -7,15 +7,22 @@ from calquad import post
 from rawfile import write
 
 
-def startup_file(folder, tails, ripple=None, inject=(0.0, 0.0, 0.0), drop=None):
-    stops = {"a": 11e-6, "b": 4e-6, "c": 2e-6, "d": 4e-6}
+# sleep current of case d: 3 uA over 1.795..1.995 us, other values from half a sample outside
+def supply(t):
+    sleep = np.select([t < 1.7945e-6, t < 1.9955e-6], [-5e-6, -3e-6], -8e-6)
+    return np.where((t > 1e-6) & (t < 2e-6), sleep, -10e-3)
+
+
+def startup_file(folder, tails, ripple=None, inject=(0.0, 0.0, 0.0), drop=None, cut=None):
+    stops = {"a": 11e-6, "b": 4e-6, "c": 2e-6, "d": 4e-6} | (cut or {})
     injects = dict(zip("abd", inject)) | {"c": 0.0}
     for case, level in zip("abcd", tails):
         t = np.linspace(0, stops[case], int(stops[case] / 1e-9) + 1)
-        current = np.full_like(t, level)
+        # 10 % lower until 250 ns before the end, outside the 200 ns window
+        current = np.where(t < t[-1] - 250e-9, 0.9 * level, level)
         if ripple and case in ripple:
             current = current * (1 + ripple[case] / 200 * np.sin(2 * np.pi * t / 50e-9))
-        vectors = {"time": t, "i(vct)": current, "i(vdd)": np.where((t > 1e-6) & (t < 2e-6), -3e-6, -10e-3),
+        vectors = {"time": t, "i(vct)": current, "i(vdd)": supply(t),
                    "i(i_inj)": np.full_like(t, injects[case]), "i(i_ref)": np.full_like(t, -80e-6)}
         if drop and drop[0] == case:
             del vectors[drop[1]]
@@ -30,7 +37,7 @@ def test_lowest_start_is_taken(tmp_path, low):
     values = post.startup(tmp_path)
     assert values["iref_ratio"] == pytest.approx(4.0 / 4.4)
     assert values["itail_ma"] == pytest.approx(2.2)
-    assert values["idd_sleep_after_ua"] == pytest.approx(3.0)
+    assert values["idd_sleep_after_ua"] == pytest.approx(3.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("ripple", [{"a": 2.0, "b": 0.5}, {"a": 0.5, "b": 2.0}])
@@ -43,6 +50,13 @@ def test_worst_ripple_either_order(tmp_path, ripple):
 def test_larger_injector_either_order(tmp_path, inject):
     startup_file(tmp_path, [4e-3] * 4, inject=inject)
     assert post.startup(tmp_path)["inject_pct"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("cut", [{"a": 5e-6}, {"d": 3e-6}, {"c": 2.5e-6}])
+def test_run_off_its_timeline_fails(tmp_path, cut):
+    # case a cut at 5 us still reads iref_ratio 1.000 without the length check
+    startup_file(tmp_path, [4e-3] * 4, cut=cut)
+    assert post.main(["startup", str(tmp_path)]) == 1
 
 
 def test_missing_probe_fails(tmp_path):
@@ -66,3 +80,16 @@ def test_no_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["tx"]) == 2
     assert post.main(["nobench", "/tmp"]) == 2
+
+
+def test_sleep_long_run_fails(tmp_path):
+    t = np.linspace(0, 2e-6, 2001)
+    write(tmp_path / "sleep.raw", {"time": t, "v(vdd)": np.full_like(t, 1.98), "i(vdd)": np.full_like(t, -1e-6)})
+    assert post.main(["sleep", str(tmp_path)]) == 1
+
+
+def test_sleep_window_is_the_last_200_ns(tmp_path):
+    t = np.linspace(0, 1e-6, 1001)
+    current = np.where(t > 0.8e-6, -2e-6, np.where(t > 0.5e-6, -7e-6, -1e-3))
+    write(tmp_path / "sleep.raw", {"time": t, "v(vdd)": np.full_like(t, 1.98), "i(vdd)": current})
+    assert post.sleep(tmp_path)["idd_ua"] == pytest.approx(2.0, abs=0.05)

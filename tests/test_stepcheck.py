@@ -58,3 +58,73 @@ def test_missing_step_fails():
     del fast["step05_deg"]
     with pytest.raises(KeyError):
         stepcheck.compare_match(fast, phasors())
+
+
+def write_log(path, values):
+    path.write_text("".join(f"{name} = {value:.6g}\n" for name, value in values.items()))
+    return str(path)
+
+
+@pytest.mark.parametrize("db, verdict", [(0.04, 0), (0.06, 1), (-0.06, 1)])
+def test_match_main_db_limit(tmp_path, db, verdict):
+    fast = phasors()
+    fast["step03_dbv"] += db
+    assert stepcheck.main(["match", write_log(tmp_path / "fast.log", fast),
+                           write_log(tmp_path / "slow.log", phasors())]) == verdict
+
+
+@pytest.mark.parametrize("deg, verdict", [(0.28, 0), (0.32, 1)])
+def test_match_main_deg_limit(tmp_path, deg, verdict):
+    # opposite turns on two steps leave no common turn
+    fast = phasors()
+    fast["step03_deg"] += deg
+    fast["step09_deg"] -= deg
+    assert stepcheck.main(["match", write_log(tmp_path / "fast.log", fast),
+                           write_log(tmp_path / "slow.log", phasors())]) == verdict
+
+
+def tx_figures(pout=-3.7, wake=40.0, final=-3.6):
+    return {"pout_dbm": pout, "pout_max_dbm": pout + 0.3, "wake_ns": wake, "final_dbm": final, "symbol_errors": 0}
+
+
+@pytest.mark.parametrize("short, verdict", [
+    (tx_figures(), 0),
+    (tx_figures(wake=41.9), 0), (tx_figures(wake=42.1), 1), (tx_figures(wake=37.9), 1),
+    (tx_figures(pout=-3.66), 0), (tx_figures(pout=-3.64), 1), (tx_figures(pout=-3.76), 1),
+    (tx_figures(final=-3.56), 0), (tx_figures(final=-3.54), 1)])
+def test_timeline_main_limits(tmp_path, capsys, short, verdict):
+    assert stepcheck.main(["timeline", "tx", write_log(tmp_path / "short.log", short),
+                           write_log(tmp_path / "long.log", tx_figures())]) == verdict
+    out = capsys.readouterr().out
+    assert f"tx_timeline_wake_ns_diff = {short['wake_ns'] - 40.0:.4f}" in out
+
+
+def test_timeline_main_rewake_limits(tmp_path):
+    long = write_log(tmp_path / "long.log", {"wake_ns": 39.3, "sleep_ns": 200.0, "final_dbm": -3.6})
+    near = write_log(tmp_path / "near.log", {"wake_ns": 41.2, "sleep_ns": 100.0, "final_dbm": -3.6})
+    far = write_log(tmp_path / "far.log", {"wake_ns": 41.4, "sleep_ns": 100.0, "final_dbm": -3.6})
+    assert stepcheck.main(["timeline", "rewake", near, long]) == 0
+    assert stepcheck.main(["timeline", "rewake", far, long]) == 1
+
+
+def test_timeline_figure_in_one_run_only_fails(tmp_path):
+    short = tx_figures()
+    del short["pout_dbm"]
+    with pytest.raises(KeyError):
+        stepcheck.main(["timeline", "tx", write_log(tmp_path / "short.log", short),
+                        write_log(tmp_path / "long.log", tx_figures())])
+
+
+def test_timeline_without_wake_fails(tmp_path):
+    empty = write_log(tmp_path / "empty.log", {})
+    with pytest.raises(KeyError):
+        stepcheck.main(["timeline", "rewake", empty, empty])
+
+
+def test_timeline_missing_log_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        stepcheck.main(["timeline", "tx", str(tmp_path / "none.log"), write_log(tmp_path / "long.log", tx_figures())])
+
+
+def test_usage():
+    assert stepcheck.main(["timeline", "tx"]) == 2
