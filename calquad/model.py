@@ -1,0 +1,305 @@
+"""Complex-baseband model of Calquad from its rail runs: python -m calquad.model FOLDER"""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+from scipy import optimize
+
+from . import figures, raw, signal
+from .figures import FigureError, dbm
+from .signal import F_LO, WindowError
+
+PERIOD = 1.0 / F_LO
+LOAD_OHM = figures.LOAD_OHM
+FULL_CODE = [(7, 7), (7, 0), (0, 7), (0, 0)]
+LINES = [f"v(t{rail}{j})" for rail in "iq" for j in range(7)]
+FLOOR_V = 0.010
+
+# the LOIP source is sin(0 amp 2.44g 0 0 0): a sine of phase 0 is cos(w t - 90 degrees)
+LOIP_PHASE_DEG = 0.0
+REFERENCE = np.exp(1j * (math.radians(LOIP_PHASE_DEG) - math.pi / 2))
+
+# timelines of the three runs (bench/model), capture edges in seconds
+RAIL_I_FIRST = 160e-9
+RAIL_Q_FIRST = 16e-9
+CHECK_FIRST = 16e-9
+SETTLED_PERIODS = 73
+WINDOW_PERIODS = 10
+WAKE_SPAN = 100e-9
+
+# EVM record
+SYMBOL_RATE = 2e6
+SYMBOLS = 1000
+SEED = 2440
+CELLS_PER_RAIL = 7
+NOISE_OHM = 1e3
+
+
+class ModelError(Exception):
+    pass
+
+
+def load_phasor(plot, start, periods):
+    return signal.phasor(plot.time, plot["v(load)"], start, periods) / REFERENCE
+
+
+def _vdd(plot):
+    v = plot["v(vdd)"]
+    return float(np.median(v[len(v) // 2:]))
+
+
+def _captures(plot, first, count):
+    edges = signal.rising_edges(plot.time, plot["v(sclk)"], _vdd(plot) / 2)
+    edges = edges[edges > first - 1e-9]
+    if edges.size < count + 1:
+        raise ModelError(f"{edges.size} capture edges from {first * 1e9:.0f} ns, {count + 1} needed")
+    return edges[:count + 1]
+
+
+def _check_codes(plot, windows, codes):
+    # every line at a rail and each rail's count of high lines equal to its code
+    vdd = _vdd(plot)
+    lines = {name: plot[name] for name in LINES}
+    figures.check_lines(plot.time, lines, windows, vdd)
+    for (start, stop), (code_i, code_q) in zip(windows, codes):
+        for rail, code in (("i", code_i), ("q", code_q)):
+            high = sum(signal.mean_between(plot.time, plot[f"v(t{rail}{j})"], start, stop) > vdd / 2
+                       for j in range(7))
+            if high != code:
+                raise ModelError(f"rail {rail.upper()} has {high} thermometer lines high where code {code} was sent "
+                                 f"({start * 1e9:.1f}..{stop * 1e9:.1f} ns)")
+
+
+def code_phasors(plot, first, codes):
+    # one phasor a code over the last 10 LO periods before the next capture edge
+    captures = _captures(plot, first, len(codes))
+    windows = [(edge - WINDOW_PERIODS * PERIOD, edge) for edge in captures[1:]]
+    _check_codes(plot, windows, codes)
+    return np.array([load_phasor(plot, start, WINDOW_PERIODS) for start, _ in windows]), captures
+
+
+def rail_table(plot, rail, first, other=0):
+    codes = [(k, other) if rail == "i" else (other, k) for k in range(8)]
+    table, captures = code_phasors(plot, first, codes)
+    if abs(table[7] - table[0]) < FLOOR_V:
+        raise ModelError(f"rail {rail.upper()}: full-scale step of {abs(table[7] - table[0]) * 1e3:.2f} mV, "
+                         "the rail did not start")
+    return table, captures
+
+
+# superposition of the rails
+def state(table_i, table_q, code_i, code_q):
+    return table_i[code_i] + table_q[code_q]
+
+
+def full_code_power_w(states):
+    states = np.asarray(states, dtype=complex)
+    return float(np.mean(np.abs(states) ** 2) / (2.0 * LOAD_OHM))
+
+
+def to_dbm(watts):
+    if watts <= 0:
+        raise FigureError("zero output: no power to express in dBm")
+    return 10.0 * math.log10(watts / 1e-3)
+
+
+def iq_phase_deg(table_i, table_q):
+    span_i, span_q = table_i[7] - table_i[0], table_q[7] - table_q[0]
+    if abs(span_i) == 0 or abs(span_q) == 0:
+        raise FigureError("a rail has no full-scale step")
+    return math.degrees(np.angle(span_q / span_i))
+
+
+def feedthrough_dbc(states):
+    states = np.asarray(states, dtype=complex)
+    return 20.0 * math.log10(max(abs(np.mean(states)), 1e-30) / np.mean(np.abs(states)))
+
+
+# first-order code step: the mean of the step response over [a, b] after the edge
+def step_mean(a, b, delay, tau):
+    def integral(x):
+        x = np.maximum(x - delay, 0.0)
+        return x - tau * (1.0 - np.exp(-x / tau))
+    return (integral(b) - integral(a)) / (b - a)
+
+
+def fit_step(plot, captures, table, previous):
+    # one-period phasors over the 8 ns after each capture edge of the code sweep
+    starts, rows = [], []
+    for k, edge in enumerate(captures[:-1]):
+        old = previous if k == 0 else table[k - 1]
+        new = table[k]
+        if abs(new - old) < FLOOR_V / 10:
+            continue
+        for m in range(int((captures[k + 1] - edge) / PERIOD) - 1):
+            start = edge + m * PERIOD
+            rows.append((start - edge, old, new, load_phasor(plot, start, 1)))
+    if not rows:
+        raise ModelError("no code step to fit")
+    a = np.array([row[0] for row in rows])
+    old = np.array([row[1] for row in rows])
+    new = np.array([row[2] for row in rows])
+    seen = np.array([row[3] for row in rows])
+
+    def residual(parameters):
+        delay, tau = parameters
+        model = old + (new - old) * step_mean(a, a + PERIOD, delay, tau)
+        error = (seen - model) / np.abs(new - old)
+        return np.concatenate((error.real, error.imag))
+
+    # a coarse grid first, because the one-period phasors give the fit local minima
+    grid = [(delay, tau) for delay in np.arange(0.0, 4e-9, 50e-12) for tau in np.geomspace(10e-12, 2e-9, 16)]
+    start = min(grid, key=lambda parameters: float(np.sum(residual(parameters) ** 2)))
+    fit = optimize.least_squares(residual, x0=start, bounds=((0.0, 5e-12), (4e-9, 4e-9)), x_scale=(1e-9, 1e-9))
+    if not fit.success:
+        raise ModelError("the code-step fit did not converge")
+    delay, tau = fit.x
+    return float(delay), float(tau)
+
+
+def wake_envelope(plot):
+    vdd = _vdd(plot)
+    t = plot.time
+    falls = signal.rising_edges(t, -plot["v(en)"], -vdd / 2)
+    rises = signal.rising_edges(t, plot["v(en)"], vdd / 2)
+    if falls.size != 1 or rises.size != 1 or not falls[0] < rises[0]:
+        raise ModelError(f"rail run I: {falls.size} falling and {rises.size} rising enable edges, one of each expected")
+    stop = falls[0] - 0.5e-9
+    settled = abs(load_phasor(plot, stop - SETTLED_PERIODS * PERIOD, SETTLED_PERIODS))
+    centres, envelope = signal.envelope(t, plot["v(load)"], rises[0], rises[0] + WAKE_SPAN + PERIOD)
+    wake = figures.wake_time(centres, envelope, rises[0], settled, span=WAKE_SPAN)
+    return centres - rises[0], envelope / settled, settled, wake
+
+
+def read_noise(path):
+    if not os.path.isfile(path):
+        raise ModelError(f"no noise log at {path}")
+    text = open(path, errors="replace").read()
+    values = {}
+    for name in ("i(vop)", "i(von)", "onoise_total"):
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise ModelError(f"{path}: {len(found)} values of {name}, one expected")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise ModelError(f"{path}: {name} = {found[0]!r} is not a number") from None
+    unit = abs(values["i(vop)"] + values["i(von)"])
+    if not 50e-6 < unit < 1e-3:
+        raise ModelError(f"{path}: the tail cell carries {unit * 1e6:.1f} uA, not a unit current")
+    if not 0 < values["onoise_total"] < 1.0:
+        raise ModelError(f"{path}: onoise_total {values['onoise_total']} is not a noise voltage")
+    return unit, values["onoise_total"] / NOISE_OHM
+
+
+# relative noise of a rail: seven cells summed in power, over the rail's 7 Iu
+def rail_noise(unit, cell_noise):
+    return math.sqrt(CELLS_PER_RAIL) * cell_noise / (CELLS_PER_RAIL * unit)
+
+
+def qpsk_record(symbols=SYMBOLS, seed=SEED):
+    bits = np.random.default_rng(seed).integers(0, 2, size=(symbols, 2))
+    return [(7 * int(i), 7 * int(q)) for i, q in bits]
+
+
+def ideal(codes):
+    return np.array([complex(2 * (i > 0) - 1, 2 * (q > 0) - 1) for i, q in codes])
+
+
+def burst(table_i, table_q, codes, delay, tau, wake_times, wake_gain, noise_i, noise_q, seed=SEED + 1):
+    # integrate-and-dump over each symbol, the receiver matched to the DAC's square pulse
+    symbol = 1.0 / SYMBOL_RATE
+    values = np.array([state(table_i, table_q, i, q) for i, q in codes])
+    previous = np.concatenate((values[:1], values[:-1]))
+    held = values + (previous - values) * (1.0 - step_mean(0.0, symbol, delay, tau))
+
+    # the burst opens with the wake envelope, its code already set while asleep
+    inside = wake_times < symbol
+    gain = (np.sum(wake_gain[inside]) * PERIOD + (symbol - np.count_nonzero(inside) * PERIOD)) / symbol
+    held[0] = values[0] * gain
+
+    # tail noise along each rail's own axis
+    half_i = (table_i[7] - table_i[0]) / 2
+    half_q = (table_q[7] - table_q[0]) / 2
+    draw = np.random.default_rng(seed).standard_normal((len(codes), 2))
+    return held + half_i * noise_i * draw[:, 0] + half_q * noise_q * draw[:, 1]
+
+
+# RMS error over RMS ideal after the least-squares complex gain; no mirror, so a swapped rail shows
+def evm_pct(received, points):
+    received = np.asarray(received, dtype=complex)
+    points = np.asarray(points, dtype=complex)
+    gain = np.sum(received * np.conj(points)) / np.sum(np.abs(points) ** 2)
+    error = received - gain * points
+    return 100.0 * math.sqrt(np.sum(np.abs(error) ** 2) / np.sum(np.abs(gain * points) ** 2))
+
+
+def run(folder):
+    rail_i = raw.read_one(os.path.join(folder, "rail_i", "rail_i.raw"))
+    rail_q = raw.read_one(os.path.join(folder, "rail_q", "rail_q.raw"))
+    check = raw.read_one(os.path.join(folder, "check", "check.raw"))
+    unit, cell_noise = read_noise(os.path.join(folder, "noise", "run.log"))
+
+    # tables
+    table_i, captures_i = rail_table(rail_i, "i", RAIL_I_FIRST)
+    table_q, _ = rail_table(rail_q, "q", RAIL_Q_FIRST)
+    model_states = [state(table_i, table_q, i, q) for i, q in FULL_CODE]
+    check_states, _ = code_phasors(check, CHECK_FIRST, FULL_CODE)
+    if min(abs(s) for s in check_states) < FLOOR_V:
+        raise ModelError("check run: a full-code state under 10 mV, the circuit did not start")
+
+    # full-code power
+    pout_model = to_dbm(full_code_power_w(model_states))
+    pout_check = to_dbm(full_code_power_w(check_states))
+
+    # time behaviour
+    times, gains, settled, wake = wake_envelope(rail_i)
+    delay, tau = fit_step(rail_i, captures_i, table_i, previous=table_i[7])
+
+    # EVM at 2 Msym/s
+    noise = rail_noise(unit, cell_noise)
+    codes = qpsk_record()
+    received = burst(table_i, table_q, codes, delay, tau, times, gains, noise, noise)
+    values = {
+        "pout_err_db": abs(pout_model - pout_check),
+        "pout_model_dbm": pout_model,
+        "pout_check_dbm": pout_check,
+        "iq_phase_deg": iq_phase_deg(table_i, table_q),
+        "evm_pct": evm_pct(received, ideal(codes)),
+        "ft_model_dbc": feedthrough_dbc(model_states),
+        "wake_model_ns": wake * 1e9,
+        "step_delay_ps": delay * 1e12,
+        "step_tau_ps": tau * 1e12,
+        "noise_dbc": 20.0 * math.log10(noise),
+        "unit_ua": unit * 1e6,
+        "settled_dbm": dbm(settled),
+    }
+    for rail, table in (("i", table_i), ("q", table_q)):
+        for k in range(8):
+            values[f"s{rail}{k}_mv"] = abs(table[k]) * 1e3
+            values[f"s{rail}{k}_deg"] = math.degrees(np.angle(table[k]))
+    return values
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m calquad.model FOLDER", file=sys.stderr)
+        return 2
+    try:
+        values = run(argv[0])
+    except (raw.RawError, WindowError, FigureError, ModelError) as error:
+        print(f"model: FAILED: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        if not math.isfinite(value):
+            print(f"model: FAILED: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
