@@ -9,7 +9,7 @@ SOURCE  ?= extracted core
 # half the cores, at least two: runs on every core each take about a third longer
 JOBS    ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 
-.PHONY: all rtl venv test sim plots check signoff layout balun blocks pending clean step-check step-sims step-match step-tx step-rewake extra_corners
+.PHONY: all rtl venv test sim plots check signoff layout balun blocks pending clean model logic flow step-check step-sims step-match step-tx step-rewake step-tx-timeline step-rewake-timeline extra_corners
 
 all: rtl venv
 
@@ -69,18 +69,35 @@ blocks: build/corners/tt.spice
 	  grep -E '^[a-z_0-9]+ *= ' build/blocks/$$b.log; \
 	done
 
+# The model bench at typical (extracted core), and the decoder's logic bench.
+model: rtl venv layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic bash bench/logic/run.sh
+
+# The decoder through the stock OpenROAD flow, its figures and its layout picture.
+flow: venv
+	bash flow/run.sh build/flow
+	$(PY) flow/plot.py build/flow doc/plots/decoder_layout.png
+
 # The fixture alone: zin and insertion loss of the balun at 2.44 GHz.
 balun:
 	ngspice -b bench/balun_ac.sp | grep ' = '
 
 # The coarse step and short timelines against the fine ones, at typical on the
 # schematic: tx and rewake rerun at a 10 ps step and reltol 1e-3 (tx with its
-# longer reference run), match against 50 ns code steps at 10 ps. Run it as
-# make -j3 step-check.
-STEPRUN := build/signoff/calquad.sim.tx+rewake+match+match50/spec
+# longer reference run), match against 50 ns code steps at 10 ps, and tx's
+# 260 ns wake window and rewake's 100 ns sleep against the 300 ns window and
+# 200 ns sleep of tx_wake300 and rewake_sleep200. Run it as make -j3 step-check.
+STEPRUN := build/step-check/sims/spec
+STEPREF_tx := tx_wake300
+STEPREF_rewake := rewake_sleep200
 step-sims: rtl venv layout
 	mkdir -p build/step-check
-	$(SIGNOFF) sim $(CONFIG) tx rewake match match50 --corner tt --samples 0 --schematic > build/step-check/sims.log
+	$(SIGNOFF) sim $(CONFIG) tx rewake match match50 tx_wake300 rewake_sleep200 --corner tt --samples 0 --schematic \
+	  --out build/step-check/sims > build/step-check/sims.log
 
 step-match: step-sims
 	$(PY) -m calquad.stepcheck match $(STEPRUN)/match/tt/post.log $(STEPRUN)/match50/tt/post.log > build/step-check/match.log
@@ -88,8 +105,13 @@ step-match: step-sims
 step-tx step-rewake: step-%: step-sims
 	$(PY) -m calquad.stepcheck rerun $* $(STEPRUN)/$*/tt build/step-check/$* > build/step-check/$*.log
 
-step-check: step-match step-tx step-rewake
-	cat build/step-check/sims.log build/step-check/match.log build/step-check/tx.log build/step-check/rewake.log
+step-tx-timeline step-rewake-timeline: step-%-timeline: step-sims
+	$(PY) -m calquad.stepcheck timeline $* $(STEPRUN)/$*/tt/post.log $(STEPRUN)/$(STEPREF_$*)/tt/post.log \
+	  > build/step-check/$*-timeline.log
+
+step-check: step-match step-tx step-rewake step-tx-timeline step-rewake-timeline
+	cat build/step-check/sims.log build/step-check/match.log build/step-check/tx.log build/step-check/rewake.log \
+	  build/step-check/tx-timeline.log build/step-check/rewake-timeline.log
 
 # A whole-circuit bench at the crossed corners that the sign-off leaves out,
 # recorded in doc/extra_corners.rst (make extra_corners BENCH=tx).

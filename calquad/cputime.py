@@ -1,10 +1,16 @@
-"""Table the elapsed seconds of every ngspice run of a sign-off: python -m calquad.cputime FOLDER..."""
+"""Table the elapsed seconds of every run of a sign-off: python -m calquad.cputime FOLDER..."""
 import json
 import os
 import re
 import sys
 
 LINE = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)", re.M)
+# a command bench that runs no ngspice of its own prints its cpu time as a figure
+COMMAND = re.compile(r"^cpu_minutes = ([0-9.]+)\s*$", re.M)
+
+
+def _below(root, name):
+    return any(name in files for _, _, files in os.walk(root))
 
 
 def runs(folder):
@@ -14,6 +20,11 @@ def runs(folder):
             text = open(os.path.join(root, "run.log"), errors="replace").read()
             times = [float(value) for value in LINE.findall(text)]
             found.append((os.path.relpath(root, folder), times[-1] if times else None))
+        elif "command.log" in files:
+            text = open(os.path.join(root, "command.log"), errors="replace").read()
+            minutes = [float(value) * 60 for value in COMMAND.findall(text)]
+            if minutes or not _below(root, "run.log"):
+                found.append((os.path.relpath(root, folder), minutes[-1] if minutes else None))
     return sorted(found)
 
 

@@ -105,6 +105,60 @@ OUTN leave as a mirrored pair.
 
 .. image:: plots/core_layout.png
 
+Complex-baseband model
+~~~~~~~~~~~~~~~~~~~~~~
+
+The model (calquad/model.py) takes its parameters from three transient runs
+of the whole top level at the corner, each from the active operating point so
+that all three share one bias state. In rail run I the Q LO sources are at
+rest, so the Q buffer parks its lines and the Q quad carries DC only. The
+I code is stepped 0..7 and each step gives a phasor S_I[k] at the load. Rail
+run Q gives S_Q[k] in the same way with the I LO at rest. Each phasor is taken
+over the last 10 LO periods before the next capture edge and referred to the
+programmed phase of the LOIP source from t = 0, because rail run Q has no
+LOIP signal to measure. The check run sends the four full-code states with
+both LOs running. It is never a source of the tables.
+
+By superposition a symbol is s(i, q) = S_I[i] + S_Q[q]. The full-code output
+power is the mean of abs(s)^2 / (2 x 50 ohm) over the four QPSK states, and
+pout_err_db is its distance from the same mean in the check run. The rail
+angle iq_phase_deg is the angle of (S_Q[7] - S_Q[0]) / (S_I[7] - S_I[0]), and
+each rail's feedthrough is (S[0] + S[7]) / 2.
+
+The mean power of the four states is abs(F)^2 + abs(A_I)^2 + abs(A_Q)^2,
+where F is the feedthrough and A_I, A_Q are the rail vectors, because every
+cross term cancels over the four states. pout_err therefore tests
+superposition: compression of the summed swing, coupling between the rails
+through the shared outputs and bias, and a difference between the runs' bias
+states. It cannot see a fault inside one rail, such as a rail turned by
+180 degrees or a halved tail array, because such a fault moves the tables and
+the check run alike. The project's own row quadrature (iq_phase_deg within 60
+to 120 degrees at typical) and the EVM carry those faults. Fault F2, the Q LO
+lines crossed into the core, turns the Q table by 180 degrees and fails the
+quadrature row.
+
+A code step follows a first-order response, a delay and a time constant
+fitted by least squares to the one-period phasors after each of the seven
+steps of rail run I. The delay is mostly the decoder's latency from the
+SCLK edge through the bridges and the cell drivers. A burst starts with the
+wake envelope of rail run I, which wakes after an active period and a short
+sleep, as in use.
+
+The noise is an estimate, because ngspice has no periodic noise analysis.
+The output current noise of one tail cell, steered left on the real bias
+into a quad parked by its LO buffer, is integrated by .noise from 1 kHz to
+1 MHz (the noise bandwidth of a receiver that integrates over a 500 ns
+symbol). Seven cells are summed in power for each rail, and the noise lies
+along the rail's own axis in proportion to the rail's 7 Iu. The bias noise
+that all cells share is counted once in each cell, not coherently. KLU is
+turned off for that run because it breaks .noise.
+
+EVM is computed over 1,000 random QPSK symbols at 2 Msym/s (fixed seed). Each
+symbol is integrated over its 500 ns, as by a receiver matched to the DAC's
+square pulse, and EVM is the RMS error over the RMS ideal after the
+least-squares complex gain. No mirror image is fitted, so a swapped or
+inverted rail shows as a large EVM.
+
 Blocks
 ------
 

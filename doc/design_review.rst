@@ -223,3 +223,72 @@ every sleep current met their budgets at every crossing.
      - headroom, no failed row
      - open with C1
      - signoff/pending (crossing_headroom); tx at the crossings
+
+Review of the model, logic and flow plan
+----------------------------------------
+
+The plan for the model bench, the decoder's testbench and the flow was
+reviewed by hand against the figures measured on the built circuit; nothing
+was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - the model bench as first planned is 352 ns of near-whole-circuit
+       transient, 4.6-7.8 CPU-minutes a corner; with the logic bench and the
+       flow the sign-off comes to about 198 CPU-minutes, and the rerun of tx
+       for fault F2 took 15.7 minutes, over the 15 a run may take
+     - blocks landing on a two-core machine
+     - F2 aims at the quadrature row of the model bench at typical (one model
+       run); the model's wake window is 100 ns; rewake sleeps 100 ns and
+       watches 260 ns, and tx's wake window is 260 ns
+     - the README's CPU table from the clean-clone run; `make step-check`
+       (each shortened window against the present one)
+   * - P2
+     - the flow's rows pass with nothing timed: one register rank and a
+       clock alone leave no constrained endpoint, so setup and hold read an
+       infinite slack; the benches launch data on the falling edge, so the
+       real budget is 4 ns, not 8
+     - weakens a proof
+     - DI, DQ and RST_N get an input delay on the falling edge, TI and TQ an
+       output delay and a load; the flow script fails on an unconstrained
+       endpoint or an infinite slack
+     - flow bench (rows flow_setup, flow_hold); tests/test_flowreport.py
+       (an infinite slack and a missing section fail)
+   * - P3
+     - pout_err cannot see a fault inside one rail: the mean power of the
+       four full-code states is abs(F)^2 + abs(A_I)^2 + abs(A_Q)^2, so F2
+       (A_Q negated in the tables and in the check alike) leaves it at 0, and
+       a halved I array moves model and check by the same 2 dB
+     - weakens a proof
+     - the project's own row quadrature holds model.iq_phase_deg within 60
+       to 120 degrees at typical, and F2 aims at it; the design note states
+       what pout_err can and cannot catch
+     - fault F2 in signoff/calquad.toml; tests/test_model.py (a Q table
+       turned by 180 degrees moves iq_phase_deg by 180)
+   * - P4
+     - logic bench: a reset low from declaration raises no falling edge, so
+       the outputs stay unknown until the first clock; a reset released on a
+       clock edge races the reference
+     - false failure, or a missing reset hidden
+     - RST_N high at 0 and low at 2 ns; data and reset change on falling SCLK
+       edges only; unknown bits counted from 1 ns after the first fall
+     - logic bench (rows logic_bench, logic_reset); fault F4
+   * - P5
+     - the model's runs started from different states (sleep against
+       operating point), which the start-up rows allow to differ by up to
+       5 % (0.42 dB of I/Q ratio); the rail run of Q has no LOIP signal to
+       take a phase from
+     - weakens a proof
+     - every model run starts from the active operating point, and rail run
+       I wakes through an EN pulse; every phasor is referred to the
+       programmed phase of the LOIP source from t = 0
+     - model bench; tests/test_model.py (a rail run with the LOIP source at
+       rest keeps the Q table's phase)

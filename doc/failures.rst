@@ -264,6 +264,57 @@ K3. The whole-circuit benches ran about three times slower on the first
     end dummies in the row stay), and two fingers a source half: 300
     devices.
 
+Model, logic bench and flow (calquad/model.py, bench/model, bench/logic, flow)
+------------------------------------------------------------------------------
+
+N1. The noise run of the model bench aborted ("noise simulation(s)
+    aborted") at every corner, first as "Too many iterations without
+    convergence" and, on a plain test circuit, as "ac input not found".
+    Cause: ngspice's .noise needs an AC value on its input source, and the
+    supply named as that source had none. Fix: the supply carries ac 1 in
+    that deck. The noise run then takes under a second, with KLU off.
+
+N2. The first fit of the code step read a 964 ps delay and a 1,016 ps time
+    constant at tt, where the one-period phasors show the step about 1.7 ns
+    after the capture edge and settled within two LO periods. Cause: the
+    least-squares fit from a fixed start stopped in a local minimum. Fix: a
+    coarse grid of delay and time constant picks the start, and the fit now
+    reads 1,740 ps and 241 ps (model bench, tt, extracted core). A test fits
+    a synthetic first-order step of known delay and time constant.
+
+N3. The rails do not superpose for feedthrough at the slow corners. The
+    model's ft_model_dbc read -31.2 dBc at ss_cold and -26.3 dBc at ss_hot,
+    against -52.7 dBc at tt, while the four states of the check run give
+    -39.6 and -33.0 dBc (`signoff sim signoff/calquad.toml model`, extracted
+    core). Cause: in rail run Q at ss_hot the Q rail's code 0 reads 107.7 mV
+    against 124.5 mV for code 7, where the I rail's two end codes agree
+    within 1.4 mV, and in the check run the (7,7) state is the weak one
+    (162.0 mV against 173.6-176.9 mV). The tail stack has no cascode margin
+    at the LO crossing at ss_hot (T5), so a rail's current depends on the
+    state of the shared outputs; that this is the mechanism is not yet shown
+    by a run. The model is pessimistic here: its EVM at ss_hot reads 6.2 %
+    against the 8 % stretch limit, and pout_err stays at 0.06 dB. Open with
+    T5 and C3.
+
+N4. Fault F2 (the Q LO lines crossed) leaves pout_err at 0.065 dB at tt,
+    as the design note's algebra says it must, and moves iq_phase_deg to
+    -89.98 degrees, so it is aimed at the quadrature row. Its EVM reads
+    8,260 %: the least-squares gain of a mirrored constellation is near zero,
+    so the ratio of error to ideal is very large.
+
+G1. The logic bench passed a flip-flop clocked on the wrong edge with no
+    failure, because the outputs were compared only after rising edges and
+    the data change reached the register in the same time step. Fix: the
+    bench also checks 1 ns after every falling edge that the outputs held
+    the last cycle's value (or 0 after a reset fell). That mutation of a copy
+    of the decoder then fails 19,153 cycles of 20,067.
+
+G2. The stock flow buffered every decoder port with clkdlybuf4s15_1, a delay
+    cell, which takes 0.45 ns into an output load at the slow corner against
+    0.23 ns for buf_2. Fix: BUFFER_PORTS_ARGS picks buf_2. A core of 30 um
+    failed the power grid (PDN-0185, the met5 strap pair at its 13.6 um
+    offset), so the die is 50 um with a 40 um core.
+
 Crossed corners
 ---------------
 
@@ -316,8 +367,9 @@ C2. Bias wake over 80 ns at the cold corners: 110.4 ns at ss_cold, 83.4 ns at
     injector of W = 1 on PO: 102.5 ns. Fix: an injector XMINJ2 (W = 4,
     L = 0.5) from PO to VSS, gated by S like XMINJ, so it is off once NG is
     up. Wake 72.9 ns at ss_cold, 56.9 ns at ss, low, -20 C, 52.8 ns at fs,
-    nominal, -20 C and 42.7 ns at tt, every crossing within 80 ns, and no DC
-    figure moved at any corner or crossing.
+    nominal, -20 C and 42.7 ns at tt, so every crossing wakes within 72.9 ns
+    against the block's 80 ns (bias_tb, schematic), and no DC figure moved at
+    any corner or crossing.
 
 C3. Cascode headroom at the LO crossing (rail_tb, the cascode's least Vds over
     the code 7 window less its Vdsat at the LO top): 0.038 V at fs, nominal,
