@@ -292,3 +292,76 @@ was simulated in that review.
        programmed phase of the LOIP source from t = 0
      - model bench; tests/test_model.py (a rail run with the LOIP source at
        rest keeps the Q table's phase)
+
+Review of the measurement code
+------------------------------
+
+The measurement code was probed with cases made for the purpose, on the
+landed figures of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - the function rows pass a collapsed rail: after the common rotation and
+       the scale fit, a Q rail at 20 % of its amplitude leaves every symbol
+       33.7 degrees and 0 dB off its point, so symbol_errors reads 0 while
+       output power drops only 2.8 dB, and a dead Q rail sits on the
+       boundary; rail balance is judged only at typical, by match
+     - hides a broken rail at every corner but typical
+     - a least-squares rail fit s = a_I I + a_Q Q + c in the symbol check;
+       every symbol is an error when abs(a_Q / a_I) is more than 3 dB from 1
+       or its angle more than 45 degrees from 90
+     - tests/test_figures.py (Q at 20 %, Q dead, I/Q swapped, each in both
+       orders of the rails; the constellation turned by 90 and by 180 degrees
+       still reads 0)
+   * - M2
+     - complemented codes on both rails pass as a 180 degree rotation, and
+       an I/Q swap with one rail inverted as 90 degrees
+     - hides a decoder or wiring slip
+     - each tx symbol window's count of high thermometer lines of each rail
+       is compared with the code sent, and a mismatch is a symbol error
+     - tests/test_figures.py and tests/test_post.py (complemented lines
+       fail); the model bench's code windows are checked the same way
+   * - M3
+     - the wake tests cannot tell the last time outside 1 dB from the first
+       time inside: a first-entry version of wake_time passes every case
+     - weakens a proof
+     - a case that is inside at 40 ns, 1.5 dB low from 120 to 140 ns and
+       then settled
+     - tests/test_figures.py (reads 140 ns)
+   * - M4
+     - the startup post never checks a run's length: case (a) cut at 5 us
+       reads iref_ratio 1.000
+     - a short run passes
+     - each case's end time is checked against its timeline (11, 4, 2 and
+       4 us), and so are the sleep run's 1 us, the tx capture edges and the
+       rewake bench's sleep
+     - tests/test_post_startup.py and tests/test_post.py (a short or long
+       run fails)
+   * - M5
+     - loose tests: ft_dbc < -20 where -39.7 dBc is computed, inl_quad_lsb
+       not asserted, power_mw and idd_sleep_after_ua tested with constant
+       currents, stepcheck's main() never called
+     - weakens the tests
+     - values pinned to what the cases compute; unequal currents outside
+       the windows; main() called either side of each limit (0.05 dB,
+       0.3 degrees, 2 ns)
+     - tests/test_post.py, tests/test_post_startup.py,
+       tests/test_stepcheck.py
+   * - M6
+     - figures without their run: the README gave the bias's wake at the
+       crossings as 73 ns where the failure notes said 80 ns; the core
+       configuration's comment quoted 286 and 305 mV where its row said 296
+       and 317.6 mV; the balun's figures named no run
+     - misleads
+     - the failure note gives 72.9 ns against the block's 80 ns; the figures
+       left the configuration's comments; the balun's figures name `make
+       balun`
+     - reading the README, doc/failures.rst and signoff/core.toml

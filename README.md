@@ -61,8 +61,8 @@ ss_cold; 7 Iu = 2.21 mA a rail at tt, 2.20 at ss_cold, 1.82 at ss_hot and
 2.13 at ff_hot (startup); sleep current after an active period 0.039 uA at tt
 and 0.325 uA at ff_hot; over the 16 mismatch samples the INL in quadrature is
 at most 0.048 LSB and the I/Q phase error -3.09 to +1.61 degrees. The balun
-fixture alone (`make balun`) gives zin = 200.8 - j2.9 ohm and 0.77 dB of
-insertion loss.
+fixture alone gives zin = 200.8 - j2.9 ohm and 0.77 dB of insertion loss
+(`make balun`, 2026-12-20).
 
 ## Schematic against the extracted core
 
@@ -100,8 +100,8 @@ build/gds/core.gds; the tx plots in doc/plots are written by `make sim`.
 Each block's own bench was run once at crossings of the MOS, resistor and
 capacitor corners, supply and temperature that the sign-off corners leave out
 (schematic, Design failures C1 to C3). The LO buffer and every sleep current
-met their budgets everywhere. The bias now wakes within 73 ns at every
-crossing. Its tail current leaves the 1.8-2.3 mA window where the MOS and
+met their budgets everywhere. The bias now wakes within 72.9 ns at every
+crossing, against the block's 80 ns (bias bench, schematic). Its tail current leaves the 1.8-2.3 mA window where the MOS and
 resistor corners do not offset (1.66 mA at ff, R/C high, 85 C, 1.62 V;
 3.04 mA at ss, R/C low, -20 C), which stays open in signoff/pending.
 `make extra_corners` runs the tx bench at eight such crossings and writes
@@ -123,18 +123,29 @@ figures. A run fails rather than print a stale figure.
 
 | Testbench | Corners | Timeline (from t = 0) | Figures |
 |---|---|---|---|
-| tx | all four | from the sleep operating point: reset released at 5 ns, EN rises at 10 ns, code (0,0) to 310 ns; SCLK 20 MHz rising at 10 + 50k ns; eight QPSK symbols captured at 310, 360, ..., 660 ns: (7,7) (0,7) (0,0) (7,0) (0,0) (7,7) (7,0) (0,7); ends at 712 ns. Then a 50 ns reference run from the operating point with EN high and code (0,0) | pout_dbm, the lowest symbol power over 73 LO periods from 10 ns after its capture edge; wake_ns, from EN to the last time within 300 ns that the one-period envelope is outside 1 dB of the reference run's envelope (its last 73 periods), with symbols 3 and 5 within 0.1 dB of each other; power_mw over the eight symbols; symbol_errors (45 degrees or 3 dB after the best common rotation); lo_high_v, lo_cross_v at the quad gates |
-| rewake | all four | from the operating point with EN high, code (0,0); EN falls at 52 ns and rises at 252 ns; ends at 553 ns | wake_ns, against the envelope of the 73 LO periods before EN falls |
+| tx | all four | from the sleep operating point: reset released at 5 ns, EN rises at 10 ns, code (0,0) to 270 ns; SCLK 20 MHz rising at 20 + 50k ns; eight QPSK symbols captured at 270, 320, ..., 620 ns: (7,7) (0,7) (0,0) (7,0) (0,0) (7,7) (7,0) (0,7); ends at 672 ns. Then a 50 ns reference run from the operating point with EN high and code (0,0) | pout_dbm, the lowest symbol power over 73 LO periods from 10 ns after its capture edge; wake_ns, from EN to the last time within 260 ns that the one-period envelope is outside 1 dB of the reference run's envelope (its last 73 periods), with symbols 3 and 5 within 0.1 dB of each other; power_mw over the eight symbols; symbol_errors: a symbol 45 degrees or 3 dB off after the best common rotation, every symbol when the least-squares rail fit s = a_I I + a_Q Q + c puts a_Q / a_I more than 3 dB or 45 degrees from Q leading I by 90 degrees, and any symbol whose count of high thermometer lines differs from its code; lo_high_v, lo_cross_v at the quad gates |
+| rewake | all four | from the operating point with EN high, code (0,0); EN falls at 52 ns and rises at 152 ns; ends at 413 ns | wake_ns, within 260 ns, against the envelope of the 73 LO periods before EN falls |
 | match | tt, 16 mismatch samples | from the operating point with EN high; SCLK 125 MHz; 17 codes captured at 16 + 8m ns: I = 0..7 with Q = 7, Q = 0..7 with I = 7, then (0,0); ends at 154 ns | phasors over the last 10 LO periods before the next capture edge: inl_lsb, inl_quad_lsb, gain_imb_db, ft_dbc, phase_err_deg |
 | sleep | ff_hot | VDD ramps over 100 ns with EN low, LO at rest; 1 us | idd_ua, the mean supply current over the last 200 ns |
 | startup | all four | LO at rest, code 0: (a) VDD ramps over 10 us with EN high, 11 us; (b) EN low for 1 us, then high, 4 us; (c) from the bias's operating point, 2 us; (d) as (c) with EN low from 1 to 2 us, 4 us | iref_ratio and iref_ratio_max, the lowest and highest tail current of (a), (b), (d) over (c); ripple_pct; inject_pct; itail_ma; idd_sleep_after_ua |
+| model | all four | a command (calquad.modelbench) running four decks from bench/model one after another, each from the active operating point; SCLK 125 MHz rising at 8 + 8k ns, reset released at 5 ns. Rail run I, Q LO at rest, Q = 0: I = 7 from 8 ns, EN low from 46.5 to 56.5 ns, I = 0..7 captured at 160 + 8k ns; ends at 224.5 ns. Rail run Q, I LO at rest, I = 0: Q = 0..7 captured at 16 + 8k ns; ends at 80.5 ns. Check run: (7,7) (7,0) (0,7) (0,0) captured at 16, 24, 32, 40 ns; ends at 48.5 ns. Noise: .noise of one tail cell on the bias, 1 kHz to 1 MHz | the tables S_I[k], S_Q[k] over the last 10 LO periods before each next capture edge, referred to the programmed LOIP phase; pout_err_db, the model's full-code power against the check run's; iq_phase_deg; evm_pct over 1,000 QPSK symbols at 2 Msym/s; printed: pout_model_dbm, pout_check_dbm, ft_model_dbc, wake_model_ns (within 100 ns of EN against the 73 periods before it fell), step_delay_ps, step_tau_ps, noise_dbc, each run's simulated ns and minutes |
+| logic | none | Icarus (bench/logic): RST_N high at 0 and low at 2 ns, held three cycles; the 64 code pairs, then 20,000 random cycles with random resets; data and reset change on falling SCLK edges (10 ns period) | failures, cycles whose outputs differ from a case table after a rising edge, or that do not hold over the falling edge; unknown, x or z output bits on every falling edge and 1 ns after each RST_N fall; cycles; cpu_minutes |
+| flow | none | flow/run.sh: the stock sky130hd flow (slang front end, CORNERS = slow fast, 50 x 50 um die, 40 x 40 um core), then OpenSTA at each corner on the routed database with parasitics from the kit's max and min rules. SDC: SCLK 8 ns, DI, DQ and RST_N 1 ns after the falling edge, TI and TQ 2 ns output delay into 15 fF, derate 0.95 early and 1.05 late | violations (route DRC plus antenna), setup_slack_ns and hold_slack_ns, the worst over both corners with RST_N's recovery and removal; the script fails on an unconstrained endpoint or an infinite slack; cpu_minutes |
 | core (signoff/core.toml) | tt, ss_cold, ff_hot | the drawn core with the bias and both LO buffers, 100 ohm from each output to VDD, from the operating point; code (7,7) to 36.5 ns, then (7,0); ends at 52.5 ns | amp_i_mv, amp_q_mv, each rail's full-code fundamental of v(OUTP) - v(OUTN); amp_mv, the lower; iq_phase_deg |
 
-tx, rewake and match run at a 15 ps maximum step with reltol 3e-3.
-`make -j3 step-check` reruns them against a 10 ps step with reltol 1e-3 (tx
-with a 90 ns reference run) and match against 50 ns code steps. Its limits are
+tx, rewake, match and the model's decks run at a 15 ps maximum step with
+reltol 3e-3. `make -j3 step-check` reruns tx, rewake and match against a
+10 ps step with reltol 1e-3 (tx with a 90 ns reference run), match against
+50 ns code steps, and tx and rewake against their longer timelines
+(tx_wake300, a 300 ns wake window; rewake_sleep200, 200 ns of sleep and a
+300 ns window). Its limits are
 0.05 dB on output power and the match phasors, 0.3 degrees on the phasors and
-2 ns on wake-up. Its run on the schematic at tt (2026-12-20) read 0.021 dB on
+2 ns on wake-up. Against the longer timelines (`signoff sim
+signoff/calquad.toml tx tx_wake300 --corner tt --schematic` and the same for
+rewake and rewake_sleep200, 2026-12-20) tx read 0.0003 dB and 0.000 ns, and
+rewake 0.000 dB and -0.41 ns: after 100 ns of sleep the circuit woke 0.41 ns
+sooner than after 200 ns, so at typical the shorter sleep is not the harder
+case. Its run on the schematic at tt (2026-12-20) read 0.021 dB on
 tx output power, 0.0 ns on tx and rewake wake-up, 0.029 and 0.021 dB on their
 settled envelopes, and 0.047 dB and 0.10 degrees on the match phasors.
 
@@ -175,7 +186,10 @@ signoff/pending. The whole `.ci/run` took 54 minutes of wall time.
   runs the sign-off on signoff/core.toml and signoff/calquad.toml, tables each
   run's time and prints signoff/pending.
 
-Other targets: `make -j3 step-check` (the coarse step against the fine one),
+Other targets: `make model` (the model bench at typical), `make logic` (the
+decoder's logic bench), `make flow` (the decoder through the flow, and its
+picture in doc/plots), `make -j3 step-check` (the coarse step and short
+timelines against the fine and long ones),
 `make extra_corners` (tx at the crossed corners), `make balun` (the
 fixture's zin and loss), `make blocks` (each block's bench at typical),
 `make layout`, `make rtl`, `make test`.
@@ -192,9 +206,11 @@ OPEN, with each open item listed in signoff/pending and its reason.
 cells/ (one SPICE subcircuit a block), rtl/ (the decoder, SystemVerilog),
 layout/ (the core's klayout.db script and its plot), bench/ (ngspice decks:
 the whole-circuit benches tx, rewake, match, sleep, startup and the core
+bench; model/ with the model bench's decks; logic/ with the decoder's Icarus
 bench; fixtures/ with the balun; blocks/ with each block's own bench; the
-extra-corner runner), calquad/ (Python: raw reader, phasors, figures, post
-scripts, step check, CPU table, plots), tests/ (pytest; cases/ with hand-made
-raw files, faults/ with the planted faults), signoff/ (the configurations, the
+extra-corner runner), flow/ (the decoder's flow script, SDC and picture),
+calquad/ (Python: raw reader, phasors, figures, post scripts, the model and
+its bench, the flow's report reader, step check, CPU table, plots), tests/
+(pytest; cases/ with hand-made raw files, faults/ with the planted faults), signoff/ (the configurations, the
 copy of the locked limits, the pending list), doc/ (design note, design
 review, failures, extra corners, plots).
