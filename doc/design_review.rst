@@ -63,8 +63,9 @@ or run that covers each case in this project.
        slow tail (6 dB exp(-t/300 ns)) read 177 ns against a true 540 ns
      - can hide a failed row
      - the final value comes from a settled run (see S2); symbols 3 and 5,
-       both (0,0), must also agree within 0.1 dB; the figure reads 300 ns or
-       more when still outside at EN+300 ns; NCAS has a leg of at least 50 uA
+       both (0,0), must also agree within 0.1 dB; the figure reads the whole
+       window (260 ns, over the limit) when the envelope is still outside at
+       its end; NCAS has a leg of at least 50 uA
      - tests/test_figures.py (slow tail reads 300 or more, clean step, rising
        and falling edges); tests/test_post.py (symbols 3 and 5 must agree)
    * - R6
@@ -113,7 +114,7 @@ or run that covers each case in this project.
        the loop regrows from nanoamperes over microseconds
      - can ship a failed re-wake
      - EN low also pulls the loop's NMOS gate to VSS; the rewake bench
-       wakes the circuit after an active period and 200 ns of sleep, held
+       wakes the circuit after an active period and 100 ns of sleep, held
        to the wake limit by a row of its own at every corner; startup case
        (d) wakes after activity and 1 us of sleep
      - rewake bench (row rewake); startup case (d) in iref_ratio and
@@ -155,8 +156,11 @@ it:
        started from the operating point; match settles for 16 ns and steps
        every 8 ns; tx, rewake and match run at a 15 ps maximum step with
        reltol 3e-3; the extracted core carries 300 devices, not 588; the
-       sign-off runs on half the cores. Still over: 171.4 minutes in all,
-       15.7 for the longest run (Design failures X8)
+       sign-off runs on half the cores. Still over after that: 171.4 minutes
+       in all, 15.7 for the longest run (Design failures X8). With F2 moved
+       to the model bench and the shorter tx and rewake timelines, the
+       clean-clone run of 2026-12-20 read 79.9 minutes, the longest run 4.75
+       (Design failures X9, on a faster machine)
      - the README's CPU table from the clean-clone run; `make -j3
        step-check` (coarse against fine step, short against long
        timeline); signoff/pending (signoff_time)

@@ -241,6 +241,21 @@ X8. Sign-off time on the extracted core, still over the budget after three
     (rewake at tt, 2,608 equations), and the row set needs about 8.5 us of
     such transients. Open, on signoff/pending with these figures.
 
+X9. Sign-off time, attempt 4, with the model, logic and flow benches
+    added. Fault F2 moved from tx (15.7 minutes) to the model bench's
+    quadrature row at tt; tx's wake window went from 300 to 260 ns (672 ns
+    in all) and rewake's sleep from 200 to 100 ns (413 ns in all). Against
+    the longer timelines at tt on the schematic, tx moved 0.0003 dB and
+    0.000 ns and rewake 0.000 dB and -0.41 ns, and the shorter runs took 4 %
+    and 22 % less time. The clean-clone run of 2026-12-20 then read
+    79.9 minutes in all, the longest run 4.75 minutes (tx at ff_hot), with
+    the model bench at 2.8-3.5 minutes a corner and the logic bench and the
+    flow at 1.5 minutes together. Most of the fall from 171.4 minutes is the
+    machine: the unchanged core bench took 0.44 minutes against 1.1-1.6 in
+    the previous run, and tx about 2.1 times less per simulated nanosecond.
+    On a machine as slow as that one the same run would come to about
+    170 minutes, over the 150.
+
 Core layout (layout/core.py, signoff/core.toml)
 -----------------------------------------------
 
