@@ -91,9 +91,9 @@ the clean-clone run above with the core extracted. The core bench
 (signoff/core.toml) runs the core alone with the bias, both LO buffers and
 the top level's estimated wire into 100 ohm a side; its schematic figures
 come from `signoff sim signoff/core.toml core --schematic` at each corner
-(2026-12-20). The tx, core and rewake decks that made the extracted figures
-were unchanged by the shorter tx and rewake timelines except in where their
-symbols and sleeps fall (tx at tt read the same -3.50 dBm and 40.6 ns).
+(2026-12-20). The schematic tx figures were made with the earlier 300 ns
+wake window; at tt the 260 ns window moves output power by 0.0003 dB and
+wake-up by 0.000 ns (make step-check's comparison above).
 
 | Corner | pout, schematic | pout, extracted | wake, schematic | wake, extracted | core amp_mv, schematic | core amp_mv, extracted |
 |---|---|---|---|---|---|---|
