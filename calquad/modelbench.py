@@ -7,7 +7,6 @@ import sys
 from . import model
 
 BENCH = os.path.join("bench", "model")
-# simulated time of each run, from its deck's tran line
 RUNS = ("rail_i", "rail_q", "check", "noise")
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)", re.M)
@@ -51,6 +50,7 @@ def expand(path, root, substitutes):
     return lines
 
 
+# simulated time of a run, from its deck's tran line
 def simulated_ns(deck):
     found = re.search(r"^\s*tran\s+\S+\s+(\S+)n\b", deck, re.M)
     return float(found[1]) if found else 0.0

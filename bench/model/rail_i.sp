@@ -9,7 +9,7 @@
 * Q lo at rest, so the Q quad carries DC only
 .param lo_q_amp=0
 
-* enable: settled at code 7 to 46 ns, asleep 47-56 ns, awake from 57 ns
+* enable: settled at code 7 to 46 ns, low from 46.5 to 56.5 ns, then awake
 VEN en_s 0 pwl(0 {vdd} 46n {vdd} 47n 0 56n 0 57n {vdd})
 REN en_s en 50
 
