@@ -42,9 +42,9 @@ RTQ5 tq_s tq5 1k
 RTQ6 tq_s tq6 1k
 
 .control
-save time v(outp) v(outn) v(lo_ref) v(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
+save time v(outp) v(outn) v(lo_ref) v(vdd) v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
 tran 2p 52.5n 0 10p
-write core.raw time v(outp) v(outn) v(lo_ref) v(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
+write core.raw time v(outp) v(outn) v(lo_ref) v(vdd) v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
 rusage totalcputime
 .endc
 .end

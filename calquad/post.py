@@ -213,6 +213,49 @@ def startup(folder):
     }
 
 
+def _inside(t, start, stop):
+    if start < t[0] - 1e-15 or stop > t[-1] + 1e-15 or stop <= start:
+        raise WindowError(f"window {start * 1e9:.3f}..{stop * 1e9:.3f} ns is not inside the data")
+
+
+# mean level at which two lines cross, on the simulator's own points
+def crossing_level(t, vp, vn, windows):
+    t = np.asarray(t, dtype=float)
+    vp = np.asarray(vp, dtype=float)
+    difference = vp - np.asarray(vn, dtype=float)
+    above = difference >= 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    fraction = difference[index] / (difference[index] - difference[index + 1])
+    times = t[index] + fraction * (t[index + 1] - t[index])
+    levels = vp[index] + fraction * (vp[index + 1] - vp[index])
+    chosen = []
+    for start, stop in windows:
+        _inside(t, start, stop)
+        inside = (times >= start) & (times <= stop)
+        if not np.any(inside):
+            raise FigureError(f"the LO lines never cross inside {start * 1e9:.2f}..{stop * 1e9:.2f} ns")
+        chosen.append(levels[inside])
+    return float(np.mean(np.concatenate(chosen)))
+
+
+# share of the windows' time above level, exact for a piecewise-linear line
+def high_fraction(t, y, windows, level):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    high = total = 0.0
+    for start, stop in windows:
+        _inside(t, start, stop)
+        grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+        values = np.interp(grid, t, y) - level
+        a, b, step = values[:-1], values[1:], np.diff(grid)
+        with np.errstate(invalid="ignore", divide="ignore"):
+            part = np.where((a >= 0) & (b >= 0), 1.0,
+                            np.where((a < 0) & (b < 0), 0.0, np.maximum(a, b) / (np.abs(a) + np.abs(b))))
+        high += float(np.sum(part * step))
+        total += stop - start
+    return high / total
+
+
 def core(folder):
     plot = raw.read_one(os.path.join(folder, "core.raw"))
     t = plot.time
@@ -227,11 +270,22 @@ def core(folder):
     if abs(s77) < FLOOR_V:
         raise FigureError(f"core: the full-code output is {abs(s77) * 1e3:.2f} mV: the tail did not start")
     rail_i, rail_q = (s77 + s70) / 2, (s77 - s70) / 2
+
+    # LO lines at the quad gates over the same windows
+    crossings, highs = {}, {}
+    for rail in "iq":
+        p, n = plot[f"v(lo{rail}_p)"], plot[f"v(lo{rail}_n)"]
+        crossings[f"lo_cross_{rail}_v"] = crossing_level(t, p, n, windows)
+        highs[f"lo_high_{rail}p"] = high_fraction(t, p, windows, vdd / 2)
+        highs[f"lo_high_{rail}n"] = high_fraction(t, n, windows, vdd / 2)
     return {
         "amp_i_mv": abs(rail_i) * 1e3,
         "amp_q_mv": abs(rail_q) * 1e3,
         "amp_mv": min(abs(rail_i), abs(rail_q)) * 1e3,
         "iq_phase_deg": math.degrees(np.angle(rail_q / rail_i)),
+    } | crossings | highs | {
+        "lo_cross_v": min(crossings.values()),
+        "lo_high_min": min(highs.values()),
     }
 
 

@@ -265,3 +265,92 @@ def test_match_bias_not_started(tmp_path):
     match_file(tmp_path, rail(1e-5), rail(1e-5, turn=math.pi / 2))
     with pytest.raises(post.PostError):
         post.match(tmp_path)
+
+
+# trapezoid lines with ramps of RAMP that start to rise at `rise` and to fall at `fall`
+RAMP = 100e-12
+
+
+def trapezoid(t, rise, fall):
+    period = 1 / F_LO
+    phase = (t - rise) % period
+    top = fall - rise
+    return VDD * np.interp(phase, [0, RAMP, top, top + RAMP, period], [0, 1, 1, 0, 0])
+
+
+# x is how much shorter than half a period a line stays high: it lowers the crossing by VDD x / (2 RAMP)
+def lo_pair(t, x_p, x_n):
+    period = 1 / F_LO
+    p = trapezoid(t, 0.0, period / 2 - x_p)
+    n = trapezoid(t, period / 2, period - x_n)
+    return p, n
+
+
+def core_lo_file(folder, shorts_i, shorts_q, drop=None, still=None):
+    t = np.arange(0, 52.5e-9, 1e-12)
+    q_code = np.where(t < 36.5e-9, 1.0, -1.0)
+    output = np.real((0.3 + 0.3j * q_code) * np.exp(2j * np.pi * F_LO * t))
+    vectors = {"time": t, "v(outp)": 0.9 + output / 2, "v(outn)": 0.9 - output / 2,
+               "v(lo_ref)": 0.4 * np.cos(2 * np.pi * F_LO * t), "v(vdd)": np.full_like(t, VDD)}
+    for rail, shorts in (("i", shorts_i), ("q", shorts_q)):
+        vectors[f"v(lo{rail}_p)"], vectors[f"v(lo{rail}_n)"] = lo_pair(t, *shorts)
+    vectors |= {f"v(ti{j})": np.full_like(t, VDD) for j in range(7)}
+    vectors |= {f"v(tq{j})": np.where(t < 36.6e-9, VDD, 0.0) for j in range(7)}
+    if still:
+        vectors[still] = np.where(t > 20e-9, VDD, 0.0)
+    if drop:
+        del vectors[drop]
+    write(os.path.join(folder, "core.raw"), vectors)
+
+
+def expected_lo(x_p, x_n):
+    period = 1 / F_LO
+    cross = VDD / 2 - VDD * (x_p + x_n) / (4 * RAMP)
+    return cross, 0.5 - x_p / period, 0.5 - x_n / period
+
+
+def test_core_lo_lines_complementary(tmp_path):
+    core_lo_file(tmp_path, (0.0, 0.0), (0.0, 0.0))
+    values = post.core(tmp_path)
+    assert values["lo_cross_v"] == pytest.approx(0.9, abs=2e-3)
+    for line in ("ip", "in", "qp", "qn"):
+        assert values[f"lo_high_{line}"] == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", ["i_worse", "q_worse"])
+def test_core_lo_known_crossing_and_duty(tmp_path, order):
+    # the worse rail's lines are high 40 % and 38 % of the period and cross at 0.50 V, the better rail's at 0.81 V
+    worse, better = (40e-12, 50e-12), (20e-12, 0.0)
+    shorts_i, shorts_q = (worse, better) if order == "i_worse" else (better, worse)
+    core_lo_file(tmp_path, shorts_i, shorts_q)
+    values = post.core(tmp_path)
+    for rail, shorts in (("i", shorts_i), ("q", shorts_q)):
+        cross, high_p, high_n = expected_lo(*shorts)
+        assert values[f"lo_cross_{rail}_v"] == pytest.approx(cross, abs=3e-3)
+        assert values[f"lo_high_{rail}p"] == pytest.approx(high_p, abs=1e-3)
+        assert values[f"lo_high_{rail}n"] == pytest.approx(high_n, abs=1e-3)
+    assert values["lo_cross_v"] == pytest.approx(0.9 - 1.8 * 90 / 400, abs=3e-3)
+    assert values["lo_high_min"] == pytest.approx(0.5 - 50e-12 * F_LO, abs=1e-3)
+    assert values["amp_mv"] == pytest.approx(300, rel=1e-3)
+
+
+def test_core_lo_cross_on_sample_points():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    vp = np.array([0.0, 0.5, 1.0, 0.5, 0.0])
+    vn = np.array([1.0, 0.5, 0.0, 0.5, 1.0])
+    assert post.crossing_level(t, vp, vn, [(0.0, 4.0)]) == pytest.approx(0.5)
+    assert post.high_fraction(t, vp, [(0.0, 4.0)], 0.75) == pytest.approx(0.25)
+    assert post.high_fraction(t, vp, [(0.0, 1.0), (1.0, 2.0)], 0.75) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("line", ["v(loi_p)", "v(loq_n)"])
+def test_core_lo_missing_line_fails(tmp_path, line):
+    core_lo_file(tmp_path, (0.0, 0.0), (0.0, 0.0), drop=line)
+    assert post.main(["core", str(tmp_path)]) == 1
+
+
+def test_core_lo_still_line_fails(tmp_path):
+    # a Q line stuck high never crosses its partner
+    core_lo_file(tmp_path, (0.0, 0.0), (0.0, 0.0), still="v(loq_p)")
+    with pytest.raises(post.FigureError):
+        post.core(tmp_path)

@@ -18,6 +18,8 @@ def core_file(folder, rail_i, rail_q, line_fault=False):
     output = np.real(phasor * np.exp(2j * np.pi * F_LO * t))
     vectors = {"time": t, "v(outp)": 0.9 + output / 2, "v(outn)": 0.9 - output / 2,
                "v(lo_ref)": 0.4 * np.cos(2 * np.pi * F_LO * t), "v(vdd)": np.full_like(t, VDD)}
+    lo = np.where((t * F_LO) % 1 < 0.5, VDD, 0.0)
+    vectors |= {"v(loi_p)": lo, "v(loi_n)": VDD - lo, "v(loq_p)": lo, "v(loq_n)": VDD - lo}
     vectors |= {f"v(ti{j})": np.full_like(t, VDD) for j in range(7)}
     vectors |= {f"v(tq{j})": np.where(t < 36.6e-9, VDD, 0.0) for j in range(7)}
     if line_fault:
