@@ -1,0 +1,51 @@
+* calquad core rail drop, code (7,7) with the LO at rest
+.include ../../cells/bias.spice
+.include ../../cells/lobuf.spice
+.include ../common/lo.sp
+.param lo_amp=0
+
+* dut
+VDD vdd 0 {vdd}
+VEN en_s 0 {vdd}
+REN en_s en 50
+XBIAS vdd 0 en nbias ncas bias
+XLOI vdd 0 en loip loin loi_p loi_n lobuf
+XLOQ vdd 0 en loqp loqn loq_p loq_n lobuf
+XDUT vdd 0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 tq0 tq1 tq2 tq3 tq4 tq5 tq6
++ nbias ncas loi_p loi_n loq_p loq_n outp outn core
+ROUTP vdd outp 100
+ROUTN vdd outn 100
+
+* estimated wire from the buffers and the bias, as in the top level
+CWLIP loi_p 0 20f
+CWLIN loi_n 0 20f
+CWLQP loq_p 0 20f
+CWLQN loq_n 0 20f
+CWNB nbias 0 40f
+CWNC ncas 0 40f
+
+* code (7,7)
+VT t_s 0 {vdd}
+RTI0 t_s ti0 1k
+RTI1 t_s ti1 1k
+RTI2 t_s ti2 1k
+RTI3 t_s ti3 1k
+RTI4 t_s ti4 1k
+RTI5 t_s ti5 1k
+RTI6 t_s ti6 1k
+RTQ0 t_s tq0 1k
+RTQ1 t_s tq1 1k
+RTQ2 t_s tq2 1k
+RTQ3 t_s tq3 1k
+RTQ4 t_s tq4 1k
+RTQ5 t_s tq5 1k
+RTQ6 t_s tq6 1k
+
+* every node is saved, so the rail's subnodes are in the raw file
+.control
+save all
+tran 10p 4n 0 50p
+write drop.raw
+rusage totalcputime
+.endc
+.end
