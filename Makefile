@@ -9,7 +9,7 @@ SOURCE  ?= extracted core
 # half the cores, at least two: runs on every core each take about a third longer
 JOBS    ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 
-.PHONY: all rtl venv test sim plots check signoff layout balun blocks pending clean model logic flow step-check step-sims step-match step-tx step-rewake step-tx-timeline step-rewake-timeline extra_corners
+.PHONY: all rtl venv test sim plots check signoff layout balun blocks pending clean model logic flow step-check step-sims step-match step-tx step-rewake step-tx-timeline step-rewake-timeline extra_corners rc-check lo-range schematic-tx datasheet
 
 all: rtl venv
 
@@ -118,6 +118,40 @@ step-check: step-match step-tx step-rewake step-tx-timeline step-rewake-timeline
 BENCH ?= tx
 extra_corners: rtl venv layout
 	$(PY) bench/extra_corners.py $(BENCH)
+
+# The core extracted with wire resistance, outside the sign-off, at typical:
+# the current sources' drop to VSS and the core bench against the
+# capacitance-only run. The RC run's exit status is ignored because compare
+# judges the same two figures and still prints them when they miss.
+RCCHECK := build/rc-check
+rc-check: venv layout
+	rm -rf $(RCCHECK) && mkdir -p $(RCCHECK)
+	-$(SIGNOFF) sim bench/rc/core_rc.toml core drop --corner tt --out $(RCCHECK)/rc | tee $(RCCHECK)/rc.log
+	$(SIGNOFF) sim signoff/core.toml core --corner tt --out $(RCCHECK)/c | tee $(RCCHECK)/c.log
+	$(PY) -m calquad.rccheck compare $(RCCHECK)/rc $(RCCHECK)/c | tee $(RCCHECK)/compare.log
+
+# The LO drive swept on the core bench at three corners (extracted core), its
+# table and plot. signoff sim exits 1 when a point gives no figures, so the
+# sweep's own reader judges it: only a point whose run finished may lack them.
+LO_AMPS := 0.2,0.25,0.3,0.35,0.4,0.5,0.6,0.7,0.8
+lo-range: venv layout
+	rm -rf build/lo-range
+	$(SIGNOFF) sim signoff/core.toml core --corner tt,ss_cold,ff_hot --at lo_amp=$(LO_AMPS) -j 2 \
+	  --out build/lo-range > build/lo-range.log || echo "lo-range: some points gave no figures (build/lo-range.log)"
+	$(PY) -m calquad.lorange build/lo-range doc/lo_range.rst doc/plots/lo_range.png
+
+# tx at the four corners with every block as schematic transistors, for the
+# datasheet's output power by corner.
+schematic-tx: rtl venv
+	$(SIGNOFF) sim $(CONFIG) tx --corner tt,ss_cold,ss_hot,ff_hot --schematic -j 2 --out build/schematic-tx
+
+# The datasheet's table and curves from a finished sign-off (SIGNOFF_RUN holds
+# calquad/ and core/); the output power plot needs make schematic-tx first.
+SIGNOFF_RUN ?= build/signoff
+RUN_NAME ?= make check
+datasheet: venv
+	$(PY) -m calquad.datasheet $(SIGNOFF_RUN) "$(RUN_NAME)" doc/datasheet_values.rst
+	$(PY) -m calquad.dsplots $(SIGNOFF_RUN) doc/plots "$(RUN_NAME)" build/schematic-tx/spec/values.csv
 
 # The core drawn from the schematic's sizes (the GDS is never committed).
 layout: build/gds/core.gds

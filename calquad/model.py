@@ -236,7 +236,20 @@ def evm_pct(received, points):
     return 100.0 * math.sqrt(np.sum(np.abs(error) ** 2) / np.sum(np.abs(gain * points) ** 2))
 
 
-def run(folder):
+def waveform(table_i, table_q, codes, delay, tau, wake_times, wake_gain, per_symbol=256):
+    # the baseband's mean over each sample interval, each code step first order, the first symbol under the wake
+    symbol = 1.0 / SYMBOL_RATE
+    step = symbol / per_symbol
+    values = np.array([state(table_i, table_q, i, q) for i, q in codes])
+    previous = np.concatenate((values[:1], values[:-1]))
+    starts = np.arange(per_symbol) * step
+    reached = step_mean(starts, starts + step, delay, tau)
+    samples = previous[:, None] + (values - previous)[:, None] * reached[None, :]
+    samples[0] = values[0] * np.interp(starts + step / 2, wake_times, wake_gain, right=1.0)
+    return samples.ravel(), step
+
+
+def fit(folder):
     rail_i = raw.read_one(os.path.join(folder, "rail_i", "rail_i.raw"))
     rail_q = raw.read_one(os.path.join(folder, "rail_q", "rail_q.raw"))
     check = raw.read_one(os.path.join(folder, "check", "check.raw"))
@@ -250,31 +263,37 @@ def run(folder):
     if min(abs(s) for s in check_states) < FLOOR_V:
         raise ModelError("check run: a full-code state under 10 mV, the circuit did not start")
 
-    # full-code power
-    pout_model = to_dbm(full_code_power_w(model_states))
-    pout_check = to_dbm(full_code_power_w(check_states))
-
     # time behaviour
     times, gains, settled, wake = wake_envelope(rail_i)
     delay, tau = fit_step(rail_i, captures_i, table_i, previous=table_i[7])
 
-    # EVM at 2 Msym/s
+    # QPSK burst at 2 Msym/s
     noise = rail_noise(unit, cell_noise)
     codes = qpsk_record()
     received = burst(table_i, table_q, codes, delay, tau, times, gains, noise, noise)
+    return {"table_i": table_i, "table_q": table_q, "model_states": model_states, "check_states": check_states,
+            "wake_times": times, "wake_gain": gains, "settled": settled, "wake": wake, "delay": delay, "tau": tau,
+            "unit": unit, "noise": noise, "codes": codes, "received": received}
+
+
+def run(folder):
+    parts = fit(folder)
+    table_i, table_q = parts["table_i"], parts["table_q"]
+    pout_model = to_dbm(full_code_power_w(parts["model_states"]))
+    pout_check = to_dbm(full_code_power_w(parts["check_states"]))
     values = {
         "pout_err_db": abs(pout_model - pout_check),
         "pout_model_dbm": pout_model,
         "pout_check_dbm": pout_check,
         "iq_phase_deg": iq_phase_deg(table_i, table_q),
-        "evm_pct": evm_pct(received, ideal(codes)),
-        "ft_model_dbc": feedthrough_dbc(model_states),
-        "wake_model_ns": wake * 1e9,
-        "step_delay_ps": delay * 1e12,
-        "step_tau_ps": tau * 1e12,
-        "noise_dbc": 20.0 * math.log10(noise),
-        "unit_ua": unit * 1e6,
-        "settled_dbm": dbm(settled),
+        "evm_pct": evm_pct(parts["received"], ideal(parts["codes"])),
+        "ft_model_dbc": feedthrough_dbc(parts["model_states"]),
+        "wake_model_ns": parts["wake"] * 1e9,
+        "step_delay_ps": parts["delay"] * 1e12,
+        "step_tau_ps": parts["tau"] * 1e12,
+        "noise_dbc": 20.0 * math.log10(parts["noise"]),
+        "unit_ua": parts["unit"] * 1e6,
+        "settled_dbm": dbm(parts["settled"]),
     }
     for rail, table in (("i", table_i), ("q", table_q)):
         for k in range(8):

@@ -39,7 +39,11 @@ def main(argv=None):
     # constellation
     clock = signal.rising_edges(t, plot["v(sclk)"], vdd / 2)
     t_en = signal.rising_edges(t, plot["v(en)"], vdd / 2)[0]
-    captures = clock[clock > t_en + 299e-9][:8]
+    captures = clock[clock > t_en + post.WAKE_SPAN - 1e-9][:8]
+    if captures.size != len(post.QPSK):
+        print(f"plots: {captures.size} symbol capture edges after the wake window, {len(post.QPSK)} expected",
+              file=sys.stderr)
+        return 1
     symbols = [post.load_phasor(plot, edge + 10e-9, 73) for edge in captures]
     fig, ax = plt.subplots(figsize=(3.6, 3.6), dpi=90)
     for (i, q), symbol in zip(post.QPSK, symbols):

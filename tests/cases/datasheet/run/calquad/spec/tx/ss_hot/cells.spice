@@ -1,0 +1,4 @@
+* The cells of bench tx
+* core, extracted by Magic
+.subckt core VDD VSS OUTP OUTN
+.ends core
