@@ -94,14 +94,264 @@ The core (both tail arrays and both quads) is drawn by layout/core.py. The 28
 current-source halves stand in one row of two-finger devices, I and Q
 columns alternating, and the two halves of each cell sit at mirrored slots
 about the row centre, so every cell has the row's centroid and a linear
-gradient along the row cancels within each rail and between the rails. End
-dummies close the row, and dummy poly over field runs above and below it.
-Each cell's cascode and steering pair stand in its column above the sources,
-and the cell drivers have a row of their own at the far side from the quads.
-Each quad switch is drawn as two halves, laid cross-coupled (gates P N P N
-N P N P). The LO lines enter from the sides and swap tracks over their
-quad's centre, so the two lines of a rail have equal length, and OUTP and
-OUTN leave as a mirrored pair.
+gradient along the row cancels within each rail and between the rails. Three
+dummy fingers close each end of the row, and dummy poly over field runs above
+it. Each cell's node S reaches its column on a met2 track of its own, and
+every track runs the full width of the channel with a VSS track beyond the
+outermost two, so each S node carries the same wire (33.4 to 34.0 fF
+extracted). Each cell's cascode and steering pair stand in its column above
+the sources, and the cell drivers have a row of their own at the far side from
+the quads.
+
+Each quad switch is drawn as two halves, laid cross-coupled. The stripes
+alternate between an output and a tail, so TL and TR each have two stripes.
+The I quad ends on OUTP stripes and the Q quad on OUTN stripes, so each output
+has five in all. The quad gates are contacted at both ends, from LO lines
+above and below the quad, which cuts the distributed gate resistance seen by
+the LO to a quarter of a single end's. The LO lines enter from the sides and
+swap tracks over their quad's centre, so the two lines of a rail have equal
+length, and OUTP and OUTN leave as a mirrored pair on met4.
+
+The four common-source rails run on met2 in the order VSS, TLI, TRI, VSS,
+TLQ, TRQ, VSS. Each rail therefore faces its partner and one shield, and no I
+rail faces a Q rail. The extracted capacitance of each rail is in the table
+below, with the capacitance-only figures of the earlier drawing, in which the
+rails were stacked TLI, TRI, TLQ, TRQ and each quad had three TL stripes
+against two TR.
+
+Current paths
+~~~~~~~~~~~~~
+
+The sign-off extracts capacitance only, so every DC path of the tail current
+is sized for the average current limits of the kit's technology LEF at a
+junction of 90 C: 2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4,
+0.36 mA a mcon, 0.29 mA a via1 and 0.48 mA a via2 or via3. The currents are
+taken at the top of the tail window, 7 Iu = 2.3 mA a rail (Iu = 0.33 mA).
+A quad stripe carries half of its tail's current, because one of the two
+switches on it conducts at any time.
+
+The 56 source fingers return through a source bus of 4.5 um on met1 and on
+met2, strapped together along its length, below the row. The bus reaches the
+VSS pin, a met4 strap over it, through a via stack in each of the 13 gaps
+between the columns' met3 lines, so it is strapped at both ends and between
+them. The cell drivers keep the tap rail under them as a VSS of their own, with
+their own stacks to the same pin, so their switching current does not move
+the sources' reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 16 10 20 14
+
+   * - Path
+     - Current (mA)
+     - Metal, width (um)
+     - Cuts
+     - Share of the metal limit
+     - Share of the cut limit
+   * - Source VSS stripe (two fingers)
+     - 0.16
+     - met1, 0.23
+     - 27 mcon
+     - 26 %
+     - 2 %
+   * - Source drain stripe (node S)
+     - 0.16
+     - met1, 0.23
+     - 1 via1
+     - 26 %
+     - 57 %
+   * - Node S track
+     - 0.33
+     - met2, 0.32
+     - 
+     - 37 %
+     - 
+   * - Cascode source stripes (two)
+     - 0.16
+     - met1, 0.23
+     - 1 via1
+     - 26 %
+     - 57 %
+   * - Cascode drain stripe
+     - 0.33
+     - met1, 0.23
+     - 2 via1
+     - 51 %
+     - 57 %
+   * - Cascode drain bar
+     - 0.33
+     - met2, 0.66
+     - 
+     - 18 %
+     - 
+   * - Steering pair's common stripes (three)
+     - 0.16
+     - met1, 0.23
+     - 2 via1
+     - 26 %
+     - 28 %
+   * - Steering drain stripe (TL or TR)
+     - 0.33
+     - met1, 0.23
+     - 2 via1
+     - 51 %
+     - 57 %
+   * - Common-source rail (TLI, TRI, TLQ, TRQ)
+     - 2.3
+     - met2, 1.2
+     - 
+     - 68 %
+     - 
+   * - Rail to riser
+     - 2.3
+     - 
+     - 12 via2, 12 via3
+     - 
+     - 40 %
+   * - Riser to the quad
+     - 2.3
+     - met4, 1.6
+     - 16 via3
+     - 21 %
+     - 30 %
+   * - Quad tail line
+     - 2.3
+     - met3, 1.8
+     - 
+     - 19 %
+     - 
+   * - Quad stripe (tail or output)
+     - 1.15
+     - met1 and met2, 0.4 each
+     - 4 via2, 37 via1, 33 mcon
+     - 51 %
+     - 60 %
+   * - Output line (both quads)
+     - 2.3
+     - met3, 1.8
+     - 
+     - 19 %
+     - 
+   * - Output riser and pin (OUTP, OUTN)
+     - 2.3
+     - met4, 1.0
+     - 8 via3
+     - 34 %
+     - 60 %
+   * - Source bus
+     - 4.4
+     - met1 and met2, 4.5 each
+     - via1 along its length
+     - 17 %
+     - 
+   * - Source bus to the VSS pin (each of 13 stacks)
+     - 4.4 in all
+     - 
+     - 20 via2, 20 via3
+     - 
+     - under 46 % if one stack took it all
+   * - VSS pin
+     - 4.4
+     - met4, 5.9
+     - 
+     - 11 %
+     - 
+
+The output carries 2.2 mA of DC and up to 4.4 mA peak, about 3.1 mA RMS a
+side, which is 21 % of met4's RMS limit of 14.9 mA/um on the 1.0 um riser.
+
+RC check
+~~~~~~~~
+
+``make rc-check`` extracts the core with wire resistance once, outside the
+sign-off, which stays capacitance-only. It runs the core bench on that
+netlist at typical, and a short deck (bench/rc/drop.sp) that holds the core at
+code (7,7) with the LO at rest, so that each quad carries its full tail, and
+reads the voltage of every current source's VSS terminal. Magic lumps each
+device terminal at one point and each poly gate at its middle, so the check
+is pessimistic on contacts and gates: a 12 um quad gate contacted at both
+ends reads about 1.1 kohm where the distributed figure is about 0.3 kohm.
+
+Its run on the final layout (``make rc-check``, 2026-12-20) gave the
+following at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - With wire resistance
+     - Capacitance only
+   * - Core bench, amp_mv (the lower rail)
+     - 328.93 mV
+     - 328.40 mV (+0.16 %)
+   * - Current sources' VSS terminals above VSS
+     - 0.71 to 1.76 mV
+     -
+   * - Cell drivers' VSS terminals above VSS
+     - 0.05 to 0.09 mV
+     -
+
+Of the 1.76 mV at the worst source, about 1.5 mV lies between the finger's
+diffusion and its met1 stripe as Magic lumps that contact, and 0.27 mV in the
+metal from the stripe to the pin. The same drop decks on the earlier drawing
+gave 18.0 to 31.7 mV and a core bench of 253.8 mV against 324.9 mV (design
+review W1).
+
+The core bench's two windows also hide one effect that a run of all four
+full-code states shows (the core bench's deck with (0,0) and (0,7) added, run
+by hand on the same two netlists, 2026-12-20). With wire resistance the rail
+amplitudes and their angle hold (329.35 and 329.10 mV at 89.99
+degrees, against 328.47 and 328.78 mV at 89.91 degrees), but a carrier feedthrough appears
+at -33.7 dBc of the mean full-code output, where the capacitance-only netlist
+gives -62.6 dBc. In the core bench this feedthrough adds to the I rail's
+reading, which is why amp_i_mv reads 336.06 mV with resistance against
+328.40 mV without, while amp_q_mv reads 328.93 mV against 328.86 mV. The
+lines of each quad were then placed symmetric about the stripes' centre,
+which left the figure unchanged. Its cause is not found, and it stays within
+the specification's -25 dBc (Design failures, K7).
+
+The extracted capacitance of the common-source rails and the S nodes
+(capacitance-only extraction at typical, core bench of the same run, in fF):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net or pair
+     - Earlier drawing
+     - This drawing
+   * - TLI, TRI (total)
+     - 37.6, 39.9
+     - 55.7, 56.5
+   * - TLQ, TRQ (total)
+     - 43.1, 36.7
+     - 58.7, 59.6
+   * - TLI to TRI, TLQ to TRQ
+     - 9.3, 9.4
+     - 11.5, 12.0
+   * - TRI to TLQ
+     - 8.3
+     - 1.2
+   * - the other pairs of an I rail and a Q rail
+     - 0.6 to 0.8
+     - 1.2 to 1.3
+   * - OUTP, OUTN (total)
+     - 16.3, 16.2
+     - 35.5, 35.5
+   * - S nodes of the 14 cells
+     - 14.3 to 25.4
+     - 33.8 to 34.4
+
+The earlier drawing's figures come from the core configuration of the
+clean-clone CI run before the redraw (commit a90d7e4, 2026-12-20), and this
+drawing's from ``signoff sim signoff/core.toml core --corner tt`` on the
+final layout (2026-12-20). TL and TR of each rail now differ by 1.6 %, where
+they differed by 6 % (I) and 17 % (Q), and the coupling between the I and Q
+rails fell from 8.3 fF to 1.2 fF. The remaining couplings of 1.2 fF between
+unlike rails come from the met4 risers crossing the other rails. The core's
+wiring grew from 778.7 fF to 1,075 fF, mostly on the rails and S nodes, and
+it holds 302 devices against the earlier 300 (one more end dummy a side).
 
 .. image:: plots/core_layout.png
 

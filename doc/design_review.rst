@@ -369,3 +369,72 @@ landed figures of the drawn core.
        left the configuration's comments; the balun's figures name `make
        balun`
      - reading the README, doc/failures.rst and signoff/core.toml
+
+Review of the drawn core's currents
+-----------------------------------
+
+The drawn core was reviewed against its DC currents, which the
+capacitance-only sign-off cannot see, from layout/core.py, its GDS and one RC
+extraction of the core at typical made outside the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - all 56 source fingers (4.4 mA) and the 28 cell drivers return through
+       one 0.5 um met1 tap rail labelled VSS at one end: with the core
+       extracted with resistance at tt the source terminals sit 18.0 to
+       31.7 mV above VSS, and the core bench reads 253.8 mV against its own
+       260 mV row (324.9 mV capacitance-only)
+     - breaks the tail-current budget and the core's row on silicon
+     - a source bus of 4.5 um on met1 and met2 below the row, strapped to a
+       met4 VSS pin by via stacks at both ends and in every gap between the
+       columns; the drivers keep the tap rail as a VSS of their own, with
+       their own stacks to the pin
+     - make rc-check (the largest source-to-VSS drop, at most 2 mV, and the
+       core bench within 1 % of the capacitance-only figure), recorded in the
+       design note
+   * - W2
+     - current density against the kit's technology LEF (average DC at a
+       90 C junction): OUTP and OUTN on 0.32 um met2 with 2.2 mA (about 2.5
+       times the limit) through one via2 a riser (4.6 times); TL and TR rails
+       of 0.4 um met2 with up to 2.2 mA (about 2 times); the VSS rail (about
+       3 times); single via1 cuts where a unit current or more passes
+     - reliability
+     - every path of the tail current sized for 2.3 mA a rail with via
+       arrays: rails of 1.2 um met2, risers on met4, quad lines of 1.8 um
+       met3, quad stripes on met1 and met2
+     - the design note's table of each path's current, metal, width, cuts
+       and share of the limit
+   * - W3
+     - the common-source rails stacked TLI, TRI, TLQ, TRQ at 0.7 um, so TRI
+       and TLQ couple 8.3 fF where the other unlike pairs couple 0.6 to
+       0.8 fF; three TL stripes against two TR in each quad
+     - systematic feedthrough and coupling between I and Q
+     - rails in the order VSS, TLI, TRI, VSS, TLQ, TRQ, VSS; quad stripes
+       alternating output and tail, two TL and two TR a quad
+     - the design note's table of extracted rail capacitances; the match
+       bench's ft_dbc
+   * - W4
+     - quad gates are 12 um poly fingers contacted at one end: about
+       1.3 kohm distributed, a 25 ps pole (22 degrees at 2.44 GHz) that the
+       capacitance-only extraction does not show
+     - amplitude and LO edges
+     - gates contacted at both ends from a second pair of LO lines under the
+       quad, joined to the upper pair on met3 at the quad's outer side
+     - make rc-check (the core bench's amplitude with wire resistance)
+   * - W5
+     - both end slots of the source row belong to I0 (the next to Q6), two
+       dummies from the diffusion's end; the S-node tracks run 14 to 25 fF
+       from cell to cell
+     - dynamic INL, end effects
+     - three dummies a side; every S-node track runs the full channel, with
+       a VSS track beyond each outer one
+     - the match bench's inl_lsb; the extracted S-node capacitance (design
+       note)

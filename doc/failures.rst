@@ -279,6 +279,46 @@ K3. The whole-circuit benches ran about three times slower on the first
     end dummies in the row stay), and two fingers a source half: 300
     devices.
 
+K4. The drawn core's DC paths were drawn for capacitance only (design
+    review W1 and W2). With the core extracted with resistance at tt (make
+    rc-check's decks on the earlier drawing, 2026-12-20) the current sources'
+    VSS terminals sat 18.0 to 31.7 mV above VSS and the core bench read
+    253.8 mV against 324.9 mV capacitance-only, under its own 260 mV row.
+    Cause: all 56 source fingers and the 28 cell drivers returned through one
+    0.5 um met1 tap rail labelled VSS at one end, and OUTP, OUTN and the
+    common-source rails ran at about two to three times the kit's DC current
+    density. Fix: a source bus of 4.5 um on met1 and met2, a met4 VSS pin
+    strapped to it in every gap between the columns, a VSS rail of the
+    drivers' own, and every path of the tail current widened or given via
+    arrays (design note, Current paths). make rc-check then read a largest
+    drop of 1.96 mV, 2 % under the 2 mV bound; most of it (1.5 mV) is in the
+    source finger's contact to met1 as Magic lumps it, so the VSS stripes in
+    the row were widened from 0.23 to 0.4 um and the met4 pin carried on over
+    the row: 1.76 mV.
+
+K5. The first redraw failed DRC on met2 spacing at the Q quad's LO twist
+    (0.11 um) and on via3 enclosure (0.085 against 0.09 um). Cause: the Q
+    quad's new gate order (N P N P P N P N, which puts the OUTN stripes at its
+    ends) put a gate's via on the far line next to the twist's vertical. Fix:
+    the Q rail's lines are labelled the other way round at the core's edge,
+    so that its P gates of the left half take the near line, as the I quad's
+    do; via arrays enclosed by 0.09 um.
+
+K6. Equal-length S-node tracks still left the two outermost cells' S nodes
+    at 29.1 and 31.2 fF against 33.3 to 33.7 fF for the others (extracted core,
+    capacitance). Cause: the outermost tracks had one neighbour track instead
+    of two. Fix: a VSS track beyond each outer track, 33.4 to 34.0 fF.
+
+K7. With wire resistance the core shows a carrier feedthrough of -33.7 dBc
+    of the mean full-code output at tt, against -62.6 dBc with capacitance
+    only (the core bench's deck with all four full-code states, run by hand
+    on the RC and capacitance-only netlists of make rc-check, 2026-12-20). The
+    rails' amplitudes and angle hold. Attempt 1: the quad's lines placed
+    symmetric about the stripes' centre, so that every switch has the same
+    stripe length to its tail and output lines: -33.7 dBc, unchanged. Open;
+    within the specification's -25 dBc, which the sign-off judges on the
+    capacitance-only netlist (-52.4 dBc over the mismatch samples).
+
 Model, logic bench and flow (calquad/model.py, bench/model, bench/logic, flow)
 ------------------------------------------------------------------------------
 

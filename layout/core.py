@@ -5,17 +5,18 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "lvtn": (125, 44),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # every stripe of source, drain or tap sits on one 0.86 um grid
 PITCH = 0.86
 CELLS = 14
 SPAN = 8 * CELLS + 4
 SLOTS = 2 * CELLS
-FINGERS = 2 * SLOTS + 4
+FINGERS = 2 * SLOTS + 6
+DUMMIES = 3
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -70,6 +71,24 @@ def via2(x, y):
     square("via2", x, y, 0.1)
     square("met2", x, y, 0.19)
     square("met3", x, y, 0.2)
+
+
+# via arrays for the DC paths, each cut enclosed by 0.09 um on both metals
+VIAS = {"via1": ("met1", "met2", 0.15, 0.17), "via2": ("met2", "met3", 0.2, 0.2),
+        "via3": ("met3", "met4", 0.2, 0.2)}
+
+
+def via_array(layer, x, y, nx, ny):
+    lower, upper, size, space = VIAS[layer]
+    pitch = size + space
+    width, height = nx * pitch - space, ny * pitch - space
+    for i in range(nx):
+        for j in range(ny):
+            cx = x - width / 2 + size / 2 + i * pitch
+            cy = y - height / 2 + size / 2 + j * pitch
+            square(layer, cx, cy, size / 2)
+    for metal in (lower, upper):
+        box(metal, x - width / 2 - 0.09, y - height / 2 - 0.09, x + width / 2 + 0.09, y + height / 2 + 0.09)
 
 
 def poly_contact(x, y):
@@ -162,7 +181,6 @@ tap_row(X_LEFT, X_RIGHT, Y_NTAP, kind="n")
 box("nwell", X_LEFT - 0.2, Y_NTAP - 0.2, X_RIGHT + 0.2, Y_PTOP + 1.2)
 tap_row(X_LEFT, X_RIGHT, Y_PTAP1, kind="p")
 label("met1", "VDD", X_LEFT + 0.5, Y_NTAP + 0.25)
-label("met1", "VSS", X_LEFT + 0.5, Y_PTAP1 + 0.25)
 
 for c in range(CELLS):
     g = column(c)
@@ -218,13 +236,30 @@ for c in range(CELLS):
     for k in (5, 7):
         stack(grid(g + k), Y_NBOT + 0.42, "met3")
 
+# VSS bus of the sources below the row, apart from the drivers' tap rail. Each
+# reaches the met4 pin through its own via stacks in the gaps between the
+# columns' met3 risers, so the drivers' switching current never flows in the bus.
+Y_BUS1 = Y_PTAP1 + 1.1
+BUS_H = 4.5
+Y_BUS2 = Y_BUS1 + BUS_H
+GAPS = [grid(12 + 8 * c) for c in range(CELLS - 1)]
+hwire("met1", GAPS[0] - 0.6, GAPS[-1] + 0.6, Y_BUS1 + BUS_H / 2, BUS_H)
+hwire("met2", GAPS[0] - 0.6, GAPS[-1] + 0.6, Y_BUS1 + BUS_H / 2, BUS_H)
+for k in range(int((GAPS[-1] - GAPS[0]) / 0.96) + 1):
+    via_array("via1", GAPS[0] + 0.96 * k, Y_BUS1 + BUS_H / 2, 1, 12)
+for x in GAPS:
+    via_array("via2", x, Y_BUS1 + BUS_H / 2, 2, 10)
+    via_array("via3", x, Y_BUS1 + BUS_H / 2, 2, 10)
+    via_array("via1", x, Y_PTAP1 + 0.25, 3, 1)
+    via_array("via2", x, Y_PTAP1 + 0.25, 2, 1)
+    via_array("via3", x, Y_PTAP1 + 0.25, 2, 1)
+
 # current sources: one row of W=10 fingers, centred under the columns, both
 # halves of every cell mirrored about the centre
 ROW_FIRST = (SPAN - FINGERS) // 2
 ROW_LAST = ROW_FIRST + FINGERS
 SOURCE_W = 10.0
-Y_COMB1 = Y_PTAP1 + 0.95
-Y_NBIAS = Y_PTAP1 + 2.0
+Y_NBIAS = Y_BUS2 + 0.7
 Y_SOURCE = Y_NBIAS + 0.6
 Y_COMB2 = Y_SOURCE + SOURCE_W + 1.0
 Y_PTAP2 = Y_SOURCE + SOURCE_W + 1.5
@@ -235,57 +270,72 @@ def slot_owner(s):
     return c if s % 2 == 0 else CELLS - 1 - c
 
 
-# dummy poly over field above and below the row, tied to VSS at its ends, so the
-# outer gates see the same poly neighbours as the inner ones without adding a device
-for bar, y1, y2, tap in ((Y_COMB1, Y_COMB1, Y_NBIAS - 0.4, Y_PTAP1 + 0.25),
-                         (Y_COMB2, Y_SOURCE + SOURCE_W + 0.34, Y_COMB2, Y_PTAP2 + 0.25)):
-    box("poly", grid(ROW_FIRST - 0.5) - 0.135, bar - 0.165, grid(ROW_LAST + 0.5) + 0.135, bar + 0.165)
-    for g in range(ROW_FIRST, ROW_LAST):
-        box("poly", grid(g + 0.5) - 0.25, y1, grid(g + 0.5) + 0.25, y2)
-    for g in (ROW_FIRST - 0.5, ROW_LAST + 0.5):
-        poly_contact(grid(g), bar)
-        vwire("li", grid(g), min(tap, bar), max(tap, bar), 0.17)
+# dummy poly over field above the row, tied to VSS at its ends, so the outer
+# gates see the same poly neighbours as the inner ones without adding a device
+box("poly", grid(ROW_FIRST - 0.5) - 0.135, Y_COMB2 - 0.165, grid(ROW_LAST + 0.5) + 0.135, Y_COMB2 + 0.165)
+for g in range(ROW_FIRST, ROW_LAST):
+    box("poly", grid(g + 0.5) - 0.25, Y_SOURCE + SOURCE_W + 0.34, grid(g + 0.5) + 0.25, Y_COMB2)
+for g in (ROW_FIRST - 0.5, ROW_LAST + 0.5):
+    poly_contact(grid(g), Y_COMB2)
+    vwire("li", grid(g), Y_COMB2, Y_PTAP2 + 0.25, 0.17)
 
-# the row itself, with two end dummies a side (every terminal on VSS) so the outer
-# sources see the same diffusion and gates as the inner ones
+# the row itself, with three end dummies a side (every terminal on VSS) so the
+# outer sources see the same diffusion and gates as the inner ones
 mos(ROW_FIRST, FINGERS, Y_SOURCE, SOURCE_W, 0.5, poly_below=0.13)
-for g in range(ROW_FIRST + 2, ROW_LAST - 2):
+for g in range(ROW_FIRST + DUMMIES, ROW_LAST - DUMMIES):
     x = grid(g + 0.5)
     box("poly", x - 0.25, Y_NBIAS, x + 0.25, Y_SOURCE)
     poly_contact(x, Y_NBIAS)
     mcon(x, Y_NBIAS)
     via1(x, Y_NBIAS)
-hwire("met2", grid(ROW_FIRST - 2) - 0.2, grid(ROW_LAST + 2) + 0.2, Y_NBIAS, 0.32)
-# end dummy gates down to the lower stripes
-for g in (ROW_FIRST + 0.5, ROW_FIRST + 1.5, ROW_LAST - 1.5, ROW_LAST - 0.5):
-    box("poly", grid(g) - 0.25, Y_COMB1, grid(g) + 0.25, Y_SOURCE)
+X_NBIAS = (grid(ROW_FIRST - DUMMIES), grid(ROW_LAST + DUMMIES))
+hwire("met2", X_NBIAS[0] - 0.2, X_NBIAS[1] + 0.2, Y_NBIAS, 0.32)
+# end dummy gates down onto the bus
+for k in range(DUMMIES):
+    for g in (ROW_FIRST + k + 0.5, ROW_LAST - k - 0.5):
+        box("poly", grid(g) - 0.25, Y_BUS2 - 0.45, grid(g) + 0.25, Y_SOURCE)
+        poly_contact(grid(g), Y_BUS2 - 0.3)
+        mcon(grid(g), Y_BUS2 - 0.3)
 
-# source and drain stripes: VSS down to the tap, S up to the channel
+# source and drain stripes: VSS down to the bus, S up to the channel
 for g in range(ROW_FIRST, ROW_LAST + 1):
     x = grid(g)
-    if (g - ROW_FIRST) % 2 == 0 or g < ROW_FIRST + 2 or g > ROW_LAST - 2:
+    k = g - ROW_FIRST
+    if k <= DUMMIES or k >= FINGERS - DUMMIES or (k - DUMMIES) % 2 == 0:
         cuts("mcon", x, Y_SOURCE + 0.1, Y_SOURCE + SOURCE_W - 0.1, 0.17, 0.19)
-        vwire("met1", x, Y_PTAP1 + 0.05, Y_SOURCE + SOURCE_W, 0.23)
-        vwire("li", x, Y_PTAP1 + 0.25, Y_SOURCE + 0.5, 0.17)
+        # narrow only where it passes the NBIAS gate contacts
+        vwire("met1", x, Y_BUS2 - 0.2, Y_SOURCE, 0.23)
+        vwire("met1", x, Y_SOURCE - 0.2, Y_SOURCE + SOURCE_W, 0.4)
 
-# channel: one met2 track a cell for its node S
+# the VSS pin runs on over the row, so that it spreads the sources' current
+Y_PIN1, Y_PIN2 = Y_PTAP1 - 0.3, Y_SOURCE + SOURCE_W
+hwire("met4", GAPS[0] - 0.8, GAPS[-1] + 0.8, (Y_PIN1 + Y_PIN2) / 2, Y_PIN2 - Y_PIN1)
+label("met4", "VSS", grid(SPAN / 2), (Y_PIN1 + Y_PIN2) / 2)
+
+# channel: one met2 track a cell for its node S, every track the same length
 Y_TRACK0 = Y_PTAP2 + 1.2
 TRACK = 0.6
 reach = {c: [grid(column(c) + 4), grid(column(c) + 6)] for c in range(CELLS)}
 for s in range(SLOTS):
     c = slot_owner(s)
     y = Y_TRACK0 + TRACK * c
-    x = grid(ROW_FIRST + 3 + 2 * s)
+    x = grid(ROW_FIRST + DUMMIES + 1 + 2 * s)
     reach[c].append(x)
     cuts("mcon", x, Y_SOURCE + 0.1, Y_SOURCE + SOURCE_W - 0.1, 0.17, 0.19)
     vwire("met1", x, Y_SOURCE, y + 0.16, 0.23)
     via1(x, y)
-for c, xs in reach.items():
-    hwire("met2", min(xs) - 0.16, max(xs) + 0.16, Y_TRACK0 + TRACK * c, 0.32)
+track_x1 = min(min(xs) for xs in reach.values()) - 0.16
+track_x2 = max(max(xs) for xs in reach.values()) + 0.16
+for c in range(CELLS):
+    hwire("met2", track_x1, track_x2, Y_TRACK0 + TRACK * c, 0.32)
+# a VSS track either side, so the outer tracks see the same neighbours as the inner ones
+Y_TRACK_DUMMY = (Y_TRACK0 - TRACK, Y_TRACK0 + TRACK * CELLS)
+for y in Y_TRACK_DUMMY:
+    hwire("met2", track_x1, track_x2, y, 0.32)
 tap_row(X_LEFT, X_RIGHT, Y_PTAP2, metal=False)
 
 # bias bus, then the cascodes with their gate straps
-Y_BUS_NBIAS = Y_TRACK0 + TRACK * CELLS + 0.4
+Y_BUS_NBIAS = Y_TRACK0 + TRACK * (CELLS + 1) + 0.4
 Y_BUS_NCAS = Y_BUS_NBIAS + 0.8
 BUS = {"NBIAS": Y_BUS_NBIAS, "NCAS": Y_BUS_NCAS}
 Y_CASCODE = Y_BUS_NCAS + 0.75
@@ -310,28 +360,28 @@ for c in range(CELLS):
         via1(x, y)
 
 # NBIAS from the bus down to the source gates at both ends, clear of the SL and SR lines
-for x in (grid(ROW_FIRST - 2), grid(ROW_LAST + 2)):
+for x in X_NBIAS:
     via2(x, Y_NBIAS)
     via2(x, Y_BUS_NBIAS)
     vwire("met3", x, Y_NBIAS, Y_BUS_NBIAS, 0.4)
 
-# steering pairs on the cascode drains
-Y_XBAR = Y_CASCODE + 10.0 + 0.6
-Y_STEER = Y_XBAR + 1.3
+# steering pairs on the cascode drains, a unit current through two via1 cuts
+Y_XBAR = Y_CASCODE + 10.0 + 0.7
+Y_STEER = Y_XBAR + 1.4
 for c in range(CELLS):
     g = column(c)
     x = grid(g + 5)
     cuts("mcon", x, Y_CASCODE + 0.1, Y_CASCODE + 9.9, 0.17, 0.19)
-    vwire("met1", x, Y_CASCODE, Y_XBAR + 0.16, 0.23)
-    via1(x, Y_XBAR)
-    hwire("met2", grid(g + 4) - 0.16, grid(g + 8) + 0.16, Y_XBAR, 0.32)
+    vwire("met1", x, Y_CASCODE, Y_XBAR, 0.23)
+    via_array("via1", x, Y_XBAR, 1, 2)
+    hwire("met2", grid(g + 4) - 0.2, grid(g + 8) + 0.2, Y_XBAR, 0.66)
 
     mos(g + 4, 4, Y_STEER, 8.0, 0.15, lvt=True, poly_below=0.45)
     for k in (4, 6, 8):
         x = grid(g + k)
         cuts("mcon", x, Y_STEER + 0.1, Y_STEER + 7.9, 0.17, 0.19)
-        vwire("met1", x, Y_XBAR - 0.16, Y_STEER + 8.0, 0.23)
-        via1(x, Y_XBAR)
+        vwire("met1", x, Y_XBAR, Y_STEER + 8.0, 0.23)
+        via_array("via1", x, Y_XBAR, 1, 2)
     for k in (5, 7):
         x = grid(g + k)
         box("poly", grid(g + k - 0.5) - 0.075, Y_STEER - 0.65, grid(g + k + 0.5) + 0.075, Y_STEER - 0.32)
@@ -339,101 +389,157 @@ for c in range(CELLS):
         stack(x, Y_STEER - 0.485, "met3")
         vwire("met3", x, Y_NBOT + 0.42, Y_STEER - 0.485, 0.3)
 
-# substrate ties between the columns, and down both sides
-Y_RAILS = Y_STEER + 8.0 + 0.8
-for c in range(CELLS):
-    x = grid(column(c) + 2)
-    tap_column(x, Y_CASCODE - 0.3, Y_STEER + 8.0)
-    vwire("met1", x, Y_PTAP2 + 0.1, Y_CASCODE, 0.3)
-    mcon(x, Y_PTAP2 + 0.25)
-
-# tail rails: TLI TRI TLQ TRQ
-RAILS = {name: Y_RAILS + 0.7 * k for k, name in enumerate(("TLI", "TRI", "TLQ", "TRQ"))}
+# tail rails on met2, each between its partner and a VSS shield, so TL and TR
+# see the same neighbours and no I rail faces a Q rail
+RAIL_W = 1.2
+SHIELD_W = 0.6
+Y_RAILS = Y_STEER + 8.0 + 0.9
+RAILS = {}
+SHIELDS = []
+y = Y_RAILS
+for name in ("VSS", "TLI", "TRI", "VSS", "TLQ", "TRQ", "VSS"):
+    width = SHIELD_W if name == "VSS" else RAIL_W
+    y += width / 2
+    if name == "VSS":
+        SHIELDS.append(y)
+    else:
+        RAILS[name] = y
+    y += width / 2 + 0.4
+RAIL_X1, RAIL_X2 = grid(column(0) + 2) - 0.4, grid(column(CELLS - 1) + 7) + 0.6
 for name, y in RAILS.items():
-    hwire("met2", grid(column(0) + 5) - 0.2, grid(column(CELLS - 1) + 7) + 0.2, y, 0.4)
+    hwire("met2", RAIL_X1, RAIL_X2, y, RAIL_W)
+for y in SHIELDS:
+    hwire("met2", RAIL_X1, RAIL_X2, y, SHIELD_W)
 for c in range(CELLS):
     g = column(c)
     for k, side in ((5, "TL"), (7, "TR")):
         x = grid(g + k)
         y = RAILS[side + rail(c)]
         cuts("mcon", x, Y_STEER + 0.1, Y_STEER + 7.9, 0.17, 0.19)
-        vwire("met1", x, Y_STEER, y + 0.16, 0.23)
-        via1(x, y)
+        vwire("met1", x, Y_STEER, y, 0.23)
+        via_array("via1", x, y, 1, 2)
 
-# quads: gates P N P N N P N P (common centroid); OUTP and OUTN each on two inner stripes
-Y_GUARD = RAILS["TRQ"] + 1.2
-Y_QUAD = Y_GUARD + 2.0
-STRIPES = ("TL", "OUTP", "TR", "OUTN", "TL", "OUTN", "TR", "OUTP", "TL")
-GATES = "PNPNNPNP"
-LINES = {"TR": Y_QUAD + 2.0, "OUTN": Y_QUAD + 5.5, "OUTP": Y_QUAD + 6.5, "TL": Y_QUAD + 10.0}
-Y_LO_LOW, Y_LO_HIGH = Y_QUAD + 12.0 + 1.2, Y_QUAD + 12.0 + 2.4
+# substrate ties between the columns, and down both sides; the same columns
+# tie the shields
+for c in range(CELLS):
+    x = grid(column(c) + 2)
+    tap_column(x, Y_CASCODE - 0.3, Y_STEER + 8.0)
+    vwire("met1", x, Y_PTAP2 + 0.1, Y_CASCODE, 0.3)
+    mcon(x, Y_PTAP2 + 0.25)
+    for y in Y_TRACK_DUMMY:
+        via1(x, y)
+    vwire("met1", x, Y_STEER + 8.0, SHIELDS[-1], 0.3)
+    for y in SHIELDS:
+        via_array("via1", x, y, 1, 1)
+
+# quads, each switch two 12 um halves with gates contacted at both ends.
+# Stripes alternate output and tail, so TL and TR have two each. The I quad
+# ends on OUTP and the Q quad on OUTN, so each output has five in all.
+Y_GUARD = SHIELDS[-1] + 1.5
+Y_QUAD = Y_GUARD + 3.4
+QUAD_W = 12.0
+STRIPES = {"I": ("OUTP", "TL", "OUTN", "TR", "OUTP", "TR", "OUTN", "TL", "OUTP"),
+           "Q": ("OUTN", "TL", "OUTP", "TR", "OUTN", "TR", "OUTP", "TL", "OUTN")}
+GATES = {"I": "PNPNNPNP", "Q": "NPNPPNPN"}
+# each pair of lines sits symmetric about the stripes' centre, so every switch sees the same
+# length of stripe to its tail line and to its output line
+LINES = {"TL": Y_QUAD + 1.5, "OUTP": Y_QUAD + 4.5, "OUTN": Y_QUAD + 7.5, "TR": Y_QUAD + 10.5}
+LINE_W = 1.8
+Y_LO_LOW, Y_LO_HIGH = Y_QUAD + QUAD_W + 1.2, Y_QUAD + QUAD_W + 2.4
+Y_LOB_LOW, Y_LOB_HIGH = Y_QUAD - 1.2, Y_QUAD - 2.4
 centre = grid(SPAN / 2)
 quad_first = {"I": SPAN // 2 - 12, "Q": SPAN // 2 + 4}
 for name, first in quad_first.items():
-    mos(first, 8, Y_QUAD, 12.0, 0.15, lvt=True, poly_above=0.5)
-    for k, net in enumerate(STRIPES):
+    mos(first, 8, Y_QUAD, QUAD_W, 0.15, lvt=True, poly_above=0.5, poly_below=0.5)
+    for k, net in enumerate(STRIPES[name]):
         x = grid(first + k)
-        cuts("mcon", x, Y_QUAD + 0.1, Y_QUAD + 11.9, 0.17, 0.19)
-        vwire("met1", x, Y_QUAD, Y_QUAD + 12.0, 0.23)
-        via1(x, LINES[net])
+        cuts("mcon", x, Y_QUAD + 0.1, Y_QUAD + QUAD_W - 0.1, 0.17, 0.19)
+        vwire("met1", x, Y_QUAD, Y_QUAD + QUAD_W, 0.4)
+        vwire("met2", x, Y_QUAD, Y_QUAD + QUAD_W, 0.4)
+        cuts("via1", x, Y_QUAD + 0.1, Y_QUAD + QUAD_W - 0.1, 0.15, 0.17)
+        cuts("via2", x, LINES[net] - 0.8, LINES[net] + 0.8, 0.2, 0.2)
     for net in ("TL", "TR"):
-        hwire("met2", grid(first) - 0.16, grid(first + 8) + 0.16, LINES[net], 0.32)
+        hwire("met3", grid(first) - 0.3, grid(first + 8) + 0.3, LINES[net], LINE_W)
 
-    # LO lines twisted at the quad centre so that both see two near and two far gates
-    inner = "P" if name == "I" else "N"
-    for k, gate in enumerate(GATES):
+    # LO lines twisted at the quad centre so that both see two near and two
+    # far gates, above and below the quad
+    for k, gate in enumerate(GATES[name]):
         x = grid(first + k + 0.5)
-        near = (k < 4) == (gate == inner)
-        y = Y_LO_LOW if near else Y_LO_HIGH
-        box("poly", x - 0.075, Y_QUAD + 12.0, x + 0.075, Y_QUAD + 12.6)
-        poly_contact(x, Y_QUAD + 12.5)
-        mcon(x, Y_QUAD + 12.5)
-        vwire("met1", x, Y_QUAD + 12.5, y, 0.3)
-        via1(x, y)
+        near = (k < 4) == (gate == "P")
+        box("poly", x - 0.075, Y_QUAD + QUAD_W, x + 0.075, Y_QUAD + QUAD_W + 0.6)
+        box("poly", x - 0.075, Y_QUAD - 0.6, x + 0.075, Y_QUAD)
+        for y_contact, y_near, y_far in ((Y_QUAD + QUAD_W + 0.5, Y_LO_LOW, Y_LO_HIGH),
+                                         (Y_QUAD - 0.5, Y_LOB_LOW, Y_LOB_HIGH)):
+            y = y_near if near else y_far
+            poly_contact(x, y_contact)
+            mcon(x, y_contact)
+            vwire("met1", x, y_contact, y, 0.3)
+            via1(x, y)
 
 # shared outputs across both quads
 for net in ("OUTP", "OUTN"):
-    hwire("met2", grid(quad_first["I"]) - 0.16, grid(quad_first["Q"] + 8) + 0.16, LINES[net], 0.32)
+    hwire("met3", grid(quad_first["I"]) - 0.3, grid(quad_first["Q"] + 8) + 0.3, LINES[net], LINE_W)
 
-# tail rails up to the quads on met3
+# tail rails up to the quads on met4, mirrored between the rails. Both risers
+# run to the top line, so TL and TR cross the same lines.
 for name, first in quad_first.items():
-    for net, k in (("TL", 0), ("TR", 2)) if name == "I" else (("TL", 8), ("TR", 6)):
-        x = grid(first + k) + (0.43 if name == "I" else -0.43)
-        via2(x, LINES[net])
-        via2(x, RAILS[net + name])
-        vwire("met3", x, RAILS[net + name], LINES[net], 0.4)
+    for net, k in (("TL", 2), ("TR", 6)) if name == "I" else (("TL", 6), ("TR", 2)):
+        x = grid(first + k)
+        y = RAILS[net + name]
+        via_array("via2", x, y, 4, 3)
+        via_array("via3", x, y, 4, 3)
+        via_array("via3", x, LINES[net], 4, 4)
+        vwire("met4", x, y - 0.6, max(LINES.values()) + 0.8, 1.6)
 
+# outputs up to the top edge on met4, both risers from the lower line so that
+# they have the same length
 Y_TOP = Y_LO_HIGH + 3.0
-for net, dx in (("OUTP", -0.9), ("OUTN", 0.9)):
+for net, dx in (("OUTP", -1.0), ("OUTN", 1.0)):
     x = centre + dx
-    via2(x, LINES[net])
-    vwire("met3", x, LINES[net], Y_TOP, 0.4)
-    label("met3", net, x, Y_TOP - 0.3)
+    via_array("via3", x, LINES[net], 2, 4)
+    vwire("met4", x, min(LINES["OUTP"], LINES["OUTN"]) - 0.8, Y_TOP, 1.0)
+    label("met4", net, x, Y_TOP - 0.3)
 
-# LO lines from the sides, each rail's pair swapping tracks over its quad centre
-for name, first in quad_first.items():
+
+def lo_pair(name, first, y_near, y_far, start, labelled):
+    # one line near at the start and far past the twist, the other the opposite way
     left = name == "I"
-    edge = X_LEFT if left else X_RIGHT
     middle = grid(first + 4)
     far_end = grid(first + 8) + 0.3 if left else grid(first) - 0.3
     sign = 1 if left else -1
-    low_net, high_net = (f"LO{name}_P", f"LO{name}_N")
-    # low at the edge, high past the twist
-    hwire("met2", edge, middle - sign * 0.6, Y_LO_LOW, 0.32)
-    via2(middle - sign * 0.6, Y_LO_LOW)
-    vwire("met3", middle - sign * 0.6, Y_LO_LOW - 0.2, Y_LO_HIGH + 0.2, 0.4)
-    hwire("met3", middle - sign * 0.8, middle + sign * 0.8, Y_LO_HIGH, 0.4)
-    via2(middle + sign * 0.6, Y_LO_HIGH)
-    hwire("met2", middle + sign * 0.6, far_end, Y_LO_HIGH, 0.32)
-    # high at the edge, low past the twist
-    hwire("met2", edge, middle, Y_LO_HIGH, 0.32)
-    vwire("met2", middle, Y_LO_LOW, Y_LO_HIGH, 0.32)
-    hwire("met2", middle, far_end, Y_LO_LOW, 0.32)
-    label("met2", low_net, edge + sign * 0.4, Y_LO_LOW)
-    label("met2", high_net, edge + sign * 0.4, Y_LO_HIGH)
+    hwire("met2", start, middle - sign * 0.6, y_near, 0.32)
+    via2(middle - sign * 0.6, y_near)
+    vwire("met3", middle - sign * 0.6, min(y_near, y_far) - 0.2, max(y_near, y_far) + 0.2, 0.4)
+    hwire("met3", middle - sign * 0.8, middle + sign * 0.8, y_far, 0.4)
+    via2(middle + sign * 0.6, y_far)
+    hwire("met2", middle + sign * 0.6, far_end, y_far, 0.32)
+    hwire("met2", start, middle, y_far, 0.32)
+    vwire("met2", middle, min(y_near, y_far), max(y_near, y_far), 0.32)
+    hwire("met2", middle, far_end, y_near, 0.32)
+    if labelled:
+        # the start's near line takes the P gates of the left half
+        near_net, far_net = ("P", "N") if left else ("N", "P")
+        label("met2", f"LO{name}_{near_net}", start + sign * 0.4, y_near)
+        label("met2", f"LO{name}_{far_net}", start + sign * 0.4, y_far)
+
+
+# LO lines from the sides, each rail's pair swapping tracks over its quad
+# centre, and down the quad's outer side to the lower pair
+for name, first in quad_first.items():
+    left = name == "I"
+    sign = 1 if left else -1
+    edge = X_LEFT if left else X_RIGHT
+    outer = grid(first) - 0.9 if left else grid(first + 8) + 0.9
+    link_near, link_far = outer, outer - sign * 0.7
+    lo_pair(name, first, Y_LO_LOW, Y_LO_HIGH, edge, True)
+    lo_pair(name, first, Y_LOB_LOW, Y_LOB_HIGH, link_far - sign * 0.2, False)
+    for x, y_top, y_bottom in ((link_near, Y_LO_LOW, Y_LOB_LOW), (link_far, Y_LO_HIGH, Y_LOB_HIGH)):
+        via2(x, y_top)
+        via2(x, y_bottom)
+        vwire("met3", x, y_bottom, y_top, 0.4)
 
 # guard ring round the quads, tied down both sides to the bottom tap
-ring_x1, ring_x2 = grid(quad_first["I"]) - 2.0, grid(quad_first["Q"] + 8) + 2.0
+ring_x1, ring_x2 = grid(quad_first["I"]) - 2.2, grid(quad_first["Q"] + 8) + 2.2
 ring_y1, ring_y2 = Y_GUARD, Y_LO_HIGH + 0.9
 for y in (ring_y1, ring_y2):
     tap_row(ring_x1 - 0.25, ring_x2 + 0.25, y - 0.25, metal=True)

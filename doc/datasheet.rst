@@ -1,0 +1,452 @@
+Calquad datasheet
+=================
+
+Calquad is a 2.44 GHz digital-to-RF I/Q modulator IP on SKY130 for the
+transmitter of a duty-cycled radio. It takes two 3-bit codes, one a rail, on a
+symbol clock and drives an off-chip 4:1 balun into 50 ohm. It runs from one
+1.8 V supply and draws under 5 uA with EN low.
+
+Description
+-----------
+
+Each rail (I and Q) is a double-balanced Gilbert quad whose tail is a signed
+current DAC of seven cascoded unit cells. There is no RF transconductor. Each
+cell steers its current to the quad's left or right pair, so code k gives the
+rail a level of 2k - 7 units, from -7 to +7 in steps of 2. There is no code of
+zero output. The two quads share their outputs, so the I and Q currents add on
+the balun's primary. A binary-to-thermometer decoder registers both rails on
+the same rising edge of SCLK. A beta-multiplier bias sets the current of every
+tail cell and powers down with EN, and two LO buffers square up the external
+LO for the quads.
+
+::
+
+   LOIP/LOIN --> [LO buffer I] --> [quad I] ==+== OUTP/OUTN ==> balun ==> 50 ohm
+   LOQP/LOQN --> [LO buffer Q] --> [quad Q] ==+     (off chip, CT at VDD)
+                                      ^ tail I    ^ tail Q
+   SCLK, RST_N,  --> [decoder] --TI[6:0]--> [tail array I]
+   DI[2:0], DQ[2:0]            --TQ[6:0]--> [tail array Q]
+   EN --> [bias, start-up, power-down] --NBIAS, NCAS--> both tail arrays
+
+The drawn core contains both tail arrays, with their cell drivers, and both
+quads. The decoder is synthesised and routed with the kit's sky130hd standard
+cells. The bias and the LO buffers are given as transistor netlists.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 36 40
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - Supply of every block. The balun's centre tap returns to the same rail.
+   * - VSS
+     - supply
+     - 0 V
+     - Ground.
+   * - EN
+     - input
+     - CMOS, VDD
+     - High to run. Low for sleep, with every bias line pulled to its rail.
+   * - LOIP, LOIN
+     - input
+     - 2.44 GHz sine, AC-coupled on chip
+     - I rail LO, differential.
+   * - LOQP, LOQN
+     - input
+     - 2.44 GHz sine, AC-coupled on chip
+     - Q rail LO, differential, leading the I rail LO by 90 degrees.
+   * - SCLK
+     - input
+     - CMOS, VDD
+     - Symbol clock. Both codes are registered on its rising edge.
+   * - RST_N
+     - input
+     - CMOS, VDD
+     - Asynchronous reset, active low. It sets both codes to 0 (level -7).
+   * - DI[2:0], DQ[2:0]
+     - input
+     - CMOS, VDD
+     - I and Q codes, unsigned binary, 0 to 7.
+   * - OUTP, OUTN
+     - output
+     - open drain, about 0.2 V peak a side below VDD
+     - RF current outputs to the balun primary. They must be returned to VDD
+       through the primary.
+
+The benches drive every input through 50 ohm. The logic inputs switch at
+0.3 VDD and 0.7 VDD in the simulations, with 1 ns edges.
+
+Recommended operating conditions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 12 12 10 22
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Note
+   * - Supply voltage, VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+     -
+   * - Temperature
+     - -20
+     - 25
+     - 85
+     - C
+     -
+   * - LO frequency
+     -
+     - 2.44
+     -
+     - GHz
+     - both rails, I and Q in quadrature
+   * - LO drive at each LO pin from 50 ohm
+     - 0.35
+     - 0.4
+     - 0.7
+     - V peak
+     - ``make lo-range``, extracted core
+   * - SCLK frequency
+     -
+     -
+     - 125
+     - MHz
+     - from the routed decoder's slack
+   * - Balun primary load, differential
+     -
+     - 200
+     -
+     - ohm
+     - centre tap at VDD
+
+The typical LO drive is that of every sign-off bench, a 0.4 V peak sine at
+each pin through 50 ohm, so 0.8 V peak differential. The LO input range is
+the span of drives over which, at tt, ss_cold and ff_hot, both rails' buffer
+lines cross at or above VDD/2 at the quad gates and the core's output stays
+within 0.5 dB of its value at 0.4 V. Both ends are set at ss_cold (curve
+below). At 0.3 V the lines there cross at 0.76 V, under VDD/2, so both quad
+sides are off for part of each half period. Above 0.7 V the output falls by
+more than 0.5 dB at ss_cold. At 0.2 V the LO buffers at ss_cold stay in
+their rest state, because the input is under the threshold of their LO
+activity detector, and there is no output.
+
+Electrical characteristics
+--------------------------
+
+The figures come from the sign-off of the clean-clone CI run (``make check``
+on a fresh clone, 2026-12-20), which ends SIGNOFF PASS. The whole-circuit rows
+run the decoder as RTL in co-simulation, the bias and both LO buffers as
+schematic transistors, and the core as drawn and extracted with its wiring
+capacitance. They are marked extracted core. Rows marked model come from the
+complex-baseband model, whose tables are taken from transistor runs of the
+same circuit at the same corner. The corners are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 20
+
+   * - Corner
+     - MOS
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 25
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -20
+     - high
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+
+The 16 mismatch samples are taken at tt with fixed seeds. The core's own
+configuration (rail_amplitude) runs the drawn core with the bias and both LO
+buffers into 100 ohm from each output to VDD, at tt, ss_cold and ff_hot.
+
+.. include:: datasheet_values.rst
+
+The power row is specified at tt only. At the other corners the same
+measurement reads 12.4 mW at ss_cold, 11.4 mW at ss_hot and 18.5 mW at ff_hot
+(CI run, extracted core).
+
+Timing
+------
+
+Wake-up is measured from EN rising to the last time the carrier envelope is
+outside 1 dB of its final value (rows wake and rewake). It is slowest at
+ss_cold. At every corner a wake after an active period and 100 ns of sleep is
+no slower than the first wake from the sleep operating point.
+
+The decoder has a latency of one clock. A code present at DI and DQ when SCLK
+rises appears on both rails together after that edge. The RF output then
+follows a delay and a first-order step, fitted to the model bench's rail run
+at each corner. The delay is mostly the decoder's clock-to-output and the cell
+drivers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 8 22
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - SCLK rising to the RF code step, delay
+     - 1.69
+     - 1.74
+     - 1.89
+     - ns
+     - model bench, extracted core
+   * - Code step time constant
+     - 0.230
+     - 0.241
+     - 0.341
+     - ns
+     - model bench, extracted core
+   * - DI and DQ setup before SCLK rising
+     - 1.24
+     -
+     -
+     - ns
+     - routed decoder, slow corner
+   * - DI and DQ hold after SCLK rising
+     - 0.20
+     -
+     -
+     - ns
+     - routed decoder, slow corner
+   * - RST_N release before SCLK rising (recovery)
+     - 0.14
+     -
+     -
+     - ns
+     - routed decoder, fast corner
+   * - RST_N release after SCLK rising (removal)
+     - 0.87
+     -
+     -
+     - ns
+     - routed decoder, slow corner
+
+For the code step, minimum and maximum are over the four corners of the CI
+run and typical is tt.
+
+The routed decoder is timed at an 8 ns SCLK period with the data and the
+reset changing 1 ns after the falling edge, 0.2 ns input edges, a 5 % derate
+and the kit's parasitics, at the slow and fast Liberty corners. It meets
+setup with 1.762 ns of slack and hold with 2.416 ns (CI run, rows flow_setup
+and flow_hold), so SCLK is specified up to 125 MHz. The setup, hold, recovery
+and removal times above are that run's worst slack at each check referred to
+the pins. Data launched on the falling edge of SCLK, as in every bench, meets
+them with margin up to 125 MHz. The registers are static, so SCLK has no
+lower limit.
+
+Output balun
+------------
+
+The IP needs an off-chip 4:1 balun that presents 200 ohm differential at the
+primary, with its centre tap at VDD, and drives the 50 ohm load from the
+secondary. Every bench uses the lumped fixture below. Its series resistances
+give each winding a Q of 10 at 2.44 GHz, and its values come from a
+least-squares fit that includes 0.2 pF of core output capacitance a side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12
+
+   * - Element
+     - Value
+     - Unit
+   * - Primary, each half (OUTP to CT, CT to OUTN)
+     - 1.64
+     - nH
+   * - Series resistance of each primary half
+     - 2.514
+     - ohm
+   * - Secondary
+     - 2.87
+     - nH
+   * - Series resistance of the secondary
+     - 4.400
+     - ohm
+   * - Coupling between every pair of windings
+     - 0.8
+     -
+   * - Tuning capacitor across the primary
+     - 0.42
+     - pF
+   * - Series capacitor, secondary to the load
+     - 1.48
+     - pF
+
+At 2.44 GHz the fixture presents 200.8 - j2.9 ohm at the primary and loses
+0.77 dB (``make balun``, an AC run of the fixture alone, 2026-12-20). The
+output power figures are at the 50 ohm load and include this loss.
+
+Curves
+------
+
+Every plot but the LO input range is written by ``make datasheet`` from the
+output of the CI run, and each names its run and source in its title.
+
+.. image:: plots/codes.png
+
+The rail tables of the model at tt (model bench, extracted core). Each rail is
+stepped through its eight codes with the other rail's LO at rest, and each
+phasor is referred to the LOIP source. The amplitude steps evenly through
+zero between codes 3 and 4, where the phase turns by 180 degrees.
+
+.. image:: plots/wake.png
+
+The wake-up envelope of the tx bench at tt and at ss_cold, the slowest corner,
+against the settled envelope of its reference run (CI run, extracted core).
+The dotted lines mark the wake-up times.
+
+.. image:: plots/qpsk.png
+
+The model's QPSK burst at tt (model bench, extracted core), 1,000 random
+symbols at 2 Msym/s with the tail noise estimate of -72.6 dBc a rail. Each
+symbol is integrated over its 500 ns. The first symbol carries the wake-up
+envelope, which gives its larger error.
+
+.. image:: plots/spectrum.png
+
+The spectrum of the same record (model bench, extracted core), as complex
+baseband about the carrier, without noise. The DAC holds each symbol with no
+pulse shaping, so the spectrum falls only as the square of the offset. The
+record occupies 37.8 MHz (99 % of its power). The adjacent-channel level is
+defined as the power in 2 MHz centred 4 MHz either side of the carrier over
+the power in 2 MHz centred on it, and reads -17.6 dBc below and -17.5 dBc
+above. For random data with square pulses the expected figures are 20.6 times
+the symbol rate (41.1 MHz) and -17.4 dBc. The occupied bandwidth of one
+record can differ from that by a few MHz, because the sidelobes are nearly
+flat where 99 % of the power is reached. A system that needs a narrower
+spectrum must filter after the balun.
+
+.. image:: plots/pout_corners.png
+
+The output power of the tx bench at each corner, with the core as schematic
+transistors and as drawn and extracted. The schematic figures come from
+``signoff sim signoff/calquad.toml tx --schematic`` run one corner at a time,
+and the extracted figures from the CI run. In the schematic runs of
+2026-12-20 the extracted core gave 0.13 to 0.19 dB more output than the
+schematic.
+
+.. image:: plots/lo_range.png
+
+The LO input range (``make lo-range``, core bench, extracted core,
+2026-12-20): the crossing level of the lower rail's buffer lines and the
+core's output against its value at 0.4 V, over drives of 0.2 to 0.8 V at tt,
+ss_cold and ff_hot. The shaded span is the range given under recommended
+operating conditions. Every point is tabled in the document LO input range,
+which make lo-range writes with the plot.
+
+Layout
+------
+
+.. image:: plots/core_layout.png
+
+The core measures 105.8 um by 79.8 um (8,444 um^2). The 28 current-source
+halves stand in one row with the I and Q cells interleaved about its centre,
+so a linear gradient cancels within each rail and between the rails. It passes
+DRC, and LVS matches 226 devices and 24 ports. Its extraction holds 778.7 fF
+of wiring capacitance (core configuration of the CI run).
+
+.. image:: plots/decoder_layout.png
+
+The decoder is 50 um by 50 um with a 40 um by 40 um core, 14 flip-flops and
+50 cells in all (CI run, routed decoder).
+
+Planted faults
+--------------
+
+The sign-off applies each planted fault to a copy of the project and requires
+the named check to fail. In the CI run every fault was caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 18 38
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Figure with the fault (CI run)
+   * - F1
+     - The bias start-up injector's gate is tied to its source, so it never
+       fires.
+     - startup_high
+     - The highest start over the reference reads 3.42 to 5.59 over the
+       corners, against at most 1.05 (extracted core).
+   * - F2
+     - The Q rail's LO lines are crossed where they enter the core.
+     - quadrature
+     - The rail angle reads -89.98 degrees at tt, against 60 to 120, while
+       model_agreement stays at 0.065 dB (model, extracted core).
+   * - F3
+     - One cascode gate strap lands on NBIAS in the layout, not on NCAS.
+     - LVS of the core
+     - NBIAS gains an nfet_01v8 gate and NCAS loses one.
+   * - F4
+     - The decoder's thermometer compare reads ``>=`` for ``>``.
+     - logic_bench
+     - 19,435 of the 20,067 cycles differ from the reference (RTL).
+
+Open items
+----------
+
+The crossed-corner items stay open in the project's pending list, which the
+sign-off does not judge. The feedthrough with wire resistance is a finding of
+the RC check that no row judges. No specification row is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Item
+     - State and best figure
+   * - Tail current at crossed corners
+     - The bias holds 7 Iu within 1.8 to 2.3 mA a rail at the four sign-off
+       corners, but reads 3.04 mA at ss MOS with low R and C, -20 C, and
+       1.66 mA at ff MOS with high R and C, 85 C, 1.62 V (bias bench,
+       schematic). At eight such crossings the tx bench still sends every
+       symbol, with output power from -6.39 to -1.12 dBm and wake-up within
+       55 ns (``make extra_corners``, schematic, 2026-12-20).
+   * - Cascode headroom at crossed corners
+     - The cascode's margin over its saturation voltage at the LO crossing
+       is 0.024 to 0.038 V at fs MOS, 85 C, 1.62 V and 0.000 V at ss_hot,
+       against 0.05 V (rail bench, schematic). No row fails with it.
+   * - Carrier feedthrough with wire resistance
+     - With the core extracted with resistance (``make rc-check``'s
+       netlist, tt) the four full-code states show a carrier feedthrough of
+       -33.7 dBc of the mean full-code output, against -62.6 dBc with
+       capacitance only. It is within the specification's -25 dBc, and its
+       cause is not found (design note, RC check).

@@ -8,6 +8,7 @@ cascoded unit cells, each steering its current to the quad's left or right
 pair as the data decide (levels -7..+7 in steps of 2). The I and Q currents sum
 on a shared off-chip 4:1 balun into 50 ohm. It is specified to deliver at
 least -12 dBm at every corner, to wake within 250 ns and to sleep under 5 uA.
+The integrator's reference is the [Calquad datasheet](doc/datasheet.rst).
 
 ```
  LOIP/LOIN --50R--> [lobuf I] --LOI_P/N-->  [quad I] ==OUTP/OUTN==> balun (ext) -> 50R
@@ -150,7 +151,8 @@ figures. A run fails rather than print a stale figure.
 | model | all four | a command (calquad.modelbench) running four decks from bench/model one after another, each from the active operating point; SCLK 125 MHz rising at 8 + 8k ns, reset released at 5 ns. Rail run I, Q LO at rest, Q = 0: I = 7 from 8 ns, EN low from 46.5 to 56.5 ns, I = 0..7 captured at 160 + 8k ns; ends at 224.5 ns. Rail run Q, I LO at rest, I = 0: Q = 0..7 captured at 16 + 8k ns; ends at 80.5 ns. Check run: (7,7) (7,0) (0,7) (0,0) captured at 16, 24, 32, 40 ns; ends at 48.5 ns. Noise: .noise of one tail cell on the bias, 1 kHz to 1 MHz | the tables S_I[k], S_Q[k] over the last 10 LO periods before each next capture edge, referred to the programmed LOIP phase; pout_err_db, the model's full-code power against the check run's; iq_phase_deg; evm_pct over 1,000 QPSK symbols at 2 Msym/s; printed: pout_model_dbm, pout_check_dbm, ft_model_dbc, wake_model_ns (within 100 ns of EN against the 73 periods before it fell), step_delay_ps, step_tau_ps, noise_dbc, each run's simulated ns and minutes |
 | logic | none | Icarus (bench/logic): RST_N high at 0 and low at 2 ns, held three cycles; the 64 code pairs, then 20,000 random cycles with random resets; data and reset change on falling SCLK edges (10 ns period) | failures, cycles whose outputs differ from a case table after a rising edge, or that do not hold over the falling edge; unknown, x or z output bits on every falling edge and 1 ns after each RST_N fall; cycles; cpu_minutes |
 | flow | none | flow/run.sh: the stock sky130hd flow (slang front end, CORNERS = slow fast, 50 x 50 um die, 40 x 40 um core), then OpenSTA at each corner on the routed database with parasitics from the kit's max and min rules. SDC: SCLK 8 ns, DI, DQ and RST_N 1 ns after the falling edge, TI and TQ 2 ns output delay into 15 fF, derate 0.95 early and 1.05 late | violations (route DRC plus antenna), setup_slack_ns and hold_slack_ns, the worst over both corners with RST_N's recovery and removal; the script fails on an unconstrained endpoint or an infinite slack; cpu_minutes |
-| core (signoff/core.toml) | tt, ss_cold, ff_hot | the drawn core with the bias and both LO buffers, 100 ohm from each output to VDD, from the operating point; code (7,7) to 36.5 ns, then (7,0); ends at 52.5 ns | amp_i_mv, amp_q_mv, each rail's full-code fundamental of v(OUTP) - v(OUTN); amp_mv, the lower; iq_phase_deg |
+| core (signoff/core.toml) | tt, ss_cold, ff_hot | the drawn core with the bias and both LO buffers, 100 ohm from each output to VDD, from the operating point; code (7,7) to 36.5 ns, then (7,0); ends at 52.5 ns | amp_i_mv, amp_q_mv, each rail's full-code fundamental of v(OUTP) - v(OUTN); amp_mv, the lower; iq_phase_deg; lo_cross_i_v, lo_cross_q_v, the mean level at which each rail's LO lines cross, and lo_high_ip, lo_high_in, lo_high_qp, lo_high_qn, each line's share of the time above VDD/2, over the same windows (lo_cross_v and lo_high_min, the lowest) |
+| drop (bench/rc/core_rc.toml, make rc-check only) | tt | the core extracted with wire resistance, with the bias and both LO buffers, EN high, code (7,7), LO at rest so that each quad carries its full tail; 4 ns from the operating point | drop_max_mv and drop_min_mv, the current sources' VSS terminals above VSS over the last 2 ns; drop_driver_max_mv and drop_driver_min_mv, the same for the cell drivers; idd_ma |
 
 tx, rewake, match and the model's decks run at a 15 ps maximum step with
 reltol 3e-3. `make -j3 step-check` reruns tx, rewake and match against a
@@ -216,6 +218,17 @@ minutes). On a machine as slow as that one the same run would come to about
   runs the sign-off on signoff/core.toml and signoff/calquad.toml, tables each
   run's time and prints signoff/pending.
 
+- `make rc-check`: the core extracted with wire resistance, once, outside the
+  sign-off: the core bench and the drop deck on it at typical, against the
+  capacitance-only core bench (at most 2 mV from a current source's VSS
+  terminal to VSS, and the core bench within 1 %).
+- `make lo-range`: the core bench at LO drives of 0.2 to 0.8 V at tt, ss_cold
+  and ff_hot (extracted core), its table in doc/lo_range.rst and its plot in
+  doc/plots/lo_range.png.
+- `make datasheet`: doc/datasheet_values.rst and the datasheet's plots from a
+  finished sign-off in build/signoff (`make schematic-tx` first, for the
+  schematic output power by corner).
+
 Other targets: `make model` (the model bench at typical), `make logic` (the
 decoder's logic bench), `make flow` (the decoder through the flow, and its
 picture in doc/plots), `make -j3 step-check` (the coarse step and short
@@ -240,10 +253,11 @@ cells/ (one SPICE subcircuit a block), rtl/ (the decoder, SystemVerilog),
 layout/ (the core's klayout.db script and its plot), bench/ (ngspice decks:
 the whole-circuit benches tx, rewake, match, sleep, startup and the core
 bench; model/ with the model bench's decks; logic/ with the decoder's Icarus
-bench; fixtures/ with the balun; blocks/ with each block's own bench; the
-extra-corner runner), flow/ (the decoder's flow script, SDC and picture),
+bench; rc/ with the RC check's configuration and drop deck; fixtures/ with the
+balun; blocks/ with each block's own bench; the extra-corner runner), flow/ (the decoder's flow script, SDC and picture),
 calquad/ (Python: raw reader, phasors, figures, post scripts, the model and
-its bench, the flow's report reader, step check, CPU table, plots), tests/
+its bench, the flow's report reader, step check, CPU table, plots, the RC
+check, the LO range and the datasheet's table and curves), tests/
 (pytest; cases/ with hand-made raw files, faults/ with the planted faults), signoff/ (the configurations, the
 copy of the locked limits, the pending list), doc/ (design note, design
-review, failures, extra corners, plots).
+review, failures, extra corners, LO range, datasheet, plots).
