@@ -149,7 +149,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the sign-off of the clean-clone CI run (``make check``
-on a fresh clone, 2026-12-20), which ends SIGNOFF PASS. The whole-circuit rows
+on a fresh clone of commit 82f226d, 2026-12-20), which ends SIGNOFF PASS. The whole-circuit rows
 run the decoder as RTL in co-simulation, the bias and both LO buffers as
 schematic transistors, and the core as drawn and extracted with its wiring
 capacitance. They are marked extracted core. Rows marked model come from the
@@ -193,7 +193,7 @@ buffers into 100 ohm from each output to VDD, at tt, ss_cold and ff_hot.
 .. include:: datasheet_values.rst
 
 The power row is specified at tt only. At the other corners the same
-measurement reads 12.4 mW at ss_cold, 11.4 mW at ss_hot and 18.5 mW at ff_hot
+measurement reads 12.6 mW at ss_cold, 11.6 mW at ss_hot and 18.9 mW at ff_hot
 (CI run, extracted core).
 
 Timing
@@ -222,24 +222,18 @@ drivers.
      - Source
    * - SCLK rising to the RF code step, delay
      - 1.69
-     - 1.74
-     - 1.89
+     - 1.75
+     - 1.96
      - ns
      - model bench, extracted core
    * - Code step time constant
-     - 0.230
-     - 0.241
-     - 0.341
+     - 0.233
+     - 0.244
+     - 0.277
      - ns
      - model bench, extracted core
    * - DI and DQ setup before SCLK rising
      - 1.24
-     -
-     -
-     - ns
-     - routed decoder, slow corner
-   * - DI and DQ hold after SCLK rising
-     - 0.20
      -
      -
      - ns
@@ -264,11 +258,12 @@ The routed decoder is timed at an 8 ns SCLK period with the data and the
 reset changing 1 ns after the falling edge, 0.2 ns input edges, a 5 % derate
 and the kit's parasitics, at the slow and fast Liberty corners. It meets
 setup with 1.762 ns of slack and hold with 2.416 ns (CI run, rows flow_setup
-and flow_hold), so SCLK is specified up to 125 MHz. The setup, hold, recovery
-and removal times above are that run's worst slack at each check referred to
-the pins. Data launched on the falling edge of SCLK, as in every bench, meets
-them with margin up to 125 MHz. The registers are static, so SCLK has no
-lower limit.
+and flow_hold), so SCLK is specified up to 125 MHz. The setup, recovery and
+removal times above are that run's worst slack at each check referred to the
+pins. The timing reports give the worst hold path only, which is a register
+to an output, so no hold time at DI and DQ is stated. Data launched on the
+falling edge of SCLK, as in every bench, meets every check with margin up to
+125 MHz. The registers are static, so SCLK has no lower limit.
 
 Output balun
 ------------
@@ -356,10 +351,9 @@ spectrum must filter after the balun.
 
 The output power of the tx bench at each corner, with the core as schematic
 transistors and as drawn and extracted. The schematic figures come from
-``signoff sim signoff/calquad.toml tx --schematic`` run one corner at a time,
-and the extracted figures from the CI run. In the schematic runs of
-2026-12-20 the extracted core gave 0.13 to 0.19 dB more output than the
-schematic.
+``make schematic-tx`` (``signoff sim signoff/calquad.toml tx --schematic`` at
+the four corners, 2026-12-20), and the extracted figures from the CI run. The
+extracted core gives 0.21 to 0.31 dB more output than the schematic.
 
 .. image:: plots/lo_range.png
 
@@ -375,11 +369,18 @@ Layout
 
 .. image:: plots/core_layout.png
 
-The core measures 105.8 um by 79.8 um (8,444 um^2). The 28 current-source
+The core measures 106.2 um by 93.0 um (9,877 um^2). The 28 current-source
 halves stand in one row with the I and Q cells interleaved about its centre,
-so a linear gradient cancels within each rail and between the rails. It passes
-DRC, and LVS matches 226 devices and 24 ports. Its extraction holds 778.7 fF
-of wiring capacitance (core configuration of the CI run).
+so a linear gradient cancels within each rail and between the rails. The
+sources return to VSS through a 4.5 um bus on met1 and met2 below the row,
+strapped to the met4 VSS pin, and every path of the tail current is sized for
+the kit's DC current density at 90 C (design note, Current paths). VSS is
+the met4 strap over the source row, VDD the met1 rail along the bottom edge,
+OUTP and OUTN leave on met4 at the top edge, the LO lines enter on met2 at the sides, and TI[6:0] and
+TQ[6:0] enter on met3 at the bottom edge. The core passes DRC, and LVS
+matches its 226 schematic devices (302 drawn, with the dummies) and 24 ports.
+Its extraction holds 1,075 fF of wiring capacitance (core configuration
+of the CI run).
 
 .. image:: plots/decoder_layout.png
 
@@ -409,8 +410,8 @@ the named check to fail. In the CI run every fault was caught.
    * - F2
      - The Q rail's LO lines are crossed where they enter the core.
      - quadrature
-     - The rail angle reads -89.98 degrees at tt, against 60 to 120, while
-       model_agreement stays at 0.065 dB (model, extracted core).
+     - The rail angle reads -89.99 degrees at tt, against 60 to 120, while
+       model_agreement stays at 0.059 dB (model, extracted core).
    * - F3
      - One cascode gate strap lands on NBIAS in the layout, not on NCAS.
      - LVS of the core

@@ -98,7 +98,7 @@ gradient along the row cancels within each rail and between the rails. Three
 dummy fingers close each end of the row, and dummy poly over field runs above
 it. Each cell's node S reaches its column on a met2 track of its own, and
 every track runs the full width of the channel with a VSS track beyond the
-outermost two, so each S node carries the same wire (33.4 to 34.0 fF
+outermost two, so each S node carries the same wire (33.8 to 34.4 fF
 extracted). Each cell's cascode and steering pair stand in its column above
 the sources, and the cell drivers have a row of their own at the far side from
 the quads.
@@ -132,9 +132,9 @@ switches on it conducts at any time.
 
 The 56 source fingers return through a source bus of 4.5 um on met1 and on
 met2, strapped together along its length, below the row. The bus reaches the
-VSS pin, a met4 strap over it, through a via stack in each of the 13 gaps
-between the columns' met3 lines, so it is strapped at both ends and between
-them. The cell drivers keep the tap rail under them as a VSS of their own, with
+VSS pin, a met4 strap over the bus and the row, through a via stack in each
+of the 13 gaps between the columns' met3 lines, so it is strapped at both
+ends and between them. The cell drivers keep the tap rail under them as a VSS of their own, with
 their own stacks to the same pin, so their switching current does not move
 the sources' reference.
 
@@ -150,7 +150,7 @@ the sources' reference.
      - Share of the cut limit
    * - Source VSS stripe (two fingers)
      - 0.16
-     - met1, 0.23
+     - met1, 0.4 (0.23 past the gate contacts)
      - 27 mcon
      - 26 %
      - 2 %
@@ -252,9 +252,9 @@ the sources' reference.
      - under 46 % if one stack took it all
    * - VSS pin
      - 4.4
-     - met4, 5.9
+     - met4, 17.2
      - 
-     - 11 %
+     - 4 %
      - 
 
 The output carries 2.2 mA of DC and up to 4.4 mA peak, about 3.1 mA RMS a

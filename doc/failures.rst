@@ -254,7 +254,9 @@ X9. Sign-off time, attempt 4, with the model, logic and flow benches
     machine: the unchanged core bench took 0.44 minutes against 1.1-1.6 in
     the previous run, and tx about 2.1 times less per simulated nanosecond.
     On a machine as slow as that one the same run would come to about
-    170 minutes, over the 150.
+    170 minutes, over the 150. The clean-clone run after the core's redraw
+    (commit 82f226d, 2026-12-20) read 75.5 minutes, the longest run 5.50
+    minutes (tx at ff_hot), which would be about 160 on that machine.
 
 Core layout (layout/core.py, signoff/core.toml)
 -----------------------------------------------
@@ -317,7 +319,8 @@ K7. With wire resistance the core shows a carrier feedthrough of -33.7 dBc
     symmetric about the stripes' centre, so that every switch has the same
     stripe length to its tail and output lines: -33.7 dBc, unchanged. Open;
     within the specification's -25 dBc, which the sign-off judges on the
-    capacitance-only netlist (-52.4 dBc over the mismatch samples).
+    capacitance-only netlist (-57.0 dBc or better over the mismatch samples,
+    CI run of commit 82f226d).
 
 Model, logic bench and flow (calquad/model.py, bench/model, bench/logic, flow)
 ------------------------------------------------------------------------------

@@ -21,36 +21,37 @@ The integrator's reference is the [Calquad datasheet](doc/datasheet.rst).
 
 ## Results
 
-Figures from one run of `.ci/run` (`make check`) on a clean clone with an
-empty HOME, 2026-12-20. The whole-circuit rows are judged with the core drawn
-and extracted (capacitance) and the bias and LO buffers as schematic
-transistors. Corners: tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C, R and C
-high), ss_hot (1.62 V, 85 C, R and C high) and ff_hot (1.98 V, 85 C, R and C
-low), with 16 fixed-seed mismatch samples at tt. Both configurations, the
-core's own and the whole circuit's, end SIGNOFF PASS. Every row of the
-specification is met at every corner. What stays open (the datasheet, the
-core's current paths and the crossed-corner cases) is in signoff/pending.
+Figures from one run of `.ci/run` (`make check`) on a clean clone of commit
+82f226d with an empty HOME, 2026-12-20. The whole-circuit rows are judged
+with the core drawn and extracted (capacitance) and the bias and LO buffers
+as schematic transistors. Corners: tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C,
+R and C high), ss_hot (1.62 V, 85 C, R and C high) and ff_hot (1.98 V, 85 C,
+R and C low), with 16 fixed-seed mismatch samples at tt. Both configurations,
+the core's own and the whole circuit's, end SIGNOFF PASS. Every row of the
+specification is met at every corner. What stays open (the crossed-corner
+cases) is in signoff/pending. The [Calquad datasheet](doc/datasheet.rst)
+tables the same run with minimum, typical and maximum.
 
 | Row (specification) | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Output power, both rails at full code, into 50 ohm | at least -12 dBm, extracted core | -3.50 dBm | -5.10 dBm at ss_hot | met, extracted core |
-| Wake-up, enable to within 1 dB of the final envelope | at most 250 ns | 40.6 ns | 70.5 ns at ss_cold | met |
+| Output power, both rails at full code, into 50 ohm | at least -12 dBm, extracted core | -3.40 dBm | -5.02 dBm at ss_hot | met, extracted core |
+| Wake-up, enable to within 1 dB of the final envelope | at most 250 ns | 41.0 ns | 70.5 ns at ss_cold | met |
 | Wake-up after an active period and 100 ns of sleep (rewake) | at most 250 ns | 39.3 ns | 69.3 ns at ss_cold | met |
-| Sleep current, LO static | at most 5 uA at ff_hot | | 0.326 uA at ff_hot | met |
-| Active power, full code | at most 19 mW at tt | 15.2 mW | (18.5 mW at ff_hot, no limit) | met |
-| Amplitude INL over the eight codes | at most 0.4 LSB, 16 samples | | 0.044 LSB (sample 14) | met |
-| I/Q gain imbalance | at most 0.5 dB, 16 samples | | 0.108 dB (sample 9) | met |
-| Carrier feedthrough, untrimmed | at most -25 dBc, 16 samples | | -52.4 dBc (sample 8) | met |
-| QPSK EVM at 2 Msym/s (stretch) | at most 8 %, model | 0.61 % | 6.21 % at ss_hot | met, model (extracted core) |
-| Output power at typical (stretch) | at least -9 dBm, extracted core | -3.50 dBm | | met, extracted core |
+| Sleep current, LO static | at most 5 uA at ff_hot | | 0.328 uA at ff_hot | met |
+| Active power, full code | at most 19 mW at tt | 15.5 mW | (18.9 mW at ff_hot, no limit) | met |
+| Amplitude INL over the eight codes | at most 0.4 LSB, 16 samples | | 0.040 LSB (sample 11) | met |
+| I/Q gain imbalance | at most 0.5 dB, 16 samples | | 0.079 dB (sample 8) | met |
+| Carrier feedthrough, untrimmed | at most -25 dBc, 16 samples | | -57.0 dBc (sample 2) | met |
+| QPSK EVM at 2 Msym/s (stretch) | at most 8 %, model | 0.48 % | 6.79 % at ss_hot | met, model (extracted core) |
+| Output power at typical (stretch) | at least -9 dBm, extracted core | -3.40 dBm | | met, extracted core |
 | Function: QPSK symbols off their point | 0 | 0 | 0 at every corner | met |
 | Start-up: tail current from a supply ramp, a wake and a re-wake over the reference | at least 0.95 | 1.000 | 1.000 | met |
 | Start-up high: the same, the highest start | at most 1.05 | 1.000 | 1.000 | met |
-| Stability: tail ripple over the last 200 ns | at most 1 % | 0.101 % | 0.119 % at ss_hot | met |
+| Stability: tail ripple over the last 200 ns | at most 1 % | 0.083 % | 0.103 % at ss_hot | met |
 | Start-up release: injector current over the reference | at most 1 % | 1.4e-7 % | 7.0e-6 % at ff_hot | met |
-| Core alone: the lower rail's full-code fundamental, 100 ohm a side (own row) | at least 260 mV, extracted core | 324.9 mV | 302.6 mV at ff_hot | met, extracted core (see below) |
-| Model agreement: the model's full-code power against the transistors' | at most 1 dB | 0.066 dB | 0.093 dB at ff_hot | met, model against extracted core |
-| Quadrature: angle of the Q rail's full-scale step over the I rail's (own row) | 60 to 120 degrees at tt | 90.04 degrees | | met, model (extracted core) |
+| Core alone: the lower rail's full-code fundamental, 100 ohm a side (own row) | at least 260 mV, extracted core | 328.4 mV | 305.3 mV at ff_hot | met, extracted core (see below) |
+| Model agreement: the model's full-code power against the transistors' | at most 1 dB | 0.059 dB | 0.089 dB at ff_hot | met, model against extracted core |
+| Quadrature: angle of the Q rail's full-scale step over the I rail's (own row) | 60 to 120 degrees at tt | 90.02 degrees | | met, model (extracted core) |
 | Logic bench: cycles that differ from the reference | 0 | 0 of 20,067 | | met, RTL |
 | Logic reset: unknown output bits | 0 | 0 | | met, RTL |
 | Flow: route DRC and antenna violations | 0 | 0 | | met, routed decoder |
@@ -59,61 +60,75 @@ core's current paths and the crossed-corner cases) is in signoff/pending.
 
 The faults are caught: F1 (the beta multiplier's start-up injector never
 fires) lifts iref_ratio_max to 3.42-5.59 over the corners, F2 (the Q LO lines
-crossed into the core) turns the model's iq_phase_deg to -89.98 degrees at tt
-while pout_err stays at 0.065 dB, F3 (a cascode gate strap on NBIAS in the
-layout) fails LVS of the core, and F4 (the decoder's thermometer compare `>=`
-for `>`) fails 19,435 of the logic bench's 20,067 cycles.
+crossed into the core) turns the model's iq_phase_deg to -89.99 degrees at tt
+while pout_err stays at 0.059 dB, F3 (a cascode gate strap on NBIAS in the
+layout) fails LVS of the core (NBIAS gains an nfet_01v8 gate and NCAS loses
+one), and F4 (the decoder's thermometer compare `>=` for `>`) fails 19,435 of
+the logic bench's 20,067 cycles.
 
 The model's printed figures (model bench, extracted core): full-code power
--3.43 dBm from the tables against -3.49 dBm in the check run at tt (-5.35
-against -5.28 dBm at ss_hot); a code step 1.69-1.89 ns after its SCLK edge
-with a 230-341 ps time constant; wake_model_ns 38.5 ns at tt and 63.5 ns at
+-3.35 dBm from the tables against -3.41 dBm in the check run at tt (-5.32
+against -5.25 dBm at ss_hot); a code step 1.69-1.96 ns after its SCLK edge
+with a 233-277 ps time constant; wake_model_ns 38.9 ns at tt and 63.9 ns at
 ss_cold; the tail noise an estimate of -72 dBc a rail. Its feedthrough reads
--52.7 dBc at tt and ff_hot but -31.2 dBc at ss_cold and -26.3 dBc at ss_hot,
-where the check run's four states give -39.6 and -33.0 dBc: at the slow
-corners the rails do not superpose for feedthrough (Design failures, N3), and
-that sets the EVM there. The routed decoder is 50 x 50 um with 14 flip-flops
-and 50 cells in all.
+-56.8 dBc at tt and -63.7 dBc at ff_hot but -30.9 dBc at ss_cold and
+-25.3 dBc at ss_hot, where the check run's four states give -37.1 and
+-31.3 dBc (computed from the same run's tables with calquad.model): at the
+slow corners the rails do not superpose for feedthrough (Design failures,
+N3), and that sets the EVM there. The routed decoder is 50 x 50 um with 14
+flip-flops and 50 cells in all.
 
 Printed figures of the same run: LO at the quad gates, per-period high level
-1.89 V at tt and 1.72 V at ss_hot, crossing 1.15 V at tt and 1.04 V at
+1.89 V at tt and 1.72 V at ss_hot, crossing 1.14 V at tt and 1.02 V at
 ss_cold; 7 Iu = 2.21 mA a rail at tt, 2.20 at ss_cold, 1.82 at ss_hot and
-2.13 at ff_hot (startup); sleep current after an active period 0.039 uA at tt
-and 0.325 uA at ff_hot; over the 16 mismatch samples the INL in quadrature is
-at most 0.048 LSB and the I/Q phase error -3.09 to +1.61 degrees. The balun
+2.13 at ff_hot (startup); sleep current after an active period 0.040 uA at tt
+and 0.326 uA at ff_hot; over the 16 mismatch samples the INL in quadrature is
+at most 0.056 LSB and the I/Q phase error -3.06 to +1.90 degrees. The balun
 fixture alone gives zin = 200.8 - j2.9 ohm and 0.77 dB of insertion loss
 (`make balun`, 2026-12-20).
 
+The core's current paths were checked once with wire resistance (`make
+rc-check`, 2026-12-20, tt): the current sources' VSS terminals sit 0.71 to
+1.76 mV above VSS (at most 2 mV) and the core bench reads 328.93 mV against
+328.40 mV capacitance-only (+0.16 %, within 1 %). The design note tables
+each DC path against the kit's current density. The LO input range is 0.35
+to 0.7 V peak at each pin from 50 ohm (`make lo-range`, tt, ss_cold and
+ff_hot, extracted core, 2026-12-20).
+
 ## Schematic against the extracted core
 
-The same testbenches with every block as schematic transistors (`signoff sim
-signoff/calquad.toml tx --schematic`, one corner a run, 2026-12-20) against
-the clean-clone run above with the core extracted. The core bench
-(signoff/core.toml) runs the core alone with the bias, both LO buffers and
-the top level's estimated wire into 100 ohm a side; its schematic figures
-come from `signoff sim signoff/core.toml core --schematic` at each corner
-(2026-12-20). The schematic tx figures were made with the earlier 300 ns
-wake window; at tt the 260 ns window moves output power by 0.0003 dB and
-wake-up by 0.000 ns (make step-check's comparison above).
+The same testbenches with every block as schematic transistors (`make
+schematic-tx`, that is `signoff sim signoff/calquad.toml tx --schematic` at
+the four corners, 2026-12-20) against the clean-clone run above with the core
+extracted. The core bench (signoff/core.toml) runs the core alone with the
+bias, both LO buffers and the top level's estimated wire into 100 ohm a side;
+its schematic figures come from `signoff sim signoff/core.toml core
+--schematic` at each corner (2026-12-20).
 
 | Corner | pout, schematic | pout, extracted | wake, schematic | wake, extracted | core amp_mv, schematic | core amp_mv, extracted |
 |---|---|---|---|---|---|---|
-| tt | -3.69 dBm | -3.50 dBm | 39.8 ns | 40.6 ns | 317.6 mV | 324.9 mV |
-| ss_cold | -3.39 dBm | -3.21 dBm | 70.1 ns | 70.5 ns | 328.3 mV | 335.5 mV |
-| ss_hot | -5.23 dBm | -5.10 dBm | 48.8 ns | 49.6 ns | | |
-| ff_hot | -4.29 dBm | -4.10 dBm | 21.3 ns | 23.0 ns | 296.0 mV | 302.6 mV |
+| tt | -3.68 dBm | -3.40 dBm | 39.8 ns | 41.0 ns | 317.6 mV | 328.4 mV |
+| ss_cold | -3.39 dBm | -3.08 dBm | 70.1 ns | 70.5 ns | 328.3 mV | 340.0 mV |
+| ss_hot | -5.23 dBm | -5.02 dBm | 48.8 ns | 49.6 ns | | |
+| ff_hot | -4.29 dBm | -4.01 dBm | 21.3 ns | 23.0 ns | 296.0 mV | 305.3 mV |
 
-The extracted core gives 0.13-0.19 dB more output than the schematic. A
-likely cause, not yet shown by a run, is that Magic's junctions on the shared
-source and drain stripes of the quads and steering pairs are smaller than the
-schematic's nf = 1 estimates. The extracted wiring is 778.7 fF in all, with
-16.3 fF on each output, 8 fF on each LO line and 37-43 fF on each common
-source. The core measures 105.8 um by 79.8 um (8,444 um^2).
+The extracted core gives 0.21-0.31 dB more output than the schematic, where
+the earlier drawing gave 0.13-0.19 dB. Two likely causes, neither yet shown
+by a run, are that Magic's junctions on the shared source and drain stripes
+of the quads and steering pairs are smaller than the schematic's nf = 1
+estimates, and that the redrawn common-source rails carry about half as much
+capacitance again, which gives back more charge at each LO crossing (design
+note, Output amplitude). The extracted wiring is 1,075 fF in all, with
+35.5 fF on each output, 13.8-14.4 fF on each LO line and 55.7-59.6 fF on each
+common-source rail. The core measures 106.2 um by 93.0 um (9,877 um^2).
 
 ![core layout](doc/plots/core_layout.png)
 
 The picture is written by `.venv/bin/python layout/plot.py` from
-build/gds/core.gds; the tx plots in doc/plots are written by `make sim`.
+build/gds/core.gds. The tx plots in doc/plots (tx_envelope.png,
+tx_constellation.png) were written by `python -m calquad.plots` from the CI
+run's tx at tt, and `make sim` writes the same from its own run. The
+datasheet's plots are written by `make datasheet` from the CI run.
 
 ## Crossed corners
 
@@ -177,35 +192,40 @@ Elapsed minutes of each one-thread run in the clean-clone run above
 deck prints it (the logic and flow commands print their own CPU minutes) and
 `python -m calquad.cputime` tables it at the end of `make check`. A
 one-thread run's elapsed time bounds its CPU time from above. The table
-leaves out three lines that cputime lists without a time: they are the
-sign-off's own logs of the faults F1, F2 and F4, whose ngspice runs are
-counted in their rows.
+leaves out four lines that cputime lists without a time: they are the
+sign-off's own logs of the faults F1, F2, F3 and F4, whose ngspice runs are
+counted in their rows (F3 runs no simulation).
 
 | Runs | Count | Minutes each | Minutes in all |
 |---|---|---|---|
-| tx | 4 | 4.07-4.75 | 17.6 |
-| rewake | 4 | 3.07-3.67 | 13.2 |
-| match (mismatch samples) | 16 | 0.91-1.92 | 20.2 |
-| startup | 4 | 1.05-1.27 | 4.7 |
-| sleep | 1 | 0.15 | 0.2 |
-| model (rail I, rail Q, check, noise at each corner) | 16 | 0.01-2.30 (2.76-3.45 a corner) | 12.4 |
-| logic | 1 | 0.01 | 0.0 |
-| flow (place and route, timing at two corners) | 1 | 1.48 | 1.5 |
-| fault F1 (startup at every corner) | 4 | 1.15-1.56 | 5.3 |
-| fault F2 (the model bench at tt) | 4 | 0.01-2.32 | 3.3 |
-| fault F4 (logic) | 1 | 0.02 | 0.0 |
-| core bench (signoff/core.toml) | 3 | 0.44-0.46 | 1.4 |
+| tx | 4 | 4.72-5.50 | 20.0 |
+| rewake | 4 | 2.62-2.99 | 11.0 |
+| match (mismatch samples) | 16 | 0.92-1.32 | 18.4 |
+| startup | 4 | 1.12-1.38 | 5.1 |
+| sleep | 1 | 0.09 | 0.1 |
+| model (rail I, rail Q, check, noise at each corner) | 16 | 0.01-1.55 (2.41-2.56 a corner) | 10.1 |
+| logic | 1 | 0.02 | 0.0 |
+| flow (place and route, timing at two corners) | 1 | 1.45 | 1.5 |
+| fault F1 (startup at every corner) | 4 | 1.01-1.42 | 4.7 |
+| fault F2 (the model bench at tt) | 4 | 0.01-2.03 | 3.0 |
+| fault F4 (logic) | 1 | 0.03 | 0.0 |
+| core bench (signoff/core.toml) | 3 | 0.48-0.57 | 1.6 |
 | core DRC, LVS, extraction, fault F3 (wall, from report.json) | | | 0.2 |
-| In all | | | 79.9 |
+| In all | | | 75.5 |
 
 The whole sign-off is within the 150 CPU-minutes and no run is over 15
-minutes (the longest, tx at ff_hot, took 4.75), and the whole `.ci/run` took
-31 minutes of wall time. The same decks ran more than twice as fast on this
-machine as in the previous clean-clone run (tx 4.1-4.8 minutes for 672 ns
-against 9.6-10.1 for 712 ns, the unchanged core bench 0.44 against 1.1-1.6
-minutes). On a machine as slow as that one the same run would come to about
-170 CPU-minutes (Design failures, X9). On two cores (two runs at once) the
-80 run-minutes come to about 45 minutes of wall time.
+minutes (the longest, tx at ff_hot, took 5.50), and the whole `.ci/run` took
+23 minutes of wall time. On a machine about 2.1 times slower per run, as the
+one of an earlier clean-clone run was (Design failures, X9), the same run
+would come to about 160 CPU-minutes. On two cores (two runs at once) the
+75 run-minutes come to about 45 minutes of wall time.
+
+Targets outside CI, each run once (2026-12-20, rc-check and lo-range on the
+final layout, on this machine with other runs beside it), in elapsed minutes
+of their ngspice runs: `make rc-check` 8.7 (8.39 of them the core bench on the netlist with
+resistance) and 0.4 for the capacitance-only core bench; `make lo-range`
+16.9 over 27 points (the longest 0.81); `make schematic-tx` 16.8 over its
+four corners (the longest 5.02).
 
 ## Commands
 
