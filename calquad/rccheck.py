@@ -13,6 +13,8 @@ from .signal import WindowError
 
 MAX_DROP_MV = 2.0
 MAX_AMP_PCT = 1.0
+# two rails at the bottom of the 1.8-2.3 mA tail window; less means the tail did not start
+MIN_IDD_MA = 3.6
 NETLIST = "cells.spice"
 CELL = "core"
 GROUND = "vss"
@@ -128,6 +130,8 @@ def drop(folder):
     driver_levels = {node: _level(plot, node, start, stop) * 1e3 for node in drivers}
     worst = max(levels, key=levels.get)
     idd = -signal.mean_between(t, plot["i(vdd)"], start, stop)
+    if not idd * 1e3 >= MIN_IDD_MA:
+        raise CheckError(f"drop: the supply draws {idd * 1e3:.3f} mA, under {MIN_IDD_MA:g} mA: the tail did not start")
     return {
         "drop_max_mv": levels[worst],
         "drop_min_mv": min(levels.values()),

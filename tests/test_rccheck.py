@@ -145,3 +145,9 @@ def test_compare_missing_or_garbled_fails(tmp_path, rc_core, rc_drop, c_core):
 def test_usage():
     assert rccheck.main([]) == 2
     assert rccheck.main(["compare", "one"]) == 2
+
+
+# a bias that never started leaves every terminal at VSS, which must not pass
+def test_no_tail_current_fails(tmp_path):
+    with pytest.raises(rccheck.CheckError, match="tail did not start"):
+        rccheck.drop(run_folder(tmp_path, raw_file="drop_no_tail.raw"))

@@ -167,7 +167,7 @@ figures. A run fails rather than print a stale figure.
 | logic | none | Icarus (bench/logic): RST_N high at 0 and low at 2 ns, held three cycles; the 64 code pairs, then 20,000 random cycles with random resets; data and reset change on falling SCLK edges (10 ns period) | failures, cycles whose outputs differ from a case table after a rising edge, or that do not hold over the falling edge; unknown, x or z output bits on every falling edge and 1 ns after each RST_N fall; cycles; cpu_minutes |
 | flow | none | flow/run.sh: the stock sky130hd flow (slang front end, CORNERS = slow fast, 50 x 50 um die, 40 x 40 um core), then OpenSTA at each corner on the routed database with parasitics from the kit's max and min rules. SDC: SCLK 8 ns, DI, DQ and RST_N 1 ns after the falling edge, TI and TQ 2 ns output delay into 15 fF, derate 0.95 early and 1.05 late | violations (route DRC plus antenna), setup_slack_ns and hold_slack_ns, the worst over both corners with RST_N's recovery and removal; the script fails on an unconstrained endpoint or an infinite slack; cpu_minutes |
 | core (signoff/core.toml) | tt, ss_cold, ff_hot | the drawn core with the bias and both LO buffers, 100 ohm from each output to VDD, from the operating point; code (7,7) to 36.5 ns, then (7,0); ends at 52.5 ns | amp_i_mv, amp_q_mv, each rail's full-code fundamental of v(OUTP) - v(OUTN); amp_mv, the lower; iq_phase_deg; lo_cross_i_v, lo_cross_q_v, the mean level at which each rail's LO lines cross, and lo_high_ip, lo_high_in, lo_high_qp, lo_high_qn, each line's share of the time above VDD/2, over the same windows (lo_cross_v and lo_high_min, the lowest) |
-| drop (bench/rc/core_rc.toml, make rc-check only) | tt | the core extracted with wire resistance, with the bias and both LO buffers, EN high, code (7,7), LO at rest so that each quad carries its full tail; 4 ns from the operating point | drop_max_mv and drop_min_mv, the current sources' VSS terminals above VSS over the last 2 ns; drop_driver_max_mv and drop_driver_min_mv, the same for the cell drivers; idd_ma |
+| drop (bench/rc/core_rc.toml, make rc-check only) | tt | the core extracted with wire resistance, with the bias and both LO buffers, EN high, code (7,7), LO at rest so that each quad carries its full tail; 4 ns from the operating point | drop_max_mv and drop_min_mv, the current sources' VSS terminals above VSS over the last 2 ns; drop_driver_max_mv and drop_driver_min_mv, the same for the cell drivers; idd_ma, which must be at least 3.6 mA (two tails at the bottom of their window), or the run fails |
 
 tx, rewake, match and the model's decks run at a 15 ps maximum step with
 reltol 3e-3. `make -j3 step-check` reruns tx, rewake and match against a
