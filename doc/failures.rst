@@ -256,7 +256,10 @@ X9. Sign-off time, attempt 4, with the model, logic and flow benches
     On a machine as slow as that one the same run would come to about
     170 minutes, over the 150. The clean-clone run after the core's redraw
     (commit 82f226d, 2026-12-20) read 75.5 minutes, the longest run 5.50
-    minutes (tx at ff_hot), which would be about 160 on that machine.
+    minutes (tx at ff_hot), which would be about 160 on that machine. The
+    next, on 4229694 with the same decks, read 93.7 minutes (longest 7.15),
+    so the same run varies by about a quarter here, and on that machine it
+    would be about 200.
 
 Core layout (layout/core.py, signoff/core.toml)
 -----------------------------------------------

@@ -187,38 +187,43 @@ settled envelopes, and 0.047 dB and 0.10 degrees on the match phasors.
 
 ## CPU time
 
-Elapsed minutes of each one-thread run in the clean-clone run above
-(`.ci/run`, 2026-12-20, eight cores, the sign-off on four at once), as each
-deck prints it (the logic and flow commands print their own CPU minutes) and
-`python -m calquad.cputime` tables it at the end of `make check`. A
-one-thread run's elapsed time bounds its CPU time from above. The table
-leaves out four lines that cputime lists without a time: they are the
-sign-off's own logs of the faults F1, F2, F3 and F4, whose ngspice runs are
-counted in their rows (F3 runs no simulation).
+Elapsed minutes of each one-thread run in the last clean-clone run
+(`.ci/run` on commit 4229694, 2026-12-20, eight cores, the sign-off on four
+at once), as each deck prints it (the logic and flow commands print their own
+CPU minutes) and `python -m calquad.cputime` tables it at the end of `make
+check`. That run's figures are the same as those of the run on 82f226d above,
+to the last digit of values.csv; the commit between them changed only the RC
+check's reader and the README. A one-thread run's elapsed time bounds its CPU
+time from above. The table leaves out four lines that cputime lists without a
+time: they are the sign-off's own logs of the faults F1, F2, F3 and F4, whose
+ngspice runs are counted in their rows (F3 runs no simulation).
 
 | Runs | Count | Minutes each | Minutes in all |
 |---|---|---|---|
-| tx | 4 | 4.72-5.50 | 20.0 |
-| rewake | 4 | 2.62-2.99 | 11.0 |
-| match (mismatch samples) | 16 | 0.92-1.32 | 18.4 |
-| startup | 4 | 1.12-1.38 | 5.1 |
-| sleep | 1 | 0.09 | 0.1 |
-| model (rail I, rail Q, check, noise at each corner) | 16 | 0.01-1.55 (2.41-2.56 a corner) | 10.1 |
+| tx | 4 | 6.04-7.15 | 25.6 |
+| rewake | 4 | 3.10-3.53 | 13.3 |
+| match (mismatch samples) | 16 | 1.09-2.09 | 25.2 |
+| startup | 4 | 1.38-1.60 | 5.9 |
+| sleep | 1 | 0.11 | 0.1 |
+| model (rail I, rail Q, check, noise at each corner) | 16 | 0.01-1.86 (2.71-2.95 a corner) | 11.2 |
 | logic | 1 | 0.02 | 0.0 |
-| flow (place and route, timing at two corners) | 1 | 1.45 | 1.5 |
-| fault F1 (startup at every corner) | 4 | 1.01-1.42 | 4.7 |
-| fault F2 (the model bench at tt) | 4 | 0.01-2.03 | 3.0 |
-| fault F4 (logic) | 1 | 0.03 | 0.0 |
-| core bench (signoff/core.toml) | 3 | 0.48-0.57 | 1.6 |
-| core DRC, LVS, extraction, fault F3 (wall, from report.json) | | | 0.2 |
-| In all | | | 75.5 |
+| flow (place and route, timing at two corners) | 1 | 1.64 | 1.6 |
+| fault F1 (startup at every corner) | 4 | 0.93-1.48 | 5.0 |
+| fault F2 (the model bench at tt) | 4 | 0.01-2.29 | 3.4 |
+| fault F4 (logic) | 1 | 0.02 | 0.0 |
+| core bench (signoff/core.toml) | 3 | 0.58-0.70 | 2.0 |
+| core DRC, LVS, extraction, fault F3 (wall, from report.json) | | | 0.3 |
+| In all | | | 93.7 |
 
 The whole sign-off is within the 150 CPU-minutes and no run is over 15
-minutes (the longest, tx at ff_hot, took 5.50), and the whole `.ci/run` took
-23 minutes of wall time. On a machine about 2.1 times slower per run, as the
-one of an earlier clean-clone run was (Design failures, X9), the same run
-would come to about 160 CPU-minutes. On two cores (two runs at once) the
-75 run-minutes come to about 45 minutes of wall time.
+minutes (the longest, tx at ff_hot, took 7.15), and the whole `.ci/run` took
+28 minutes of wall time. The run on 82f226d, with the same decks on the same
+machine, took 75.5 run-minutes (longest 5.50) and 23 minutes of wall time, so
+the same run varies by about a quarter from one time to the next here. On a
+machine about 2.1 times slower per run, as the one of an earlier clean-clone
+run was (Design failures, X9), this run would come to about 160 to 200
+CPU-minutes. On two cores (two runs at once) the 94 run-minutes come to about
+55 minutes of wall time.
 
 Targets outside CI, each run once (2026-12-20, rc-check and lo-range on the
 final layout, on this machine with other runs beside it), in elapsed minutes
