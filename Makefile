@@ -9,7 +9,7 @@ SOURCE  ?= extracted core
 # half the cores, at least two: runs on every core each take about a third longer
 JOBS    ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 
-.PHONY: all rtl venv test sim plots check signoff layout balun blocks pending clean model logic flow step-check step-sims step-match step-tx step-rewake step-tx-timeline step-rewake-timeline extra_corners rc-check lo-range schematic-tx datasheet
+.PHONY: all rtl venv test sim plots check signoff layout balun blocks pending clean model logic flow step-check step-sims step-match step-tx step-rewake step-tx-timeline step-rewake-timeline extra_corners headroom rc-check lo-range schematic-tx datasheet
 
 all: rtl venv
 
@@ -119,6 +119,13 @@ BENCH ?= tx
 extra_corners: rtl venv layout
 	$(PY) bench/extra_corners.py $(BENCH)
 
+# The tail stack's margin over Vdsat with the real LO buffers, on the schematic
+# because device probes need it: the four sign-off corners, then the eight
+# crossings recorded in doc/headroom_corners.rst.
+headroom: rtl venv
+	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ss_hot,ff_hot --schematic -j 2 --out build/headroom
+	$(PY) bench/extra_corners.py headroom --record doc/headroom_corners.rst
+
 # The core extracted with wire resistance, outside the sign-off, at typical:
 # the current sources' drop to VSS and the core bench against the
 # capacitance-only run. The RC run's exit status is ignored because compare
@@ -136,7 +143,7 @@ rc-check: venv layout
 LO_AMPS := 0.2,0.25,0.3,0.35,0.4,0.5,0.6,0.7,0.8
 lo-range: venv layout
 	rm -rf build/lo-range
-	$(SIGNOFF) sim signoff/core.toml core --corner tt,ss_cold,ff_hot --at lo_amp=$(LO_AMPS) -j 2 \
+	$(SIGNOFF) sim signoff/core.toml core --corner tt,ss_cold,ss_hot,ff_hot --at lo_amp=$(LO_AMPS) -j 2 \
 	  --out build/lo-range > build/lo-range.log || echo "lo-range: some points gave no figures (build/lo-range.log)"
 	$(PY) -m calquad.lorange build/lo-range doc/lo_range.rst doc/plots/lo_range.png
 

@@ -1,4 +1,4 @@
-* calquad core testbench, each rail at full code into 100 ohm a side
+* calquad core testbench, the four full-code states into 100 ohm a side
 .include ../cells/bias.spice
 .include ../cells/lobuf.spice
 .include common/lo.sp
@@ -23,9 +23,9 @@ CWLQN loq_n 0 20f
 CWNB nbias 0 40f
 CWNC ncas 0 40f
 
-* codes (7,7) then (7,0)
-VTI ti_s 0 {vdd}
-VTQ tq_s 0 pwl(0 {vdd} 36.45n {vdd} 36.55n 0)
+* codes (7,7) (7,0) (0,7) (0,0), read from 40 ns, after the buffers' release has settled
+VTI ti_s 0 pwl(0 {vdd} 60.45n {vdd} 60.55n 0)
+VTQ tq_s 0 pwl(0 {vdd} 48.45n {vdd} 48.55n 0 60.45n 0 60.55n {vdd} 72.45n {vdd} 72.55n 0)
 RTI0 ti_s ti0 1k
 RTI1 ti_s ti1 1k
 RTI2 ti_s ti2 1k
@@ -43,7 +43,7 @@ RTQ6 tq_s tq6 1k
 
 .control
 save time v(outp) v(outn) v(lo_ref) v(vdd) v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
-tran 2p 52.5n 0 10p
+tran 2p 84.5n 0 10p
 write core.raw time v(outp) v(outn) v(lo_ref) v(vdd) v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
 rusage totalcputime
 .endc

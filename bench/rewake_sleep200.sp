@@ -9,8 +9,8 @@ VDD vdd 0 {vdd}
 XDUT vdd 0 en loip loin loqp loqn ci0 ci1 ci2 ci3 ci4 ci5 ci6
 + cq0 cq1 cq2 cq3 cq4 cq5 cq6 outp outn calquad
 
-* active from the operating point, asleep from 52 ns, awake again at 252 ns
-VEN en_s 0 pwl(0 {vdd} 51.5n {vdd} 52.5n 0 251.5n 0 252.5n {vdd})
+* active from the operating point, asleep from 76 ns, awake again at 276 ns
+VEN en_s 0 pwl(0 {vdd} 75.5n {vdd} 76.5n 0 275.5n 0 276.5n {vdd})
 REN en_s en 50
 
 * reset held, so both rails sit at code 0
@@ -31,7 +31,7 @@ RDQ0 di_s dq0 50
 
 .control
 save time v(load) v(lo_ref) v(en) v(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
-tran 2p 553n 0 15p
+tran 2p 577n 0 15p
 write rewake.raw time v(load) v(lo_ref) v(en) v(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
 rusage totalcputime
 .endc

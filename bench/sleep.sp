@@ -23,9 +23,9 @@ RDQ1 di_s dq1 50
 RDQ0 di_s dq0 50
 
 .control
-save time v(vdd) i(vdd)
+save time v(vdd) i(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
 tran 100p 1000n 0 1n
-write sleep.raw time v(vdd) i(vdd)
+write sleep.raw time v(vdd) i(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
 rusage totalcputime
 .endc
 .end

@@ -39,34 +39,34 @@ XDUT vdd 0 en loip loin loqp loqn ci0 ci1 ci2 ci3 ci4 ci5 ci6
 alterparam r0=0
 alterparam icf=0
 reset
-save time i(vct) i(vdd) @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
+save time v(vdd) i(vct) i(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6) @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.1n 11u 0 1n
 let i_inj = @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id]
 let i_ref = @m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
-write startup_a.raw time i(vct) i(vdd) i_inj i_ref
+write startup_a.raw time v(vdd) i(vct) i(vdd) i_inj i_ref v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
 alterparam r0=1
 alterparam p0=1
 reset
-save time i(vct) i(vdd) @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
+save time v(vdd) i(vct) i(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6) @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.1n 4u 0 1n
 let i_inj = @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id]
 let i_ref = @m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
-write startup_b.raw time i(vct) i(vdd) i_inj i_ref
+write startup_b.raw time v(vdd) i(vct) i(vdd) i_inj i_ref v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
 alterparam p0=0
 alterparam icf=1
 reset
-save time i(vct) i(vdd) @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
+save time v(vdd) i(vct) i(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6) @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.1n 2u 0 1n
 let i_inj = @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id]
 let i_ref = @m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
-write startup_c.raw time i(vct) i(vdd) i_inj i_ref
+write startup_c.raw time v(vdd) i(vct) i(vdd) i_inj i_ref v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
 alterparam p1=1
 reset
-save time i(vct) i(vdd) @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
+save time v(vdd) i(vct) i(vdd) v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6) @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.1n 4u 0 1n
 let i_inj = @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id]
 let i_ref = @m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
-write startup_d.raw time i(vct) i(vdd) i_inj i_ref
+write startup_d.raw time v(vdd) i(vct) i(vdd) i_inj i_ref v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(ti5) v(ti6) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(tq6)
 rusage totalcputime
 .endc
 .end

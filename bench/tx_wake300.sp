@@ -34,7 +34,7 @@ RDQ2 dq_s dq2 50
 RDQ1 dq_s dq1 50
 RDQ0 dq_s dq0 50
 
-* the reference run starts at the operating point with EN high and gives the settled envelope
+* the reference run starts at the operating point with EN high; its last 73 periods, after 50 ns, give the settled envelope
 * a 15 ps step and reltol 3e-3 hold the figures of 10 ps and 1e-3 (make step-check)
 .option reltol=3e-3
 
@@ -45,7 +45,7 @@ write tx.raw time v(load) v(lo_ref) v(sclk) v(en) v(vdd) i(vdd) v(ti0) v(ti1) v(
 alterparam refrun=1
 reset
 save time v(load) v(lo_ref)
-tran 2p 50n 0 15p
+tran 2p 80n 0 15p
 write tx_ref.raw time v(load) v(lo_ref)
 rusage totalcputime
 .endc

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 BENCH = "core"
 PARAMETER = "lo_amp"
 ROW = "rail_amplitude"
-CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
+CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_hot": 1.98}
 NOMINAL = 0.4
 BAND_DB = 0.5
 FIGURES = ("amp_mv", "lo_cross_i_v", "lo_cross_q_v", "lo_high_ip", "lo_high_in", "lo_high_qp", "lo_high_qn")

@@ -17,7 +17,11 @@ FLOOR_V = 0.010  # a full-code phasor under 10 mV at the load: the circuit did n
 SYMBOL_PERIODS = 73
 WAKE_SPAN = 260e-9
 REWAKE_SLEEP = 100e-9
-SETTLE = 15e-9
+# the LO buffers' release after the operating point is within 0.004 dB by 40 ns at ss_hot
+SETTLE = 40e-9
+MAX_FINAL_DB = 0.1
+# half of 7 Iu's lower bound, 1.8 mA a rail: a bias that never started reads as leakage
+MIN_TAIL_MA = 0.9
 SLEEP_STOP = 1e-6
 STARTUP_STOPS = {"a": 11e-6, "b": 4e-6, "c": 2e-6, "d": 4e-6}
 
@@ -76,9 +80,11 @@ def tx(folder, span=WAKE_SPAN):
 
     # final envelope from the settled reference run, checked against symbols 3 and 5
     final = settled(ref, ref.time[-1])
-    s3, s5 = abs(symbols[2]), abs(symbols[4])
-    if abs(20 * math.log10(s3 / s5)) > 0.1:
-        raise PostError(f"tx: symbols 3 and 5, both (0,0), differ by {20 * math.log10(s3 / s5):.3f} dB: not final")
+    for number in (3, 5):
+        offset = 20 * math.log10(abs(symbols[number - 1]) / final)
+        if abs(offset) > MAX_FINAL_DB:
+            raise PostError(f"tx: symbol {number}, (0,0), is {offset:+.3f} dB off the reference run's envelope: "
+                            "the main run did not settle where the reference did")
     centres, envelope = signal.envelope(t, main["v(load)"], t_en, t_en + span + PERIOD)
     wake = figures.wake_time(centres, envelope, t_en, final, span)
     figures.check_lines(t, lines, [(t_en, t_en + span)], vdd)
@@ -138,7 +144,7 @@ def match(folder):
     t = plot.time
     clk = _edges(plot, "v(sclk)", vdd)
     steps = 17
-    first = clk[clk > 15e-9]
+    first = clk[clk > SETTLE - 1e-9]
     if first.size < steps + 1:
         raise PostError(f"match: {first.size} capture edges after the settling time, {steps + 1} needed")
     captures = first[:steps + 1]
@@ -170,8 +176,19 @@ def sleep(folder):
     stop = t[-1]
     if abs(stop - SLEEP_STOP) > 1e-9:
         raise WindowError(f"sleep: the run ends at {stop * 1e9:.1f} ns, not at {SLEEP_STOP * 1e9:.0f} ns")
-    idd = -signal.mean_between(t, plot["i(vdd)"], stop - 200e-9, stop)
+    window = (stop - 200e-9, stop)
+    _held_at_reset(plot, window, "sleep")
+    idd = -signal.mean_between(t, plot["i(vdd)"], *window)
     return {"idd_ua": idd * 1e6}
+
+
+# reset holds code (0,0): every thermometer line low and at its rail, or the bridges feed the cells 0.5 V
+def _held_at_reset(plot, window, bench):
+    vdd = _vdd(plot)
+    lines = {name: plot[name] for name in LINES}
+    figures.check_lines(plot.time, lines, [window], vdd)
+    if np.any(figures.line_misses(plot.time, lines, [window], [(0, 0)], vdd)):
+        raise FigureError(f"{bench}: a thermometer line is high while reset holds code (0,0)")
 
 
 def startup(folder):
@@ -188,9 +205,13 @@ def startup(folder):
             name = f"i({name})"
         return signal.mean_between(t, plot[name], t[-1] - 200e-9, t[-1])
 
+    for case in "abcd":
+        t = plots[case].time
+        _held_at_reset(plots[case], (t[-1] - 200e-9, t[-1]), f"startup case {case}")
     tail = {case: last(case, "i(vct)") for case in "abcd"}
-    if tail["c"] <= 0:
-        raise FigureError("startup: the reference case carries no tail current")
+    if not tail["c"] / 2 * 1e3 >= MIN_TAIL_MA:
+        raise FigureError(f"startup: the reference case carries {tail['c'] / 2 * 1e3:.4g} mA a rail, under "
+                          f"{MIN_TAIL_MA:g} mA: the bias did not start")
     starts = [tail[case] / tail["c"] for case in "abd"]
     ripple = max(figures.ripple_pct(plots[case].time, plots[case]["i(vct)"], plots[case].time[-1] - 200e-9,
                                     plots[case].time[-1]) for case in "abd")
@@ -256,20 +277,30 @@ def high_fraction(t, y, windows, level):
     return high / total
 
 
+CORE_STATES = (40e-9, 52e-9, 64e-9, 76e-9)
+CORE_CODES = ((7, 7), (7, 0), (0, 7), (0, 0))
+
+
 def core(folder):
     plot = raw.read_one(os.path.join(folder, "core.raw"))
     t = plot.time
     vdd = _vdd(plot)
 
-    # code (7,7) over the 20 periods before 36 ns, (7,0) over 20 from 44 ns
+    # (7,7), (7,0), (0,7) and (0,0) over 20 periods from 40, 52, 64 and 76 ns
     periods = 20
-    windows = [(36e-9 - periods * PERIOD, 36e-9), (44e-9, 44e-9 + periods * PERIOD)]
-    figures.check_lines(t, {name: plot[name] for name in LINES}, windows, vdd)
+    windows = [(start, start + periods * PERIOD) for start in CORE_STATES]
+    if windows[0][0] < SETTLE:
+        raise WindowError("core: the first window starts before the buffers' release has settled")
+    lines = {name: plot[name] for name in LINES}
+    figures.check_lines(t, lines, windows, vdd)
+    if np.any(figures.line_misses(t, lines, windows, CORE_CODES, vdd)):
+        raise FigureError("core: a window's count of high thermometer lines differs from its code")
     output = plot["v(outp)"] - plot["v(outn)"]
-    s77, s70 = [signal.phasor(t, output, start, periods) / _phase_ref(plot, start, periods) for start, _ in windows]
+    s77, s70, s07, s00 = [signal.phasor(t, output, start, periods) / _phase_ref(plot, start, periods)
+                          for start, _ in windows]
     if abs(s77) < FLOOR_V:
         raise FigureError(f"core: the full-code output is {abs(s77) * 1e3:.2f} mV: the tail did not start")
-    rail_i, rail_q = (s77 + s70) / 2, (s77 - s70) / 2
+    rail_i, rail_q = figures.rail_vectors(s77, s70, s07, s00)
 
     # LO lines at the quad gates over the same windows
     crossings, highs = {}, {}
@@ -283,14 +314,48 @@ def core(folder):
         "amp_q_mv": abs(rail_q) * 1e3,
         "amp_mv": min(abs(rail_i), abs(rail_q)) * 1e3,
         "iq_phase_deg": math.degrees(np.angle(rail_q / rail_i)),
+        "ft_dbc": figures.feedthrough_dbc(s77, s70, s07, s00),
     } | crossings | highs | {
         "lo_cross_v": min(crossings.values()),
         "lo_high_min": min(highs.values()),
     }
 
 
+HEADROOM_CELLS = [f"xdut.xcore.xta{rail}.xc{cell}" for rail in "iq" for cell in (0, 6)]
+HEADROOM_PERIODS = 20
+
+
+# ngspice writes a saved device parameter as v(@m...)
+def _vdsat(plot, cell, device):
+    return plot[f"v(@m.{cell}.{device}.msky130_fd_pr__nfet_01v8[vdsat])"]
+
+
+# each device's least margin over its Vdsat, on the simulator's own points in the window
+def headroom(folder):
+    plot = raw.read_one(os.path.join(folder, "headroom.raw"))
+    t = plot.time
+    start = SETTLE
+    stop = start + HEADROOM_PERIODS * PERIOD
+    _inside(t, start, stop)
+    if abs(load_phasor(plot, start, HEADROOM_PERIODS)) < FLOOR_V:
+        raise FigureError("headroom: the full-code output is under 10 mV: the tail did not start")
+    inside = (t >= start) & (t <= stop)
+    cascode, source, cascode_vds = [], [], []
+    for cell in HEADROOM_CELLS:
+        x, s = plot[f"v({cell}.x)"][inside], plot[f"v({cell}.s)"][inside]
+        cascode.append(float(np.min(x - s - _vdsat(plot, cell, "xmc")[inside])))
+        source.append(float(np.min(s - _vdsat(plot, cell, "xmsa")[inside])))
+        cascode_vds.append(float(np.min(x - s)))
+    return {
+        "cas_margin_v": min(cascode),
+        "src_margin_v": min(source),
+        "cas_vds_min_v": min(cascode_vds),
+    }
+
+
 # tx_wake300 and rewake_sleep200 are the longer timelines that make step-check holds the short ones to
 BENCHES = {"tx": tx, "rewake": rewake, "match": match, "sleep": sleep, "startup": startup, "core": core,
+           "headroom": headroom,
            "tx_wake300": functools.partial(tx, span=300e-9),
            "rewake_sleep200": functools.partial(rewake, sleep=200e-9, span=300e-9)}
 

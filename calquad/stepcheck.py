@@ -20,7 +20,7 @@ FINE_OPTION = (".option reltol=3e-3", ".option reltol=1e-3")
 # figures held by the rerun, and how far each may move
 HELD = {"pout_dbm": MAX_DB, "wake_ns": MAX_WAKE_NS, "final_dbm": MAX_DB}
 # the tx reference run is longer in the fine rerun, so its settled window starts later
-LONGER = {"tx": {"tran 2p 50n 0 15p": "tran 2p 90n 0 10p"}}
+LONGER = {"tx": {"tran 2p 80n 0 15p": "tran 2p 120n 0 10p"}}
 
 
 def parse(path):

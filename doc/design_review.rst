@@ -57,7 +57,9 @@ or run that covers each case in this project.
      - weakens a proof
      - per-rail block decks feed the model; the whole circuit is only the
        check
-     - not built yet (model bench on signoff/pending)
+     - the model bench (rail runs I and Q give the tables, the check run is
+       only compared); tests/test_model.py (one rail's table scaled by 3 dB
+       moves the model's power by the closed-form amount)
    * - R5
      - wake_ns took its final value at EN+270..300 ns, so an envelope with a
        slow tail (6 dB exp(-t/300 ns)) read 177 ns against a true 540 ns
@@ -74,8 +76,10 @@ or run that covers each case in this project.
      - breaks the sleep row (a bench artefact)
      - reset low from t = 0 in every whole-circuit bench; the post script
        fails a run whose thermometer lines are not at a rail in a window
-     - sleep, startup, tx decks; tests/test_figures.py and tests/test_post.py
-       (a mid-rail line fails)
+     - the tx, match and core posts check the lines in every window and
+       their count against the code; the sleep post and each startup case
+       check them over the last 200 ns, low and at a rail; tests/test_post.py
+       and tests/test_post_startup.py (a mid-rail or high line fails)
    * - R7
      - windows tied to the data timeline while the output moves on SCLK's:
        a window straddles the code change (3 dB low, 45 degrees off)
@@ -106,7 +110,8 @@ or run that covers each case in this project.
      - weakens a proof
      - P = (2/pi)^2 (7 Iu)^2 R_d for I and Q at full code; balun loss about
        1.1 dB at best
-     - the model's closed-form test (not built yet, on signoff/pending)
+     - tests/test_model.py (ideal tables give the closed-form power within
+       0.01 dB)
    * - S1
      - no bench wakes the circuit a second time: EN low pulls NBIAS and NCAS
        down but not the beta multiplier's own NMOS gate, which after 1 us of

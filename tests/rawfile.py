@@ -17,3 +17,19 @@ def write(path, vectors, binary=True, title="test", plotname="Transient Analysis
             stream.write(("\n".join(head) + "\nValues:\n").encode())
             for index, row in enumerate(table):
                 stream.write((f" {index}\t{row[0]:.15e}\n" + "".join(f"\t{value:.15e}\n" for value in row[1:]) + "\n").encode())
+
+
+# the core bench's codes: (7,7) to 48.5 ns, then (7,0), (0,7) and (0,0) for 12 ns each
+CORE_STOP = 84.5e-9
+
+
+def core_codes(t):
+    i_full = t < 60.5e-9
+    q_full = (t < 48.5e-9) | ((t >= 60.5e-9) & (t < 72.5e-9))
+    return i_full, q_full
+
+
+def core_lines(t, vdd):
+    i_full, q_full = core_codes(t)
+    lines = {f"v(ti{j})": np.where(i_full, vdd, 0.0) for j in range(7)}
+    return lines | {f"v(tq{j})": np.where(q_full, vdd, 0.0) for j in range(7)}

@@ -203,3 +203,12 @@ def test_missing_values_fails(sweep, tmp_path):
 
 def test_usage(tmp_path):
     assert lorange.main([str(tmp_path)]) == 2
+
+
+# the whole circuit's output is lowest at ss_hot, so it is swept too
+def test_ss_hot_sets_the_lower_end(sweep, tmp_path, capsys):
+    set_figure(sweep, "ss_hot", "0.3", "lo_cross_q_v", 0.79)
+    assert run(sweep, tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "lo_range_min_v = 0.4" in out
+    assert "0.3 V fails (ss_hot: crossing 0.790 V under 0.81 V)" in out

@@ -6,7 +6,7 @@ import pytest
 
 from calquad import figures, post
 from calquad.signal import F_LO
-from rawfile import write
+from rawfile import CORE_STOP, core_codes, core_lines, write
 
 VDD = 1.8
 QPSK = post.QPSK
@@ -63,7 +63,7 @@ def tx_files(folder, gains=None, tau=20e-9, step=4e-12, final_gain=1.0, line_fau
                "v(vdd)": np.full_like(t, VDD), "i(vdd)": supply(t, captures), **lines,
                "v(xdut.loi_p)": lo_p, "v(xdut.loi_n)": 1.8 - lo_p, "v(xdut.loq_p)": lo_p, "v(xdut.loq_n)": 1.8 - lo_p}
     write(os.path.join(folder, "tx.raw"), vectors)
-    t_ref = np.arange(0, 50e-9, step)
+    t_ref = np.arange(0, 80e-9, step)
     write(os.path.join(folder, "tx_ref.raw"), {
         "time": t_ref, "v(lo_ref)": 0.4 * np.sin(2 * np.pi * F_LO * t_ref),
         "v(load)": np.real(unit * (-7 - 7j) * np.exp(2j * np.pi * F_LO * t_ref))})
@@ -131,7 +131,7 @@ def test_tx_short_reference_fails(tmp_path):
     assert post.main(["tx", str(tmp_path)]) == 1
 
 
-def rewake_file(folder, tau=20e-9, active_gain=1.0, step=4e-12, fall=52e-9, rise=152e-9, drop_edge=False, span=260e-9):
+def rewake_file(folder, tau=20e-9, active_gain=1.0, step=4e-12, fall=76e-9, rise=176e-9, drop_edge=False, span=260e-9):
     t = np.arange(0, rise + span + 1e-9, step)
     unit = 0.1 / 7
     envelope = np.where(t < fall, active_gain, np.where(t < rise, 0.0, 1 - np.exp(-(t - rise) / tau)))
@@ -160,13 +160,13 @@ def test_rewake_final_from_the_active_period(tmp_path):
 
 
 def test_rewake_reference_timeline(tmp_path):
-    rewake_file(tmp_path, tau=60e-9, rise=252e-9, span=300e-9)
+    rewake_file(tmp_path, tau=60e-9, rise=276e-9, span=300e-9)
     values = post.BENCHES["rewake_sleep200"](tmp_path)
     assert values["wake_ns"] == pytest.approx(60 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.0)
     assert values["sleep_ns"] == pytest.approx(200, abs=0.1)
 
 
-@pytest.mark.parametrize("bench, rise", [("rewake", 252e-9), ("rewake_sleep200", 152e-9)])
+@pytest.mark.parametrize("bench, rise", [("rewake", 276e-9), ("rewake_sleep200", 176e-9)])
 def test_rewake_other_sleep_fails(tmp_path, bench, rise):
     rewake_file(tmp_path, rise=rise, span=300e-9)
     assert post.main([bench, str(tmp_path)]) == 1
@@ -177,10 +177,18 @@ def test_rewake_missing_edge_fails(tmp_path):
     assert post.main(["rewake", str(tmp_path)]) == 1
 
 
-def test_tx_final_from_settled_run(tmp_path):
-    # the burst never reaches the settled envelope
-    tx_files(tmp_path, final_gain=10 ** (-1.5 / 20))
-    assert post.tx(tmp_path)["wake_ns"] == pytest.approx(260)
+# a main run that settles 0.8 dB off the reference run would read its wake early
+@pytest.mark.parametrize("offset_db", [-0.8, 0.8, -1.5])
+def test_tx_settled_off_the_reference_fails(tmp_path, offset_db):
+    tx_files(tmp_path, final_gain=10 ** (offset_db / 20))
+    with pytest.raises(post.PostError, match="off the reference"):
+        post.tx(tmp_path)
+
+
+@pytest.mark.parametrize("offset_db", [-0.05, 0.05])
+def test_tx_settled_near_the_reference_passes(tmp_path, offset_db):
+    tx_files(tmp_path, final_gain=10 ** (offset_db / 20))
+    assert post.tx(tmp_path)["final_dbm"] == pytest.approx(figures.dbm(0.1 * math.sqrt(2)), abs=0.01)
 
 
 def test_tx_symbols_3_and_5_must_agree(tmp_path):
@@ -220,8 +228,8 @@ MATCH_CODES = [(k, 7) for k in range(8)] + [(7, k) for k in range(8)] + [(0, 0)]
 
 
 def match_file(folder, table_i, table_q, carrier=0.0, step=5e-12):
-    t = np.arange(0, 192e-9, step)
-    captures = [20e-9 + 10e-9 * k for k in range(17)]
+    t = np.arange(0, 212e-9, step)
+    captures = [40e-9 + 10e-9 * k for k in range(17)]
     codes = code_at(t, captures, MATCH_CODES, before=(0, 7), after=(0, 0))
     s = np.asarray(table_i)[codes[:, 0]] + np.asarray(table_q)[codes[:, 1]] + carrier
     load = np.real(s * np.exp(2j * np.pi * F_LO * t))
@@ -287,15 +295,14 @@ def lo_pair(t, x_p, x_n):
 
 
 def core_lo_file(folder, shorts_i, shorts_q, drop=None, still=None):
-    t = np.arange(0, 52.5e-9, 1e-12)
-    q_code = np.where(t < 36.5e-9, 1.0, -1.0)
-    output = np.real((0.3 + 0.3j * q_code) * np.exp(2j * np.pi * F_LO * t))
+    t = np.arange(0, CORE_STOP, 1e-12)
+    i_full, q_full = core_codes(t)
+    output = np.real((0.3 * np.where(i_full, 1.0, -1.0) + 0.3j * np.where(q_full, 1.0, -1.0)) * np.exp(2j * np.pi * F_LO * t))
     vectors = {"time": t, "v(outp)": 0.9 + output / 2, "v(outn)": 0.9 - output / 2,
                "v(lo_ref)": 0.4 * np.cos(2 * np.pi * F_LO * t), "v(vdd)": np.full_like(t, VDD)}
     for rail, shorts in (("i", shorts_i), ("q", shorts_q)):
         vectors[f"v(lo{rail}_p)"], vectors[f"v(lo{rail}_n)"] = lo_pair(t, *shorts)
-    vectors |= {f"v(ti{j})": np.full_like(t, VDD) for j in range(7)}
-    vectors |= {f"v(tq{j})": np.where(t < 36.6e-9, VDD, 0.0) for j in range(7)}
+    vectors |= core_lines(t, VDD)
     if still:
         vectors[still] = np.where(t > 20e-9, VDD, 0.0)
     if drop:

@@ -12,9 +12,9 @@ def test_fine_deck_sets_every_step():
 
 
 def test_fine_deck_lengthens_the_tx_reference():
-    deck = ".option reltol=3e-3\ntran 2p 712n 0 15p\ntran 2p 50n 0 15p\n"
+    deck = ".option reltol=3e-3\ntran 2p 712n 0 15p\ntran 2p 80n 0 15p\n"
     text, _ = stepcheck.fine_deck(deck, "tx")
-    assert "tran 2p 90n 0 10p" in text and "tran 2p 712n 0 10p" in text
+    assert "tran 2p 120n 0 10p" in text and "tran 2p 712n 0 10p" in text
 
 
 def test_fine_deck_without_tran_fails():

@@ -6,8 +6,9 @@
 * lo_ref is the phase reference of every phasor
 VLOIP lo_ref 0 sin(0 {lo_amp} 2.44g 0 0 0)
 VLOIN lo_in  0 sin(0 {lo_amp} 2.44g 0 0 180)
-VLOQP lo_qp  0 sin(0 {lo_amp} 2.44g 0 0 90)
-VLOQN lo_qn  0 sin(0 {lo_amp} 2.44g 0 0 270)
+* Q starts three quarter periods late from its mean, so no coupling capacitor charges with an offset
+VLOQP lo_qp  0 sin(0 {lo_amp} 2.44g {0.75/2.44e9} 0 0)
+VLOQN lo_qn  0 sin(0 {lo_amp} 2.44g {0.75/2.44e9} 0 180)
 
 * source resistance
 RLOIP lo_ref loip 50
