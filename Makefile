@@ -157,7 +157,7 @@ schematic-tx: rtl venv
 SIGNOFF_RUN ?= build/signoff
 RUN_NAME ?= make check
 datasheet: venv
-	$(PY) -m calquad.datasheet $(SIGNOFF_RUN) "$(RUN_NAME)" doc/datasheet_values.rst
+	$(PY) -m calquad.datasheet $(SIGNOFF_RUN) "$(RUN_NAME)" doc/datasheet_values.rst doc/datasheet_timing.rst
 	$(PY) -m calquad.dsplots $(SIGNOFF_RUN) doc/plots "$(RUN_NAME)" build/schematic-tx/spec/values.csv
 
 # The core drawn from the schematic's sizes (the GDS is never committed).

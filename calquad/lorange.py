@@ -216,7 +216,7 @@ def write_rst(path, folder, png, drives, table, rows, found, source):
              f"The core bench (signoff/core.toml, {source} core) was run at each LO drive, given as the peak",
              "open-circuit voltage of each source behind its 50 ohm. A rail's crossing is the mean level at",
              "which its two lines cross at the quad gates, and a line's high share is the part of the time",
-             "it spends above VDD/2. Both are taken over the two windows of the amplitude. A drive passes",
+             "it spends above VDD/2. Both are taken over the four windows of the amplitudes. A drive passes",
              "when, at every corner, both rails cross at or above VDD/2 and amp_mv is within",
              f"{BAND_DB} dB of its value at {NOMINAL} V. A run whose post script failed has no figures",
              "and fails.", "", verdict(drives, rows, found), ""]

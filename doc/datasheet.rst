@@ -196,6 +196,18 @@ The power row is specified at tt only. At the other corners the same
 measurement reads 12.6 mW at ss_cold, 11.6 mW at ss_hot and 18.9 mW at ff_hot
 (CI run, extracted core).
 
+The sleep row is the supply current of the transistor circuit at ff_hot with
+EN low and the LO at rest. The decoder runs in co-simulation with no supply,
+so the leakage of its standard cells is given after the table above as an
+estimate.
+The flow sums the leakage of every cell in the routed decoder's final
+netlist, each at its leakiest input state, from the kit's ff_100C_1v95
+Liberty (1.95 V, 100 C). That is the kit's ff library nearest ff_hot.
+Leakage rises steeply with temperature and only slightly with supply, so its
+15 C above ff_hot outweigh its 30 mV below, and the estimate errs high. The
+fill and tap cells of the layout hold no transistors and are not in the
+netlist.
+
 Timing
 ------
 
@@ -207,63 +219,39 @@ no slower than the first wake from the sleep operating point.
 The decoder has a latency of one clock. A code present at DI and DQ when SCLK
 rises appears on both rails together after that edge. The RF output then
 follows a delay and a first-order step, fitted to the model bench's rail run
-at each corner. The delay is mostly the decoder's clock-to-output and the cell
-drivers.
+at each corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 10 10 10 8 22
+.. include:: datasheet_timing.rst
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Source
-   * - SCLK rising to the RF code step, delay
-     - 1.69
-     - 1.75
-     - 1.96
-     - ns
-     - model bench, extracted core
-   * - Code step time constant
-     - 0.233
-     - 0.244
-     - 0.277
-     - ns
-     - model bench, extracted core
-   * - DI and DQ setup before SCLK rising
-     - 1.24
-     -
-     -
-     - ns
-     - routed decoder, slow corner
-   * - RST_N release before SCLK rising (recovery)
-     - 0.14
-     -
-     -
-     - ns
-     - routed decoder, fast corner
-   * - RST_N release after SCLK rising (removal)
-     - 0.87
-     -
-     -
-     - ns
-     - routed decoder, slow corner
-
-For the code step, minimum and maximum are over the four corners of the CI
-run and typical is tt.
+For the code step, minimum and maximum are over the four corners and typical
+is tt. The delay is measured from SCLK crossing VDD/2 at its pin to the start
+of the fitted step in the carrier at the 50 ohm load. In that simulation the
+decoder is RTL in co-simulation and has no delay of its own. Its outputs
+change when SCLK passes 0.7 VDD, 0.2 ns into the 1 ns edge, and reach each
+cell driver through a bridge with 100 ps edges and 1 kohm, which stands for a
+flip-flop's drive. The delay therefore contains that part of the clock edge,
+the bridge, the cell drivers, the steering pairs, the quads and the balun
+fixture. The routed decoder's own clock-to-output, from its timing reports,
+is given in the table apart and is not in the simulated delay.
 
 The routed decoder is timed at an 8 ns SCLK period with the data and the
 reset changing 1 ns after the falling edge, 0.2 ns input edges, a 5 % derate
-and the kit's parasitics, at the slow and fast Liberty corners. It meets
-setup with 1.762 ns of slack and hold with 2.416 ns (CI run, rows flow_setup
-and flow_hold), so SCLK is specified up to 125 MHz. The setup, recovery and
-removal times above are that run's worst slack at each check referred to the
-pins. The timing reports give the worst hold path only, which is a register
-to an output, so no hold time at DI and DQ is stated. Data launched on the
-falling edge of SCLK, as in every bench, meets every check with margin up to
-125 MHz. The registers are static, so SCLK has no lower limit.
+and the kit's parasitics, at the slow and fast Liberty corners. Each output
+drives the static driver of one tail cell, which has no clock. The outputs
+are therefore given 2 ns of output delay for setup, which leaves the driver
+and the steering pair seven time constants of the code step before the next
+edge, and none for hold. The decoder meets setup and hold at both corners
+(rows flow_setup and flow_hold), and no pin exceeds the Liberty's limits on
+slew, capacitance or fanout (row flow_violations), so SCLK is specified up to
+125 MHz.
+
+The setup, hold, recovery and removal times are the worst slack of each check
+over both corners, referred to the pins. An input changes 5 ns after one
+rising edge and 3 ns before the next, so a setup or recovery time is 3 ns
+less the slack and a hold or removal time is 5 ns less the slack. Data
+launched on the falling edge of SCLK, as in every bench, meets every check
+with margin up to 125 MHz. The registers are static, so SCLK has no lower
+limit.
 
 Output balun
 ------------

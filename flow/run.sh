@@ -48,11 +48,14 @@ for corner in slow fast; do
 done
 
 # figures
+# the leakage is read from ff_100C_1v95, the kit's ff library nearest ff_hot (85 C, 1.98 V):
+# its 15 C over ff_hot raises leakage far more than its 30 mV under it lowers it, so the sum errs high
 cd "$root"
 python3 -m calquad.flowreport \
   --timing "$work/timing_slow.rpt" "$work/timing_fast.rpt" \
   --drc "$reports/5_route_drc.rpt" --antenna "$reports/drt_antennas.log" \
-  --route-log "$logs/5_2_route.log" --groups sclk asynchronous
+  --route-log "$logs/5_2_route.log" --groups sclk asynchronous \
+  --leakage-liberty "$libs/sky130_fd_sc_hd__ff_100C_1v95.lib" --netlist "$results/6_final.v"
 
 # cpu time of the flow and the timing runs, for the sign-off's time table
 # times goes through a file because in a pipeline it runs in a subshell with no children

@@ -9,11 +9,51 @@ from calquad.datasheet import DatasheetError
 CASE = os.path.join(os.path.dirname(__file__), "cases", "datasheet")
 RUN = "the test run"
 
+FLOW_LOG = """violations = 0
+setup_slack_ns = 1.762
+hold_slack_ns = 0.416
+limit_violators = 0
+di_setup_ns = 1.238
+di_hold_ns = 0.200
+rst_recovery_ns = 0.144
+rst_removal_ns = 0.865
+clk_to_out_min_ns = 0.466
+clk_to_out_max_ns = 1.634
+decoder_leak_ua = 0.5724
+cpu_minutes = 1.5533
+"""
+
+# step delay and time constant in ps at each corner
+MODEL_STEPS = {"tt": (1750.0, 244.0), "ss_cold": (1960.0, 277.0), "ss_hot": (1900.0, 270.0), "ff_hot": (1690.0, 233.0)}
+
+SLEEP_SPEC = """
+[[spec]]
+name = "sleep"
+figure = "sleep.idd_ua"
+max = 5
+unit = "uA"
+corners = ["ff_hot"]
+about = "supply current with EN low"
+"""
+
 
 @pytest.fixture
 def case(tmp_path):
-    shutil.copytree(CASE, tmp_path / "case")
-    return tmp_path / "case"
+    # the printed figures and the sleep row of the timing table and the sleep note
+    root = tmp_path / "case"
+    shutil.copytree(CASE, root)
+    spec = root / "run" / "calquad" / "spec"
+    (spec / "flow" / "tt" / "command.log").write_text(FLOW_LOG)
+    for corner, (delay, tau) in MODEL_STEPS.items():
+        (spec / "model" / corner / "command.log").write_text(
+            f"model bench: rail_i done\nstep_delay_ps = {delay}\nstep_tau_ps = {tau}\n")
+    limits = root / "signoff" / "calquad.limits.toml"
+    limits.write_text(limits.read_text() + SLEEP_SPEC)
+    values = spec / "values.csv"
+    values.write_text(values.read_text() + "sleep,ff_hot,0.328,uA,schematic\n")
+    (spec / "sleep" / "ff_hot").mkdir(parents=True)
+    shutil.copy(spec / "tx" / "ff_hot" / "cells.spice", spec / "sleep" / "ff_hot" / "cells.spice")
+    return root
 
 
 def rows_of(root):
@@ -198,3 +238,59 @@ def test_number_format():
     assert datasheet.number(7.01016e-06) == "7.010e-06"
     assert datasheet.number(0.0, "symbols") == "0"
     assert datasheet.number(None) == ""
+
+
+def test_timing_table_from_the_printed_figures(case, monkeypatch):
+    monkeypatch.chdir(case)
+    assert datasheet.main(["run", RUN, "out/values.rst", "out/timing.rst"]) == 0
+    text = (case / "out" / "timing.rst").read_text()
+    assert RUN in text.splitlines()[0]
+    assert table_line(text, "SCLK rising to the RF code step, delay") == [
+        "SCLK rising to the RF code step, delay", "1.690", "1.750", "1.960", "ns", "model bench, extracted core"]
+    assert table_line(text, "Code step time constant")[1:4] == ["0.2330", "0.2440", "0.2770"]
+    assert table_line(text, "SCLK rising to the decoder's outputs (TI, TQ)")[1:4] == ["0.4660", "", "1.634"]
+    flow = "routed decoder, worst of the slow and fast corners"
+    assert table_line(text, "DI and DQ setup before SCLK rising") == [
+        "DI and DQ setup before SCLK rising", "1.238", "", "", "ns", flow]
+    assert table_line(text, "DI and DQ hold after SCLK rising")[1] == "0.2000"
+    assert table_line(text, "RST_N release before SCLK rising (recovery)")[1] == "0.1440"
+    assert table_line(text, "RST_N release after SCLK rising (removal)")[1] == "0.8650"
+
+
+def test_timing_table_beside_the_values_by_default(case, monkeypatch):
+    monkeypatch.chdir(case)
+    assert datasheet.main(["run", RUN, "out/values.rst"]) == 0
+    assert (case / "out" / "datasheet_timing.rst").exists()
+
+
+def test_sleep_note_adds_the_decoder_leakage(case, monkeypatch):
+    monkeypatch.chdir(case)
+    assert datasheet.main(["run", RUN, "out/values.rst"]) == 0
+    text = " ".join((case / "out" / "values.rst").read_text().split())
+    assert "leakage at 0.5724 uA (routed decoder)" in text
+    # 0.328 uA of the sleep row and 0.5724 uA of the cells
+    assert "at most 0.9004 uA" in text
+
+
+@pytest.mark.parametrize("garble", [
+    lambda spec: (spec / "flow" / "tt" / "command.log").unlink(),
+    lambda spec: (spec / "model" / "ss_hot" / "command.log").unlink(),
+    lambda spec: (spec / "flow" / "tt" / "command.log").write_text(FLOW_LOG.replace("di_setup_ns = 1.238\n", "")),
+    lambda spec: (spec / "flow" / "tt" / "command.log").write_text(FLOW_LOG.replace("decoder_leak_ua = 0.5724",
+                                                                                   "decoder_leak_ua = nan")),
+    lambda spec: (spec / "flow" / "tt" / "command.log").write_text(FLOW_LOG + "rst_removal_ns = 0.900\n"),
+    lambda spec: (spec / "model" / "tt" / "command.log").write_text("step_delay_ps = 1.7O\nstep_tau_ps = 244\n"),
+], ids=["no flow log", "no model log at a corner", "figure missing", "not finite", "printed twice",
+        "not a number"])
+def test_missing_or_garbled_printed_figures_fail(case, garble, monkeypatch):
+    garble(case / "run" / "calquad" / "spec")
+    monkeypatch.chdir(case)
+    assert datasheet.main(["run", RUN, "out/values.rst", "out/timing.rst"]) == 1
+    assert not (case / "out" / "values.rst").exists()
+    assert not (case / "out" / "timing.rst").exists()
+
+
+def test_sleep_note_needs_the_sleep_row(case):
+    rows = datasheet.collect(str(case), str(case / "run"))
+    with pytest.raises(DatasheetError, match="no single sleep row"):
+        datasheet.sleep_note([row for row in rows if row.name != "sleep"], 0.5)

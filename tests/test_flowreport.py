@@ -1,7 +1,11 @@
+import pathlib
+
 import pytest
 
 from calquad import flowreport
 from calquad.flowreport import FlowReportError
+
+CASES = pathlib.Path(__file__).parent / "cases" / "flowreport"
 
 HEAD = """
                                      Required   Actual
@@ -15,22 +19,38 @@ def endpoint(name, cell, required, actual, slack):
     return f"{name} ({cell})    {required}    {actual}    {slack} ({verdict})\n"
 
 
+def table(kind, group, *rows):
+    return f"{kind} group {group}\n" + HEAD + "".join(endpoint(*row) for row in rows) + "\n"
+
+
+def flop(name, pin, required, actual, slack):
+    return (f"{name}$_DFF_PN0_/{pin}", "sky130_fd_sc_hd__dfrtp_1", required, actual, slack)
+
+
 def timing(corner="slow", data_setup="1.500", recovery="1.203", data_hold="5.051",
-           removal="0.412", output_hold="3.481", check=""):
+           removal="0.412", output_hold="3.481", check="", limits="", output_late="1.830"):
+    setup, hold = "max_delay/setup", "min_delay/hold"
     return (f"corner {corner}\nliberty sky130_fd_sc_hd__ss_100C_1v60.lib\n"
-            "parasitics rules.openrcx.sky130A.max.calibre\n"
+            "parasitics rules.openrcx.sky130A.max.calibre\nperiod_ns 8.000\ninput_change_ns 5.000\n"
             f"== check_setup\n{check}== setup\n"
-            "max_delay/setup group asynchronous\n" + HEAD
-            + endpoint("TI[2]$_DFF_PN0_/RESET_B", "sky130_fd_sc_hd__dfrtp_1", "8.610", "5.890", recovery)
-            + "\nmax_delay/setup group sclk\n" + HEAD
-            + endpoint("TQ[0]$_DFF_PN0_/D", "sky130_fd_sc_hd__dfrtp_1", "7.980", "6.480", data_setup)
-            + endpoint("TI[0]", "output", "5.800", "1.830", "3.970")
-            + "\n== hold\nmin_delay/hold group asynchronous\n" + HEAD
-            + endpoint("TQ[3]$_DFF_PN0_/RESET_B", "sky130_fd_sc_hd__dfrtp_1", "1.360", "1.772", removal)
-            + "\nmin_delay/hold group sclk\n" + HEAD
-            + endpoint("TI[3]", "output", "-1.950", "1.531", output_hold)
-            + endpoint("TI[3]$_DFF_PN0_/D", "sky130_fd_sc_hd__dfrtp_1", "0.460", "5.511", data_hold)
-            + "\n== end\n")
+            + table(setup, "asynchronous", flop("TI[2]", "RESET_B", "8.610", "5.890", recovery))
+            + table(setup, "sclk", flop("TQ[0]", "D", "7.980", "6.480", data_setup),
+                    ("TI[0]", "output", "5.800", output_late, "3.970"))
+            + "== hold\n"
+            + table(hold, "asynchronous", flop("TQ[3]", "RESET_B", "1.360", "1.772", removal))
+            + table(hold, "sclk", ("TI[3]", "output", "0.050", "0.531", output_hold),
+                    flop("TI[3]", "D", "0.460", "5.511", data_hold))
+            + "== data_setup\n" + table(setup, "sclk", flop("TQ[0]", "D", "7.980", "6.480", data_setup))
+            + "== data_hold\n" + table(hold, "sclk", flop("TI[3]", "D", "0.460", "5.511", data_hold))
+            + "== reset_setup\n"
+            + table(setup, "asynchronous", flop("TI[2]", "RESET_B", "8.610", "5.890", recovery))
+            + "== reset_hold\n"
+            + table(hold, "asynchronous", flop("TQ[3]", "RESET_B", "1.360", "1.772", removal))
+            + f"== limits\n{limits}== end\n")
+
+
+def case(name):
+    return (CASES / name).read_text()
 
 
 DRC = """violation type: Metal Spacing
@@ -91,7 +111,8 @@ def test_no_paths_fails():
         flowreport.parse_timing(text)
 
 
-@pytest.mark.parametrize("section", ["check_setup", "setup", "hold", "end"])
+@pytest.mark.parametrize("section", ["check_setup", "setup", "hold", "data_setup", "data_hold", "reset_setup",
+                                     "reset_hold", "limits", "end"])
 def test_missing_section_fails(section):
     text = timing().replace(f"== {section}\n", "")
     with pytest.raises(FlowReportError, match="section"):
@@ -166,26 +187,155 @@ def test_garbled_antenna_report_fails():
         flowreport.parse_antenna(ANTENNA.replace("Partial area ratio:  412.06", "Partial area ratio: n/a"), log(0, 1))
 
 
-def test_command_prints_the_figures(tmp_path, capsys):
-    files = {"slow.rpt": timing("slow", data_setup="0.900"), "fast.rpt": timing("fast", removal="0.284"),
-             "drc.rpt": DRC, "ant.rpt": ANTENNA, "route.log": log(2, 1)}
+def test_pin_times_from_the_slacks():
+    # inputs change 5 ns after a rising edge, 3 ns before the next one
+    report = flowreport.parse_timing(timing(data_setup="1.762", recovery="3.054", data_hold="4.800", removal="4.135"))
+    assert report.pin_time("data_setup") == pytest.approx(1.238)
+    assert report.pin_time("reset_setup") == pytest.approx(-0.054)
+    assert report.pin_time("data_hold") == pytest.approx(0.2)
+    assert report.pin_time("reset_hold") == pytest.approx(0.865)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pin_times_take_the_worst_corner_in_either_order(order):
+    slow = flowreport.parse_timing(timing("slow", data_setup="1.762", recovery="3.054", data_hold="4.800",
+                                          removal="4.135", output_late="1.634"))
+    fast = flowreport.parse_timing(timing("fast", data_setup="2.543", recovery="2.856", data_hold="4.900",
+                                          removal="4.950", output_hold="0.420", output_late="1.210"))
+    result = flowreport.figures([(slow, fast)[i] for i in order], drc=0, antenna=0)
+    assert result["di_setup_ns"] == pytest.approx(1.238)
+    assert result["rst_recovery_ns"] == pytest.approx(0.144)
+    assert result["di_hold_ns"] == pytest.approx(0.2)
+    assert result["rst_removal_ns"] == pytest.approx(0.865)
+    assert result["clk_to_out_max_ns"] == pytest.approx(1.634)
+    assert result["clk_to_out_min_ns"] == pytest.approx(0.531)
+
+
+def test_pin_section_ending_at_a_port_fails():
+    text = timing().replace("== data_hold\nmin_delay/hold group sclk\n" + HEAD,
+                            "== data_hold\nmin_delay/hold group sclk\n" + HEAD
+                            + endpoint("TI[3]", "output", "0.050", "0.531", "0.481"))
+    with pytest.raises(FlowReportError, match="port TI\\[3\\]"):
+        flowreport.parse_timing(text)
+
+
+@pytest.mark.parametrize("line", ["period_ns 8.000\n", "input_change_ns 5.000\n"])
+def test_missing_or_garbled_pin_budget_fails(line):
+    with pytest.raises(FlowReportError, match="no .* line"):
+        flowreport.parse_timing(timing().replace(line, ""))
+    with pytest.raises(FlowReportError, match="unreadable"):
+        flowreport.parse_timing(timing().replace(line, line.replace(".000", ".0x0")))
+
+
+def test_no_limit_violators():
+    assert flowreport.parse_timing(timing()).limit_violators == 0
+
+
+def test_slew_violator_counts_as_a_violation():
+    report = flowreport.parse_timing(timing(limits=case("slew_violator.txt")))
+    assert report.limit_violators == 1
+    result = flowreport.figures([report], drc=0, antenna=0)
+    assert result["violations"] == 1
+    assert result["limit_violators"] == 1
+
+
+def test_fanout_and_capacitance_violators_count():
+    report = flowreport.parse_timing(timing(limits=case("fanout_capacitance_violators.txt")))
+    assert report.limit_violators == 3
+    fast = flowreport.parse_timing(timing("fast", limits=case("slew_violator.txt")))
+    assert flowreport.figures([report, fast], drc=2, antenna=1)["violations"] == 7
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: case("garbled_violators.txt"),
+    lambda text: text.replace("max slew", "min slew"),
+    lambda text: text.replace("Slew    Slack", "Cap     Slack"),
+    lambda text: text.replace("1.611", "1.311"),
+    lambda text: text.split("-----\n")[0] + "-----\n",
+    lambda text: "Warning: max slew not checked\n" + text,
+], ids=["no value", "unknown table", "wrong head", "under its limit", "no rows", "stray line"])
+def test_garbled_limits_section_fails(garble):
+    with pytest.raises(FlowReportError, match="limits section"):
+        flowreport.parse_timing(timing(limits=garble(case("slew_violator.txt"))))
+
+
+def test_leakage_of_a_known_netlist():
+    leakage, volts = flowreport.liberty_leakage(case("cells.lib"))
+    assert volts == 2.0
+    # each cell at its leakiest state, cell_leakage_power where it has no states
+    assert leakage == pytest.approx({"demo__inv_1": 30e-9, "demo__dff_1": 50e-9, "demo__buf_2": 7e-9})
+    cells = flowreport.netlist_cells(case("decoder.v"))
+    assert sorted(cells) == ["demo__buf_2"] * 3 + ["demo__dff_1"] + ["demo__inv_1"] * 2
+    # (2 x 30 + 50 + 3 x 7) nW over 2 V
+    assert flowreport.leakage_ua(cells, leakage, volts) == pytest.approx(0.0655)
+
+
+def test_cell_missing_from_the_liberty_fails():
+    leakage, volts = flowreport.liberty_leakage(case("cells.lib"))
+    cells = flowreport.netlist_cells(case("missing_cell.v"))
+    with pytest.raises(FlowReportError, match="demo__fill_1"):
+        flowreport.leakage_ua(cells, leakage, volts)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace('leakage_power_unit : "1nW";', ""),
+    lambda text: text.replace('leakage_power_unit : "1nW";', 'leakage_power_unit : "1kW";'),
+    lambda text: text.replace('voltage_map("VPWR", 2.0000000000);', ""),
+    lambda text: text.replace("value : 30.000000000;", "value : 3O.0;"),
+    lambda text: text.rstrip().rstrip("}"),
+], ids=["no unit", "unknown unit", "no supply", "unreadable value", "unbalanced"])
+def test_garbled_liberty_fails(garble):
+    with pytest.raises(FlowReportError):
+        flowreport.liberty_leakage(garble(case("cells.lib")))
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("endmodule", ""),
+    lambda text: text + text,
+    lambda text: text.split(" demo__inv_1 _1_")[0] + "endmodule\n",
+], ids=["no end", "two modules", "no instance"])
+def test_garbled_netlist_fails(garble):
+    with pytest.raises(FlowReportError):
+        flowreport.netlist_cells(garble(case("decoder.v")))
+
+
+def command_files(tmp_path, files):
     for name, text in files.items():
         (tmp_path / name).write_text(text)
-    args = ["--timing", str(tmp_path / "slow.rpt"), str(tmp_path / "fast.rpt"),
-            "--drc", str(tmp_path / "drc.rpt"), "--antenna", str(tmp_path / "ant.rpt"),
-            "--route-log", str(tmp_path / "route.log"), "--groups", "sclk", "asynchronous"]
+    return ["--drc", str(tmp_path / "drc.rpt"), "--antenna", str(tmp_path / "ant.rpt"),
+            "--route-log", str(tmp_path / "route.log"),
+            "--leakage-liberty", str(CASES / "cells.lib"), "--netlist", str(CASES / "decoder.v")]
+
+
+def test_command_prints_the_figures(tmp_path, capsys):
+    args = command_files(tmp_path, {"slow.rpt": timing("slow", data_setup="0.900", limits=case("slew_violator.txt")),
+                                    "fast.rpt": timing("fast", removal="0.284"),
+                                    "drc.rpt": DRC, "ant.rpt": ANTENNA, "route.log": log(2, 1)})
+    args += ["--timing", str(tmp_path / "slow.rpt"), str(tmp_path / "fast.rpt"), "--groups", "sclk", "asynchronous"]
     assert flowreport.main(args) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:3] == ["violations = 3", "setup_slack_ns = 0.900", "hold_slack_ns = 0.284"]
+    assert lines[:3] == ["violations = 4", "setup_slack_ns = 0.900", "hold_slack_ns = 0.284"]
+    assert "limit_violators = 1" in lines
+    assert "di_setup_ns = 2.100" in lines
+    assert "rst_removal_ns = 4.716" in lines
+    assert lines[-1] == "decoder_leak_ua = 0.0655"
 
 
 def test_command_prints_no_figures_on_error(tmp_path, capsys):
-    (tmp_path / "slow.rpt").write_text(timing("slow", data_setup="INF"))
-    (tmp_path / "drc.rpt").write_text("")
-    (tmp_path / "route.log").write_text(log(0, 0))
-    args = ["--timing", str(tmp_path / "slow.rpt"), "--drc", str(tmp_path / "drc.rpt"),
-            "--antenna", str(tmp_path / "missing.rpt"), "--route-log", str(tmp_path / "route.log")]
+    args = command_files(tmp_path, {"slow.rpt": timing("slow", data_setup="INF"), "drc.rpt": "",
+                                    "route.log": log(0, 0)})
+    args += ["--timing", str(tmp_path / "slow.rpt")]
     assert flowreport.main(args) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "infinite" in captured.err
+
+
+def test_command_fails_on_a_missing_cell(tmp_path, capsys):
+    args = command_files(tmp_path, {"slow.rpt": timing(), "drc.rpt": "", "ant.rpt": "", "route.log": log(0, 0)})
+    args += ["--timing", str(tmp_path / "slow.rpt")]
+    args[args.index("--netlist") + 1] = str(CASES / "missing_cell.v")
+    assert flowreport.main(args) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "demo__fill_1" in captured.err
