@@ -16,15 +16,18 @@ LOAD_OHM = figures.LOAD_OHM
 FULL_CODE = [(7, 7), (7, 0), (0, 7), (0, 0)]
 LINES = [f"v(t{rail}{j})" for rail in "iq" for j in range(7)]
 FLOOR_V = 0.010
+END_SPREAD_DB = 0.2
 
 # the LOIP source is sin(0 amp 2.44g 0 0 0): a sine of phase 0 is cos(w t - 90 degrees)
 LOIP_PHASE_DEG = 0.0
 REFERENCE = np.exp(1j * (math.radians(LOIP_PHASE_DEG) - math.pi / 2))
 
 # timelines of the three runs (bench/model), capture edges in seconds
-RAIL_I_FIRST = 160e-9
-RAIL_Q_FIRST = 16e-9
-CHECK_FIRST = 16e-9
+# every window opens 40 ns or more after the operating point, once the lo buffers' release has settled
+SETTLE_S = 40e-9
+RAIL_I_FIRST = 184e-9
+RAIL_Q_FIRST = 40e-9
+CHECK_FIRST = 40e-9
 SETTLED_PERIODS = 73
 WINDOW_PERIODS = 10
 WAKE_SPAN = 100e-9
@@ -35,6 +38,7 @@ SYMBOLS = 1000
 SEED = 2440
 CELLS_PER_RAIL = 7
 NOISE_OHM = 1e3
+NOISE_TOLERANCE = 0.01
 
 
 class ModelError(Exception):
@@ -76,6 +80,8 @@ def code_phasors(plot, first, codes):
     # one phasor a code over the last 10 LO periods before the next capture edge
     captures = _captures(plot, first, len(codes))
     windows = [(edge - WINDOW_PERIODS * PERIOD, edge) for edge in captures[1:]]
+    if windows[0][0] < SETTLE_S:
+        raise ModelError(f"the first window opens at {windows[0][0] * 1e9:.1f} ns, before the lo buffers settle")
     _check_codes(plot, windows, codes)
     return np.array([load_phasor(plot, start, WINDOW_PERIODS) for start, _ in windows]), captures
 
@@ -86,6 +92,12 @@ def rail_table(plot, rail, first, other=0):
     if abs(table[7] - table[0]) < FLOOR_V:
         raise ModelError(f"rail {rail.upper()}: full-scale step of {abs(table[7] - table[0]) * 1e3:.2f} mV, "
                          "the rail did not start")
+
+    # code 0 and code 7 differ only by the feedthrough, so a larger spread is a run that had not settled
+    spread = 20.0 * math.log10(abs(table[0]) / abs(table[7]))
+    if abs(spread) > END_SPREAD_DB:
+        raise ModelError(f"rail {rail.upper()}: code 0 reads {spread:+.3f} dB against code 7, more than "
+                         f"{END_SPREAD_DB} dB apart, so the run is not trusted")
     return table, captures
 
 
@@ -167,6 +179,9 @@ def wake_envelope(plot):
     if falls.size != 1 or rises.size != 1 or not falls[0] < rises[0]:
         raise ModelError(f"rail run I: {falls.size} falling and {rises.size} rising enable edges, one of each expected")
     stop = falls[0] - 0.5e-9
+    if stop - SETTLED_PERIODS * PERIOD < SETTLE_S:
+        raise ModelError(f"rail run I: the settled window opens at {(stop - SETTLED_PERIODS * PERIOD) * 1e9:.1f} ns, "
+                         "before the lo buffers settle")
     settled = abs(load_phasor(plot, stop - SETTLED_PERIODS * PERIOD, SETTLED_PERIODS))
     centres, envelope = signal.envelope(t, plot["v(load)"], rises[0], rises[0] + WAKE_SPAN + PERIOD)
     wake = figures.wake_time(centres, envelope, rises[0], settled, span=WAKE_SPAN)
@@ -174,6 +189,7 @@ def wake_envelope(plot):
 
 
 def read_noise(path):
+    # the unit current and the cell's differential output noise current, both in A
     if not os.path.isfile(path):
         raise ModelError(f"no noise log at {path}")
     text = open(path, errors="replace").read()
@@ -194,9 +210,30 @@ def read_noise(path):
     return unit, values["onoise_total"] / NOISE_OHM
 
 
-# relative noise of a rail: seven cells summed in power, over the rail's 7 Iu
-def rail_noise(unit, cell_noise):
-    return math.sqrt(CELLS_PER_RAIL) * cell_noise / (CELLS_PER_RAIL * unit)
+# own noise from the cell on held bias lines, the bias's share from what the real bias adds to it
+def split_noise(real, held):
+    unit, total = real
+    held_unit, own = held
+    if abs(held_unit - unit) > 5e-3 * unit:
+        raise ModelError(f"the noise runs carry {unit * 1e6:.2f} and {held_unit * 1e6:.2f} uA, "
+                         "not one operating point")
+    share = total ** 2 - own ** 2
+    if share < -NOISE_TOLERANCE * total ** 2:
+        raise ModelError(f"the cell on held bias lines is noisier ({own:.4g} A) than on the real bias ({total:.4g} A)")
+    return unit, own, math.sqrt(max(share, 0.0))
+
+
+# relative noise of a rail at full code, over its 7 Iu
+# the cells' own noise adds in power, but the bias moves all fourteen cells together, so its share adds in amplitude
+def rail_noise(unit, own, bias):
+    own_rail = math.sqrt(CELLS_PER_RAIL) * own / (CELLS_PER_RAIL * unit)
+    bias_rail = CELLS_PER_RAIL * bias / (CELLS_PER_RAIL * unit)
+    return own_rail, bias_rail
+
+
+def relative_db(ratio):
+    # a share of zero prints as -300 dBc rather than failing
+    return 20.0 * math.log10(max(ratio, 1e-15))
 
 
 def qpsk_record(symbols=SYMBOLS, seed=SEED):
@@ -208,7 +245,7 @@ def ideal(codes):
     return np.array([complex(2 * (i > 0) - 1, 2 * (q > 0) - 1) for i, q in codes])
 
 
-def burst(table_i, table_q, codes, delay, tau, wake_times, wake_gain, noise_i, noise_q, seed=SEED + 1):
+def burst(table_i, table_q, codes, delay, tau, wake_times, wake_gain, noise_own, noise_bias, seed=SEED + 1):
     # integrate-and-dump over each symbol, the receiver matched to the DAC's square pulse
     symbol = 1.0 / SYMBOL_RATE
     values = np.array([state(table_i, table_q, i, q) for i, q in codes])
@@ -216,15 +253,22 @@ def burst(table_i, table_q, codes, delay, tau, wake_times, wake_gain, noise_i, n
     held = values + (previous - values) * (1.0 - step_mean(0.0, symbol, delay, tau))
 
     # the burst opens with the wake envelope, its code already set while asleep
+    # the envelope is rail run I's, after EN was low for about 10 ns, a shorter sleep than in use
     inside = wake_times < symbol
     gain = (np.sum(wake_gain[inside]) * PERIOD + (symbol - np.count_nonzero(inside) * PERIOD)) / symbol
     held[0] = values[0] * gain
 
-    # tail noise along each rail's own axis
+    # tail noise, one draw a symbol of the .noise runs' integrated noise
+    # only an estimate, because ngspice has no periodic noise analysis to mix it by the lo
+    # own noise goes along each rail's axis, the bias's share is one common change of every tail current
     half_i = (table_i[7] - table_i[0]) / 2
     half_q = (table_q[7] - table_q[0]) / 2
-    draw = np.random.default_rng(seed).standard_normal((len(codes), 2))
-    return held + half_i * noise_i * draw[:, 0] + half_q * noise_q * draw[:, 1]
+    level_i = np.array([(2 * i - 7) / 7 for i, _ in codes])
+    level_q = np.array([(2 * q - 7) / 7 for _, q in codes])
+    draw = np.random.default_rng(seed).standard_normal((len(codes), 3))
+    own = half_i * noise_own * draw[:, 0] + half_q * noise_own * draw[:, 1]
+    common = (half_i * level_i + half_q * level_q) * noise_bias * draw[:, 2]
+    return held + own + common
 
 
 # RMS error over RMS ideal after the least-squares complex gain; no mirror, so a swapped rail shows
@@ -253,7 +297,8 @@ def fit(folder):
     rail_i = raw.read_one(os.path.join(folder, "rail_i", "rail_i.raw"))
     rail_q = raw.read_one(os.path.join(folder, "rail_q", "rail_q.raw"))
     check = raw.read_one(os.path.join(folder, "check", "check.raw"))
-    unit, cell_noise = read_noise(os.path.join(folder, "noise", "run.log"))
+    unit, own, bias = split_noise(read_noise(os.path.join(folder, "noise", "run.log")),
+                                  read_noise(os.path.join(folder, "noise_held", "run.log")))
 
     # tables
     table_i, captures_i = rail_table(rail_i, "i", RAIL_I_FIRST)
@@ -267,13 +312,13 @@ def fit(folder):
     times, gains, settled, wake = wake_envelope(rail_i)
     delay, tau = fit_step(rail_i, captures_i, table_i, previous=table_i[7])
 
-    # QPSK burst at 2 Msym/s
-    noise = rail_noise(unit, cell_noise)
+    # QPSK burst at 2 Msym/s, with the noise estimate
+    noise_own, noise_bias = rail_noise(unit, own, bias)
     codes = qpsk_record()
-    received = burst(table_i, table_q, codes, delay, tau, times, gains, noise, noise)
+    received = burst(table_i, table_q, codes, delay, tau, times, gains, noise_own, noise_bias)
     return {"table_i": table_i, "table_q": table_q, "model_states": model_states, "check_states": check_states,
             "wake_times": times, "wake_gain": gains, "settled": settled, "wake": wake, "delay": delay, "tau": tau,
-            "unit": unit, "noise": noise, "codes": codes, "received": received}
+            "unit": unit, "noise_own": noise_own, "noise_bias": noise_bias, "codes": codes, "received": received}
 
 
 def run(folder):
@@ -288,10 +333,13 @@ def run(folder):
         "iq_phase_deg": iq_phase_deg(table_i, table_q),
         "evm_pct": evm_pct(parts["received"], ideal(parts["codes"])),
         "ft_model_dbc": feedthrough_dbc(parts["model_states"]),
+        "ft_check_dbc": feedthrough_dbc(parts["check_states"]),
         "wake_model_ns": parts["wake"] * 1e9,
         "step_delay_ps": parts["delay"] * 1e12,
         "step_tau_ps": parts["tau"] * 1e12,
-        "noise_dbc": 20.0 * math.log10(parts["noise"]),
+        "noise_own_dbc": relative_db(parts["noise_own"]),
+        "noise_bias_dbc": relative_db(parts["noise_bias"]),
+        "noise_dbc": relative_db(math.hypot(parts["noise_own"], parts["noise_bias"])),
         "unit_ua": parts["unit"] * 1e6,
         "settled_dbm": dbm(parts["settled"]),
     }

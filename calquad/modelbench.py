@@ -7,7 +7,8 @@ import sys
 from . import model
 
 BENCH = os.path.join("bench", "model")
-RUNS = ("rail_i", "rail_q", "check", "noise")
+RUNS = ("rail_i", "rail_q", "check", "noise", "noise_held")
+NOISE_RUNS = ("noise", "noise_held")
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)", re.M)
 ERROR = re.compile(r"^(Error|ERROR|.*fatal|.*doAnalyses: .*)", re.M)
@@ -59,7 +60,7 @@ def simulated_ns(deck):
 def simulate(name, paths, root):
     folder = os.path.join(paths["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
-    header = paths["SIGNOFF_HEADER"] if name != "noise" else header_without_klu(paths["SIGNOFF_HEADER"], folder)
+    header = paths["SIGNOFF_HEADER"] if name not in NOISE_RUNS else header_without_klu(paths["SIGNOFF_HEADER"], folder)
     substitutes = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": paths["SIGNOFF_NETLIST"]}
     deck = "".join(expand(os.path.join(root, BENCH, f"{name}.sp"), root, substitutes))
     open(os.path.join(folder, "run.sp"), "w").write(deck)

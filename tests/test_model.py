@@ -83,10 +83,36 @@ def test_evm_shows_a_mirrored_rail():
 def test_noise_moves_evm_by_its_rms():
     table_i, table_q = ideal_tables()
     codes = model.qpsk_record(1000)
+    points = model.ideal(codes)
     times, gains = np.array([0.0]), np.array([1.0])
-    noisy = model.burst(table_i, table_q, codes, 0.0, 1e-12, times, gains, 0.05, 0.05)
-    # noise along each axis of 5 % of the half span: 5 % EVM, to the draw's spread
-    assert model.evm_pct(noisy, model.ideal(codes)) == pytest.approx(5.0, abs=0.4)
+
+    # own noise along each axis of 5 % of the half span: 5 % EVM, to the draw's spread
+    own = model.burst(table_i, table_q, codes, 0.0, 1e-12, times, gains, 0.05, 0.0)
+    assert model.evm_pct(own, points) == pytest.approx(5.0, abs=0.4)
+
+    # a common 5 % change of every tail current: 5 % EVM
+    common = model.burst(table_i, table_q, codes, 0.0, 1e-12, times, gains, 0.0, 0.05)
+    assert model.evm_pct(common, points) == pytest.approx(5.0, abs=0.4)
+
+    both = model.burst(table_i, table_q, codes, 0.0, 1e-12, times, gains, 0.05, 0.05)
+    assert model.evm_pct(both, points) == pytest.approx(5.0 * math.sqrt(2), abs=0.5)
+
+
+def test_bias_noise_is_one_draw_on_both_rails_along_the_symbol():
+    table_i, table_q = ideal_tables()
+    codes = model.qpsk_record(1000)
+    times, gains = np.array([0.0]), np.array([1.0])
+    clean = model.burst(table_i, table_q, codes, 0.0, 1e-12, times, gains, 0.0, 0.0)
+    common = model.burst(table_i, table_q, codes, 0.0, 1e-12, times, gains, 0.0, 0.05)
+
+    # every symbol scaled by a real factor, so I and Q move together, code 0 included
+    ratio = (common - clean) / clean
+    assert np.max(np.abs(ratio.imag)) < 1e-5
+    assert np.std(ratio.real) == pytest.approx(0.05, rel=0.1)
+
+    # own noise is not along the symbol
+    own = model.burst(table_i, table_q, codes, 0.0, 1e-12, times, gains, 0.05, 0.0)
+    assert np.std(((own - clean) / clean).imag) > 0.02
 
 
 def test_step_mean_of_a_first_order_step():
@@ -95,8 +121,54 @@ def test_step_mean_of_a_first_order_step():
     assert model.step_mean(0.0, 1e-9, 0.0, 1e-15) == pytest.approx(1.0, abs=1e-6)
 
 
-def test_rail_noise():
-    assert model.rail_noise(300e-6, 200e-9) == pytest.approx(math.sqrt(7) * 200e-9 / (7 * 300e-6), rel=1e-12)
+def test_rail_noise_with_no_bias_share_is_the_power_sum():
+    own, bias = model.rail_noise(300e-6, 200e-9, 0.0)
+    assert own == pytest.approx(math.sqrt(7) * 200e-9 / (7 * 300e-6), rel=1e-12)
+    assert bias == 0.0
+
+
+def test_rail_noise_from_the_bias_alone_adds_in_amplitude():
+    own, bias = model.rail_noise(300e-6, 0.0, 200e-9)
+    assert own == 0.0
+    assert bias == pytest.approx(7 * 200e-9 / (7 * 300e-6), rel=1e-12)
+    power_sum = math.sqrt(7) * 200e-9 / (7 * 300e-6)
+    assert 20 * math.log10(math.hypot(own, bias) / power_sum) == pytest.approx(8.45, abs=0.01)
+
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+
+
+def noise_case(name):
+    return model.read_noise(os.path.join(CASES, name))
+
+
+def test_the_bias_share_is_the_difference_of_the_two_noise_runs():
+    # 250 nA on the real bias, 200 nA on held lines: 150 nA from the bias
+    unit, own, bias = model.split_noise(noise_case("noise_real.log"), noise_case("noise_held.log"))
+    assert unit == pytest.approx(300e-6, rel=1e-6)
+    assert own == pytest.approx(200e-9, rel=1e-6)
+    assert bias == pytest.approx(150e-9, rel=1e-6)
+
+
+def test_a_held_run_noisier_than_the_real_bias_fails():
+    with pytest.raises(model.ModelError):
+        model.split_noise(noise_case("noise_real.log"), noise_case("noise_held_noisier.log"))
+    # the two runs the other way round, the same
+    with pytest.raises(model.ModelError):
+        model.split_noise(noise_case("noise_held.log"), noise_case("noise_real.log"))
+    # within the tolerance the bias share reads zero
+    _, own, bias = model.split_noise(noise_case("noise_real.log"), noise_case("noise_held_equal.log"))
+    assert own == pytest.approx(250.5e-9, rel=1e-6)
+    assert bias == 0.0
+
+
+def test_noise_runs_at_two_operating_points_fail():
+    with pytest.raises(model.ModelError):
+        model.split_noise(noise_case("noise_real.log"), noise_case("noise_held_other_point.log"))
+
+
+RAIL_I_STOP = 248.5e-9
+RAIL_Q_STOP = 104.5e-9
 
 
 # a rail run written as the bench writes it: SCLK at 8 + 8k ns, codes changing after each capture
@@ -128,7 +200,7 @@ def write_rail_run(path, rail, first, stop, phasors, lo_ref=False):
 def test_a_rail_run_with_the_loip_source_at_rest_gives_the_q_table_its_phase(tmp_path):
     phasors = 0.2 * np.exp(1j * np.radians(np.linspace(-100, 40, 8)))
     path = tmp_path / "rail_q.raw"
-    write_rail_run(path, "q", model.RAIL_Q_FIRST, 80.5e-9, phasors, lo_ref=True)
+    write_rail_run(path, "q", model.RAIL_Q_FIRST, RAIL_Q_STOP, phasors, lo_ref=True)
     table, _ = model.rail_table(raw.read_one(str(path)), "q", model.RAIL_Q_FIRST)
     # the load's cos phase against the LOIP sine: 90 degrees on
     turned = np.degrees(np.angle(table / phasors))
@@ -139,14 +211,48 @@ def test_a_rail_run_with_the_loip_source_at_rest_gives_the_q_table_its_phase(tmp
 def test_a_wrong_code_in_a_window_fails(tmp_path):
     phasors = 0.2 * np.ones(8) * np.exp(1j * np.radians(np.arange(8) * 10))
     path = tmp_path / "rail_q.raw"
-    write_rail_run(path, "q", model.RAIL_Q_FIRST, 80.5e-9, phasors)
+    write_rail_run(path, "q", model.RAIL_Q_FIRST, RAIL_Q_STOP, phasors)
     # the I lines carry the sweep, not the Q lines
     with pytest.raises(model.ModelError):
         model.rail_table(raw.read_one(str(path)), "i", model.RAIL_Q_FIRST)
 
 
+def end_spread_table(spread_db, rail):
+    # code 0 spread_db from code 7, the codes between on a line
+    top = 0.2 * np.exp(1j * math.radians(30 if rail == "i" else 120))
+    bottom = -top * 10 ** (spread_db / 20)
+    return bottom + (top - bottom) * np.arange(8) / 7
+
+
+@pytest.mark.parametrize("rail", ["i", "q"])
+@pytest.mark.parametrize("spread_db", [0.19, -0.19])
+def test_a_rail_table_with_its_ends_within_0_2_db_passes(tmp_path, rail, spread_db):
+    first, stop = (model.RAIL_I_FIRST, RAIL_I_STOP) if rail == "i" else (model.RAIL_Q_FIRST, RAIL_Q_STOP)
+    path = tmp_path / f"rail_{rail}.raw"
+    write_rail_run(path, rail, first, stop, end_spread_table(spread_db, rail))
+    table, _ = model.rail_table(raw.read_one(str(path)), rail, first)
+    assert 20 * math.log10(abs(table[0]) / abs(table[7])) == pytest.approx(spread_db, abs=0.005)
+
+
+@pytest.mark.parametrize("rail", ["i", "q"])
+@pytest.mark.parametrize("spread_db", [0.21, -0.21])
+def test_a_rail_table_with_its_ends_over_0_2_db_apart_fails(tmp_path, rail, spread_db):
+    first, stop = (model.RAIL_I_FIRST, RAIL_I_STOP) if rail == "i" else (model.RAIL_Q_FIRST, RAIL_Q_STOP)
+    path = tmp_path / f"rail_{rail}.raw"
+    write_rail_run(path, rail, first, stop, end_spread_table(spread_db, rail))
+    with pytest.raises(model.ModelError, match="not trusted"):
+        model.rail_table(raw.read_one(str(path)), rail, first)
+
+
+def test_a_window_before_the_lo_buffers_settle_fails(tmp_path):
+    path = tmp_path / "rail_q.raw"
+    write_rail_run(path, "q", 16e-9, RAIL_Q_STOP, end_spread_table(0.0, "q"))
+    with pytest.raises(model.ModelError, match="before the lo buffers settle"):
+        model.rail_table(raw.read_one(str(path)), "q", 16e-9)
+
+
 def test_a_missing_or_garbled_rail_run_fails(tmp_path, capsys):
-    for run in ("rail_i", "rail_q", "check", "noise"):
+    for run in ("rail_i", "rail_q", "check", "noise", "noise_held"):
         os.makedirs(tmp_path / run)
     shutil.copy(os.path.join(os.path.dirname(__file__), "cases", "truncated.raw"), tmp_path / "rail_i" / "rail_i.raw")
     assert model.main([str(tmp_path)]) == 1

@@ -25,9 +25,9 @@ HON mid 0 VON -1k
 
 .control
 op
-print i(vop) i(von) v(lop) v(lon) v(xcell.x)
+print i(vop) i(von) v(lop) v(lon) v(xcell.x) v(nbias) v(ncas)
+* the integrated noise plot is the current one after noise; its number moves with the plots before it
 noise v(diff) vdd dec 10 1k 1meg
-setplot noise2
 print onoise_total
 rusage totalcputime
 .endc

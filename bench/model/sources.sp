@@ -6,8 +6,9 @@
 * lo_ref is the LOIP source, phase 0 from t = 0
 VLOIP lo_ref 0 sin(0 {lo_i_amp} 2.44g 0 0 0)
 VLOIN lo_in  0 sin(0 {lo_i_amp} 2.44g 0 0 180)
-VLOQP lo_qp  0 sin(0 {lo_q_amp} 2.44g 0 0 90)
-VLOQN lo_qn  0 sin(0 {lo_q_amp} 2.44g 0 0 270)
+* Q starts three quarter periods late from its mean, so no coupling capacitor charges with an offset
+VLOQP lo_qp  0 sin(0 {lo_q_amp} 2.44g {0.75/2.44e9} 0 0)
+VLOQN lo_qn  0 sin(0 {lo_q_amp} 2.44g {0.75/2.44e9} 0 180)
 RLOIP lo_ref loip 50
 RLOIN lo_in  loin 50
 RLOQP lo_qp  loqp 50
