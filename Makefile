@@ -127,12 +127,20 @@ headroom: rtl venv
 	$(PY) bench/extra_corners.py headroom --record doc/headroom_corners.rst
 
 # The core extracted with wire resistance, outside the sign-off, at typical:
-# the current sources' drop to VSS and the core bench against the
+# the LO delay to each quad gate on Magic's own RC network of the core, the
+# current sources' drop to VSS, and each rail of the core bench against the
 # capacitance-only run. The RC run's exit status is ignored because compare
-# judges the same two figures and still prints them when they miss.
+# judges the same figures and still prints them when they miss. Magic's batch
+# mode does not return an error status, so a failed extraction is caught by
+# the gates reader, which fails on a missing or garbled netlist.
 RCCHECK := build/rc-check
-rc-check: venv layout
-	rm -rf $(RCCHECK) && mkdir -p $(RCCHECK)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+rc-check: venv layout build/corners/tt.spice
+	rm -rf $(RCCHECK) && mkdir -p $(RCCHECK)/magic
+	cd $(RCCHECK)/magic && CORE_GDS=../../gds/core.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../../bench/rc/extract.tcl > magic.log 2>&1
+	cd $(RCCHECK) && ngspice -b ../../bench/rc/gate_cap.sp > gate_cap.log 2>&1
+	$(PY) -m calquad.rccheck gates $(RCCHECK)/magic/core_rc.spice $(RCCHECK)/gate_cap.log | tee $(RCCHECK)/gates.log
 	-$(SIGNOFF) sim bench/rc/core_rc.toml core drop --corner tt --out $(RCCHECK)/rc | tee $(RCCHECK)/rc.log
 	$(SIGNOFF) sim signoff/core.toml core --corner tt --out $(RCCHECK)/c | tee $(RCCHECK)/c.log
 	$(PY) -m calquad.rccheck compare $(RCCHECK)/rc $(RCCHECK)/c | tee $(RCCHECK)/compare.log

@@ -443,3 +443,139 @@ extraction of the core at typical made outside the sign-off.
        a VSS track beyond each outer one
      - the match bench's inl_lsb; the extracted S-node capacitance (design
        note)
+
+Review of the specification as built
+------------------------------------
+
+With every row of the specification met, the landed design was read again on
+its netlists and raw files, with a clean-clone CI run, the crossed corners
+rerun on the redrawn core, reruns of the model bench with probes on the tail
+stack, and the four full-code states on the capacitance-only and RC netlists
+of the core. Each finding, its fix and the run that covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N3
+     - every LO source was a sine from t = 0, so the Q sources (phase 90 and
+       270) sat at 0.4 V from their mean at the operating point, the Q
+       buffer's coupling capacitors charged with that offset, and it drained
+       through the 47 kohm feedback for about 13 ns at ss_hot; rail run Q
+       read code 0 1.4 dB under code 7, and the model's feedthrough read
+       -25.3 dBc and its EVM 6.79 % there
+     - a bench artefact that misstated the model, its EVM and the first
+       window of every bench
+     - every LO source starts at its mean (the Q sources three quarter
+       periods late, from zero); no window of a run that starts at its
+       operating point opens before 40 ns, where the buffers' release is
+       within 0.004 dB at ss_hot
+     - the model bench at every corner; it fails a rail table whose code 0
+       and code 7 magnitudes differ by more than 0.2 dB (tests/test_model.py);
+       calquad/post.py refuses a settled window before 40 ns
+   * - K7
+     - with wire resistance the four full-code states read -33.7 dBc against
+       -62.8 dBc capacitance-only, while the resistance from each LO port to
+       the 16 quad gates is matched within 5 ohm; the sign-off command's RC
+       mode spreads each net's capacitance over four of its pieces chosen in
+       name order, so the last piece of each LO line, one TL gate behind
+       2.2 kohm of lumped gate, takes a quarter of the line and both TL pairs
+       lag 2.4 degrees
+     - misleads: a figure of the check, not of the layout
+     - the item stays open as the pending row rc_feedthrough, whose reason
+       starts with 'tool:'; the smallest own check stands beside it: the RC
+       delay from each LO port to each of the 16 gates on Magic's own
+       resistor network of the core, with Magic's node capacitances and each
+       gate's own capacitance, matched within 0.5 ps
+     - make rc-check (gate delay spread); tests/test_rccheck.py (a gate
+       moved 3 ps fails)
+   * - M7
+     - the RC check compared amp_mv, the lower rail, which was Q with
+       resistance and I without; the I rail moved +2.3 %, which its own 1 %
+       bound would fail
+     - hides a moved rail
+     - each rail held to its own capacitance-only figure within 1 %, and the
+       four-state feedthrough of both netlists printed (the core bench now
+       reads all four full-code states)
+     - make rc-check; tests/test_rccheck.py (one rail moved 2 % fails, in
+       both orders)
+   * - M8
+     - tx checked that symbols 3 and 5 agree within 0.1 dB but not that they
+       agree with the reference run's envelope, so a main run that settles
+       0.8 dB off the reference read its wake early
+     - weakens the wake proof
+     - symbols 3 and 5 each within 0.1 dB of the reference run's final
+       envelope, or the run fails; the reference run is 80 ns long, its
+       window after the buffers' release
+     - tests/test_post.py (0.8 dB either way and 1.5 dB fail, 0.05 dB
+       passes)
+   * - M9
+     - the start-up post rejected only a reference tail at or under zero, so
+       four starts at leakage read ratios of 1.000 and passed
+     - a dead bias passes
+     - the reference case must carry at least 0.9 mA a rail, half of the
+       tail window's lower bound, or the run fails
+     - tests/test_post_startup.py (nA tails and 0.85 mA a rail fail)
+   * - M10
+     - the flow's output delay of 2.0 ns had no -min, so it set the hold
+       requirement too and the 2.416 ns hold slack was mostly those 2 ns;
+       max slew, capacitance and fanout violators were written to a report
+       and not judged
+     - weakens the flow's proof
+     - output delay -max 2.0 ns and -min 0, since the cell drivers hold no
+       state; limit violators counted in violations; the reader fails on a
+       section it cannot parse
+     - flow bench (hold slack now 0.416 ns at the fast corner);
+       tests/test_flowreport.py (a slew, a capacitance and a fanout violator
+       counted, garbled sections fail)
+   * - M11
+     - documents disagreed with their runs (F2's and N3's figures between
+       the failure notes, README and datasheet; rows of this review that said
+       "not built yet"; R6's claim for the sleep post); the datasheet's setup,
+       recovery and removal times were typed by hand, its sleep figure left
+       out the decoder's standard cells, and it called the code-step delay
+       mostly clock-to-output where the simulated path is two bridges and
+       1 kohm
+     - misleads
+     - every figure names its run; the pin times printed by the flow and
+       tabled by the datasheet's generator; the decoder's leakage at ff from
+       the kit's Liberty printed by the flow and added to the sleep row's
+       note as an estimate; the step delay described as simulated; the sleep
+       and start-up posts now check the thermometer lines, as R6 says
+     - tests/test_datasheet.py and tests/test_flowreport.py; reading
+   * - M12
+     - the core configuration ran tt, ss_cold and ff_hot, but the whole
+       circuit's output is lowest at ss_hot, and the LO input range was
+       never run there
+     - a corner left out where it is worst
+     - ss_hot added to signoff/core.toml (the row unchanged) and to make
+       lo-range
+     - the core configuration; make lo-range (doc/lo_range.rst)
+   * - M13
+     - the model's tail noise summed seven cells in power, but the bias's
+       share of each cell's noise is common to all fourteen cells and adds in
+       amplitude, so the estimate could be low by up to 8.5 dB; the wake
+       envelope came from a 10 ns sleep and was called the in-use case
+     - misleads (an estimate stated as more than it is)
+     - two .noise runs, the cell on the real bias and on held bias lines;
+       the cell's own noise summed in power, the bias share in amplitude and
+       common to both rails; the wake's sleep length stated where it is used
+     - tests/test_model.py (a shared-noise case reads 8.45 dB over the power
+       sum)
+   * - H1
+     - the crossing headroom (0.000 V at ss_hot) was measured on the rail
+       bench, whose ideal LO crosses at VDD/2, where the real buffers cross
+       near 1.2 V
+     - a pending item that may be a bench artefact
+     - a headroom bench with the real buffers, run on the schematic at the
+       sign-off corners and the crossings: the cascode keeps 0.073 V or more
+       at every sign-off corner, and leaves saturation by 0.011 V only at ss,
+       R/C low, -20 C, 1.62 V, where the tail runs 3.04 mA; the item stays
+       open with that figure
+     - make headroom (doc/headroom_corners.rst); signoff/pending
+       (crossing_headroom)

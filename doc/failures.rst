@@ -156,10 +156,12 @@ T4. Steering gates skewed by 100-200 ps after the PMOS change. Cause: too
     weak a final NMOS. Fix: W = 0.84: the rising gate leads by 20-140 ps
     (make before break) and the gates cross at 0.64-0.9 VDD.
 
-T5. Headroom at ss_hot (open): cascode Vds 0.207 V mean, 0.13 V at the LO
+T5. Headroom at ss_hot: cascode Vds 0.207 V mean, 0.13 V at the LO
     crossings, against the plan's 0.25 V; current and amplitude still hold in
     rail_tb. The bias's second pass moved the source's drain from about
-    0.29 V to 0.26-0.28 V (B7) to give it back.
+    0.29 V to 0.26-0.28 V (B7) to give it back. With the real LO buffers the
+    cascode keeps 0.102 V over its Vdsat at ss_hot and 0.073 V at ss_cold,
+    against the plan's 0.05 V (C3), so the sign-off corners hold.
 
 Benches and tools
 -----------------
@@ -261,6 +263,26 @@ X9. Sign-off time, attempt 4, with the model, logic and flow benches
     so the same run varies by about a quarter here, and on that machine it
     would be about 200.
 
+X10. Every bench began from an operating point that no running circuit has.
+    The LO sources were sines from t = 0, so the Q sources (phase 90 and
+    270) sat 0.4 V from their mean at the operating point and charged the Q
+    buffer's coupling capacitors with that offset (Design failures N3). A
+    run from the operating point with both rails at full code on the
+    capacitance-extracted core then showed the buffers' release after the
+    LO starts (the rest push lets go and the input node settles through its
+    47 kohm and 0.4 pF): over 10-period windows the envelope was -0.041 dB
+    from its final value at 22.5-26.6 ns at ss_hot, -0.011 dB at
+    30.7-34.8 ns and -0.0036 dB at 38.9-43.0 ns; at ss_cold -0.035, -0.0073
+    and -0.0015 dB, at tt -0.007, -0.002 and -0.001 dB, and at ff_hot under
+    0.002 dB from 10 ns (the core bench's circuit held at (7,7) for 150 ns,
+    `signoff sim` at each corner, 2026-12-20). The first windows of match,
+    the core bench and the model's rail and check runs closed at 20-36 ns.
+    Fix: the Q sources start three quarter periods late, from their mean;
+    no window of a run that starts at its operating point opens before
+    40 ns (match's first capture at 40 ns, the core bench's four states read
+    from 40 ns, tx's reference run 80 ns long, rewake's EN edge at 76 ns),
+    and the post script refuses a settled window that starts earlier.
+
 Core layout (layout/core.py, signoff/core.toml)
 -----------------------------------------------
 
@@ -343,25 +365,82 @@ N2. The first fit of the code step read a 964 ps delay and a 1,016 ps time
     reads 1,740 ps and 241 ps (model bench, tt, extracted core). A test fits
     a synthetic first-order step of known delay and time constant.
 
-N3. The rails do not superpose for feedthrough at the slow corners. The
-    model's ft_model_dbc read -31.2 dBc at ss_cold and -26.3 dBc at ss_hot,
-    against -52.7 dBc at tt, while the four states of the check run give
-    -39.6 and -33.0 dBc (`signoff sim signoff/calquad.toml model`, extracted
-    core). Cause: in rail run Q at ss_hot the Q rail's code 0 reads 107.7 mV
-    against 124.5 mV for code 7, where the I rail's two end codes agree
-    within 1.4 mV, and in the check run the (7,7) state is the weak one
-    (162.0 mV against 173.6-176.9 mV). The tail stack has no cascode margin
-    at the LO crossing at ss_hot (T5), so a rail's current depends on the
-    state of the shared outputs; that this is the mechanism is not yet shown
-    by a run. The model is pessimistic here: its EVM at ss_hot reads 6.2 %
-    against the 8 % stretch limit, and pout_err stays at 0.06 dB. Open with
-    T5 and C3.
+N3. The rails seemed not to superpose for feedthrough at the slow corners.
+    The model's ft_model_dbc read -30.9 dBc at ss_cold and -25.3 dBc at
+    ss_hot, against -56.8 dBc at tt, and its EVM 6.79 % at ss_hot (CI run
+    of 82f226d, extracted core); in rail run Q at ss_hot code 0 read
+    106.9 mV against 125.5 mV for code 7. The missing cascode margin at the
+    crossing was suspected (T5). Cause: a bench artefact. The Q LO sources
+    were sines of phase 90 and 270 from t = 0, so they sat 0.4 V from their
+    mean at the operating point, charged the Q buffer's coupling capacitors
+    with that offset, and the offset drained through the 47 kohm feedback
+    for about 13 ns at ss_hot, over rail run Q's first window. Fix: the
+    sources start at their mean and every window opens after 40 ns
+    (Benches and tools, X10), and the model bench fails a rail table whose
+    code 0 and code 7 differ by more than 0.2 dB. The rerun (model bench at
+    each corner, `signoff sim signoff/calquad.toml model`, extracted core,
+    2026-12-20) read the end codes of each rail within 0.024 dB, and:
+
+    .. list-table::
+       :header-rows: 1
+       :widths: 30 17 17 17 17
+
+       * - Figure (model)
+         - tt
+         - ss_cold
+         - ss_hot
+         - ff_hot
+       * - ft_model_dbc, before
+         - -56.8
+         - -30.9
+         - -25.3
+         - -63.7
+       * - ft_model_dbc, after
+         - -59.0
+         - -59.6
+         - -56.9
+         - -65.3
+       * - ft_check_dbc, after
+         - -59.6
+         - -60.7
+         - -58.7
+         - -65.6
+       * - evm_pct, before
+         - 0.48
+         -
+         - 6.79
+         -
+       * - evm_pct, after
+         - 0.46
+         - 0.58
+         - 0.53
+         - 0.41
+       * - pout_err_db, after
+         - 0.062
+         - 0.028
+         - 0.020
+         - 0.090
+
+    The noise estimate changed in the same rerun (N5), which moves the EVM
+    by about 0.06 % at most.
 
 N4. Fault F2 (the Q LO lines crossed) leaves pout_err at 0.065 dB at tt,
     as the design note's algebra says it must, and moves iq_phase_deg to
     -89.98 degrees, so it is aimed at the quadrature row. Its EVM reads
     8,260 %: the least-squares gain of a mirrored constellation is near zero,
     so the ratio of error to ideal is very large.
+
+N5. The model's tail noise summed the seven cells of a rail in power, but
+    the bias's share of each cell's noise is common to all fourteen cells
+    and adds in amplitude, so the estimate could be low by up to 8.45 dB
+    (design review M13). Fix: two .noise runs of one tail cell, on the real
+    bias and on bias lines held by noiseless sources at the same operating
+    point; the cell's own noise adds in power over a rail, the bias's share
+    in amplitude and as one common change of both rails. The rerun (model
+    bench, 2026-12-20, extracted core) reads the bias share 17.6 dB above
+    the cell's own noise at tt, so a rail's noise is -64.6 dBc against the
+    -72.6 dBc of the power sum; it still adds about 0.06 % to the EVM. It
+    stays an estimate, since ngspice has no periodic noise analysis.
 
 G1. The logic bench passed a flip-flop clocked on the wrong edge with no
     failure, because the outputs were compared only after rising edges and
@@ -442,3 +521,16 @@ C3. Cascode headroom at the LO crossing (rail_tb, the cascode's least Vds over
     replica bias scaled to the 3.04 mA of C1 (ss, low, -20 C, 1.62 V) the
     cascode leaves saturation at the crossing (-0.046 V) and keeps 0.092 V at
     the LO top, while INL stays at 0.004 LSB. Open, with C1.
+
+    Measured again with the real LO buffers (design review H1; make
+    headroom, the whole top level at code (7,7) with the balun, schematic,
+    2026-12-20; the least of Vds less Vdsat point by point over 20 LO
+    periods, in the end cells of both rails): the cascode keeps 0.284 V at
+    tt, 0.073 V at ss_cold, 0.102 V at ss_hot and 0.505 V at ff_hot, and the
+    current source 0.098 V or more. At the crossings it keeps 0.059 V at
+    fs, nominal, 85 C, 0.104 V at fs, high, 85 C, 0.057 V at fs, nominal,
+    -20 C and 0.199-0.292 V at the ff and sf crossings, all at 1.62 V, but
+    -0.011 V at ss, low, -20 C, 1.62 V, where the tail carries 3.04 mA (C1).
+    The rail bench's ideal LO, crossing at VDD/2, had read the sign-off
+    corners about 0.1 V low. Open with C1 at that one crossing; no row fails
+    with it.
