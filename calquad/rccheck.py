@@ -66,22 +66,28 @@ def _on_ground(node):
     return node == GROUND or node.startswith(GROUND + "__")
 
 
-# VSS nodes on the drains and sources of the core's current sources and drivers
-def terminals(path):
-    inside, seen, resistors = False, False, 0
-    sources, drivers, lone = {}, {}, []
+# the lines of the core's subcircuit, split into words
+def _cell_lines(path):
+    inside, seen = False, False
     for line in _lines(path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1].lower() == CELL
             seen |= inside
-            continue
-        if keyword == ".ends":
+        elif keyword == ".ends":
             inside = False
-            continue
-        if not inside:
-            continue
+        elif inside:
+            yield line, words, keyword
+    if not seen:
+        raise CheckError(f"{path}: no subcircuit {CELL}")
+
+
+# VSS nodes on the drains and sources of the core's current sources and drivers
+def terminals(path):
+    resistors = 0
+    sources, drivers, lone = {}, {}, []
+    for line, words, keyword in _cell_lines(path):
         if keyword.startswith("r"):
             resistors += 1
             continue
@@ -106,8 +112,6 @@ def terminals(path):
             for node in on_ground:
                 drivers.setdefault(node, words[0])
 
-    if not seen:
-        raise CheckError(f"{path}: no subcircuit {CELL}")
     if not resistors:
         raise CheckError(f"{path}: {CELL} has no wire resistance (extracted with capacitance only?)")
     if not sources:
@@ -227,23 +231,10 @@ def _line_of(node):
 
 # resistors, capacitors and quad gates of the LO lines in Magic's netlist of the core
 def lo_network(path):
-    inside, seen = False, False
     resistors = {line: [] for line in LO_LINES}
     capacitors = {line: [] for line in LO_LINES}
     switches = {line: [] for line in LO_LINES}
-    for text in _lines(path):
-        words = text.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == CELL
-            seen |= inside
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-
+    for text, words, keyword in _cell_lines(path):
         if keyword[0] in "rc":
             if len(words) < 4:
                 raise CheckError(f"{path}: {words[0]} is garbled: {text[:80]!r}")
@@ -285,8 +276,6 @@ def lo_network(path):
                 raise CheckError(f"{path}: {words[0]} has its gate on {line} but is no quad switch")
             switches[line].append((words[0], gate))
 
-    if not seen:
-        raise CheckError(f"{path}: no subcircuit {CELL}")
     ports = {}
     for line in LO_LINES:
         named = {node for a, b, _ in resistors[line] for node in (a, b) if node.upper() == line}

@@ -118,7 +118,7 @@ Recommended operating conditions
    * - LO drive at each LO pin from 50 ohm
      - 0.35
      - 0.4
-     - 0.7
+     - 0.8
      - V peak
      - ``make lo-range``, extracted core
    * - SCLK frequency
@@ -136,20 +136,21 @@ Recommended operating conditions
 
 The typical LO drive is that of every sign-off bench, a 0.4 V peak sine at
 each pin through 50 ohm, so 0.8 V peak differential. The LO input range is
-the span of drives over which, at tt, ss_cold and ff_hot, both rails' buffer
-lines cross at or above VDD/2 at the quad gates and the core's output stays
-within 0.5 dB of its value at 0.4 V. Both ends are set at ss_cold (curve
-below). At 0.3 V the lines there cross at 0.76 V, under VDD/2, so both quad
-sides are off for part of each half period. Above 0.7 V the output falls by
-more than 0.5 dB at ss_cold. At 0.2 V the LO buffers at ss_cold stay in
-their rest state, because the input is under the threshold of their LO
-activity detector, and there is no output.
+the span of drives over which, at tt, ss_cold, ss_hot and ff_hot, both rails'
+buffer lines cross at or above VDD/2 at the quad gates and the core's output
+stays within 0.5 dB of its value at 0.4 V. The lower end is set at ss_cold
+(curve below). At 0.3 V the lines there cross at 0.76 V, under VDD/2, so
+both quad sides are off for part of each half period. At 0.8 V, the highest
+drive swept, the output is 0.40 dB under its value at 0.4 V at ss_cold, so no
+higher drive is specified. At 0.2 V the LO buffers at ss_cold stay in their
+rest state, because the input is under the threshold of their LO activity
+detector, and there is no output.
 
 Electrical characteristics
 --------------------------
 
 The figures come from the sign-off of the clean-clone CI run (``make check``
-on a fresh clone of commit 82f226d, 2026-12-20), which ends SIGNOFF PASS. The whole-circuit rows
+on a fresh clone of commit ed5dca5, 2026-12-20), which ends SIGNOFF PASS. The whole-circuit rows
 run the decoder as RTL in co-simulation, the bias and both LO buffers as
 schematic transistors, and the core as drawn and extracted with its wiring
 capacitance. They are marked extracted core. Rows marked model come from the
@@ -188,7 +189,8 @@ same circuit at the same corner. The corners are these.
 
 The 16 mismatch samples are taken at tt with fixed seeds. The core's own
 configuration (rail_amplitude) runs the drawn core with the bias and both LO
-buffers into 100 ohm from each output to VDD, at tt, ss_cold and ff_hot.
+buffers into 100 ohm from each output to VDD, at tt, ss_cold, ss_hot and
+ff_hot.
 
 .. include:: datasheet_values.rst
 
@@ -317,7 +319,8 @@ The dotted lines mark the wake-up times.
 .. image:: plots/qpsk.png
 
 The model's QPSK burst at tt (model bench, extracted core), 1,000 random
-symbols at 2 Msym/s with the tail noise estimate of -72.6 dBc a rail. Each
+symbols at 2 Msym/s with the tail noise estimate of -64.6 dBc a rail, most
+of it the bias's share, which is common to both rails. Each
 symbol is integrated over its 500 ns. The first symbol carries the wake-up
 envelope, which gives its larger error.
 
@@ -326,9 +329,9 @@ envelope, which gives its larger error.
 The spectrum of the same record (model bench, extracted core), as complex
 baseband about the carrier, without noise. The DAC holds each symbol with no
 pulse shaping, so the spectrum falls only as the square of the offset. The
-record occupies 37.8 MHz (99 % of its power). The adjacent-channel level is
+record occupies 37.7 MHz (99 % of its power). The adjacent-channel level is
 defined as the power in 2 MHz centred 4 MHz either side of the carrier over
-the power in 2 MHz centred on it, and reads -17.6 dBc below and -17.5 dBc
+the power in 2 MHz centred on it, and reads -17.55 dBc below and -17.47 dBc
 above. For random data with square pulses the expected figures are 20.6 times
 the symbol rate (41.1 MHz) and -17.4 dBc. The occupied bandwidth of one
 record can differ from that by a few MHz, because the sidelobes are nearly
@@ -348,7 +351,7 @@ extracted core gives 0.21 to 0.31 dB more output than the schematic.
 The LO input range (``make lo-range``, core bench, extracted core,
 2026-12-20): the crossing level of the lower rail's buffer lines and the
 core's output against its value at 0.4 V, over drives of 0.2 to 0.8 V at tt,
-ss_cold and ff_hot. The shaded span is the range given under recommended
+ss_cold, ss_hot and ff_hot. The shaded span is the range given under recommended
 operating conditions. Every point is tabled in the document LO input range,
 which make lo-range writes with the plot.
 
@@ -398,7 +401,7 @@ the named check to fail. In the CI run every fault was caught.
    * - F2
      - The Q rail's LO lines are crossed where they enter the core.
      - quadrature
-     - The rail angle reads -89.99 degrees at tt, against 60 to 120, while
+     - The rail angle reads -89.94 degrees at tt, against 60 to 120, while
        model_agreement stays at 0.059 dB (model, extracted core).
    * - F3
      - One cascode gate strap lands on NBIAS in the layout, not on NCAS.
@@ -412,9 +415,9 @@ the named check to fail. In the CI run every fault was caught.
 Open items
 ----------
 
-The crossed-corner items stay open in the project's pending list, which the
-sign-off does not judge. The feedthrough with wire resistance is a finding of
-the RC check that no row judges. No specification row is open.
+Two crossed-corner items stay open in the project's pending list, which the
+sign-off does not judge, and so does a figure of the sign-off command's RC
+mode that is not in the layout. No specification row is open.
 
 .. list-table::
    :header-rows: 1
@@ -430,12 +433,17 @@ the RC check that no row judges. No specification row is open.
        symbol, with output power from -6.39 to -1.12 dBm and wake-up within
        55 ns (``make extra_corners``, schematic, 2026-12-20).
    * - Cascode headroom at crossed corners
-     - The cascode's margin over its saturation voltage at the LO crossing
-       is 0.024 to 0.038 V at fs MOS, 85 C, 1.62 V and 0.000 V at ss_hot,
-       against 0.05 V (rail bench, schematic). No row fails with it.
+     - With the real LO buffers the cascode keeps 0.073 V or more over its
+       saturation voltage at the four sign-off corners (0.073 V at ss_cold)
+       and at seven of eight crossings, but leaves saturation by 0.011 V at
+       the LO crossing at ss MOS with low R and C, -20 C, 1.62 V, where the
+       tail carries 3.04 mA, against 0.05 V (``make headroom``, schematic,
+       2026-12-20). No row fails with it.
    * - Carrier feedthrough with wire resistance
-     - With the core extracted with resistance (``make rc-check``'s
-       netlist, tt) the four full-code states show a carrier feedthrough of
-       -33.7 dBc of the mean full-code output, against -62.6 dBc with
-       capacitance only. It is within the specification's -25 dBc, and its
-       cause is not found (design note, RC check).
+     - With the core extracted with resistance the four full-code states
+       read -33.83 dBc against -57.37 dBc with capacitance only (``make
+       rc-check``, tt, 2026-12-20). The sign-off command's RC mode places a
+       quarter of each LO line's capacitance on one gate behind its lumped
+       gate resistance, so both TL pairs lag about 2.7 ps. On Magic's own
+       resistor network the 16 LO gate delays agree within 0.19 ps (design
+       note, RC check).

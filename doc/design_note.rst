@@ -267,10 +267,21 @@ RC check
 sign-off, which stays capacitance-only. It runs the core bench on that
 netlist at typical, and a short deck (bench/rc/drop.sp) that holds the core at
 code (7,7) with the LO at rest, so that each quad carries its full tail, and
-reads the voltage of every current source's VSS terminal. Magic lumps each
-device terminal at one point and each poly gate at its middle, so the check
-is pessimistic on contacts and gates: a 12 um quad gate contacted at both
-ends reads about 1.1 kohm where the distributed figure is about 0.3 kohm.
+reads the voltage of every current source's VSS terminal. Each rail of the
+core bench is held to its own capacitance-only amplitude within 1 %, and the
+four-state feedthrough of both netlists is printed. Magic lumps each device
+terminal at one point and each poly gate at its middle, so the check is
+pessimistic on contacts and gates: a 12 um quad gate contacted at both ends
+reads about 1.1 kohm where the distributed figure is about 0.3 kohm.
+
+The LO lines are judged on Magic's own resistor network (bench/rc/extract.tcl,
+extresist), with Magic's node capacitances where Magic puts them and 14.5 fF
+at each quad gate. That is the kit model's gate capacitance of a 12 um switch
+half at the LO crossing (1.14 V, a quarter of 7 Iu), found by an AC run of
+bench/rc/gate_cap.sp. The Elmore delay from each LO port to each of the 16
+gates it drives must agree within 0.5 ps. The sign-off command's own RC mode
+is not used for this, because it spreads each net's capacitance over four of
+the net's pieces chosen in name order (design review K7).
 
 Its run on the final layout (``make rc-check``, 2026-12-20) gave the
 following at tt.
@@ -282,9 +293,21 @@ following at tt.
    * - Figure
      - With wire resistance
      - Capacitance only
-   * - Core bench, amp_mv (the lower rail)
-     - 328.93 mV
-     - 328.40 mV (+0.16 %)
+   * - Core bench, amp_i_mv
+     - 329.31 mV (+0.27 %)
+     - 328.44 mV
+   * - Core bench, amp_q_mv
+     - 329.02 mV (+0.04 %)
+     - 328.87 mV
+   * - Core bench, ft_dbc (four full-code states)
+     - -33.83 dBc
+     - -57.37 dBc
+   * - LO port to quad gate, Elmore delay (16 gates)
+     - 17.63 to 17.82 ps, a spread of 0.19 ps
+     -
+   * - LO port to quad gate, resistance
+     - 1134.1 to 1138.8 ohm
+     -
    * - Current sources' VSS terminals above VSS
      - 0.71 to 1.76 mV
      -
@@ -298,18 +321,17 @@ metal from the stripe to the pin. The same drop decks on the earlier drawing
 gave 18.0 to 31.7 mV and a core bench of 253.8 mV against 324.9 mV (design
 review W1).
 
-The core bench's two windows also hide one effect that a run of all four
-full-code states shows (the core bench's deck with (0,0) and (0,7) added, run
-by hand on the same two netlists, 2026-12-20). With wire resistance the rail
-amplitudes and their angle hold (329.35 and 329.10 mV at 89.99
-degrees, against 328.47 and 328.78 mV at 89.91 degrees), but a carrier feedthrough appears
-at -33.7 dBc of the mean full-code output, where the capacitance-only netlist
-gives -62.6 dBc. In the core bench this feedthrough adds to the I rail's
-reading, which is why amp_i_mv reads 336.06 mV with resistance against
-328.40 mV without, while amp_q_mv reads 328.93 mV against 328.86 mV. The
-lines of each quad were then placed symmetric about the stripes' centre,
-which left the figure unchanged. Its cause is not found, and it stays within
-the specification's -25 dBc (Design failures, K7).
+The -33.83 dBc of the RC netlist is not in the layout. Within every LO line
+the TL and TR pairs of gates differ by at most 0.005 ps on Magic's own
+network, and the spread of all 16 delays stays between 0.08 and 0.29 ps for a
+gate capacitance from 8.6 to 20 fF and for line capacitance from none to the
+whole 14.4 fF of the net. The sign-off command's RC mode instead gives the
+last piece of each LO line by name, one TL gate behind about 2.2 kohm of
+lumped gate, a quarter of the line's capacitance, so both TL pairs lag about
+2.7 ps (2.4 degrees). In runs made for the design review on the RC netlist,
+shorting the LO gate resistors gave -62.5 dBc, and moving the 27 capacitors
+off four gate pieces with every resistor kept gave -65.4 dBc. The item stays
+on the pending list as a tool item (rc_feedthrough).
 
 The extracted capacitance of the common-source rails and the S nodes
 (capacitance-only extraction at typical, core bench of the same run, in fF):
@@ -367,7 +389,11 @@ run Q gives S_Q[k] in the same way with the I LO at rest. Each phasor is taken
 over the last 10 LO periods before the next capture edge and referred to the
 programmed phase of the LOIP source from t = 0, because rail run Q has no
 LOIP signal to measure. The check run sends the four full-code states with
-both LOs running. It is never a source of the tables.
+both LOs running. It is never a source of the tables. Every LO source starts
+at its mean and every window opens 40 ns or more after the operating point,
+once the LO buffers' release has settled, and a rail table whose code 0 and
+code 7 magnitudes differ by more than 0.2 dB fails the run, since the two
+differ only by the feedthrough.
 
 By superposition a symbol is s(i, q) = S_I[i] + S_Q[q]. The full-code output
 power is the mean of abs(s)^2 / (2 x 50 ohm) over the four QPSK states, and
@@ -389,19 +415,26 @@ quadrature row.
 
 A code step follows a first-order response, a delay and a time constant
 fitted by least squares to the one-period phasors after each of the seven
-steps of rail run I. The delay is mostly the decoder's latency from the
-SCLK edge through the bridges and the cell drivers. A burst starts with the
-wake envelope of rail run I, which wakes after an active period and a short
-sleep, as in use.
+steps of rail run I. The delay runs from the SCLK edge through the input
+bridge, the decoder (RTL, with no delay of its own), the output bridge and
+1 kohm into the cell drivers, then through the tail cells, quads and balun.
+A burst starts with the wake envelope of rail run I, which wakes after an
+active period and a sleep of 10 ns. A packet's sleep is longer, so the model
+takes the wake from a shorter sleep than in use.
 
 The noise is an estimate, because ngspice has no periodic noise analysis.
-The output current noise of one tail cell, steered left on the real bias
-into a quad parked by its LO buffer, is integrated by .noise from 1 kHz to
-1 MHz (the noise bandwidth of a receiver that integrates over a 500 ns
-symbol). Seven cells are summed in power for each rail, and the noise lies
-along the rail's own axis in proportion to the rail's 7 Iu. The bias noise
-that all cells share is counted once in each cell, not coherently. KLU is
-turned off for that run because it breaks .noise.
+The output current noise of one tail cell, steered left into a quad parked
+by its LO buffer, is integrated by .noise from 1 kHz to 1 MHz (the noise
+bandwidth of a receiver that integrates over a 500 ns symbol) in two runs:
+on the real bias, and on bias lines held at the same operating point by
+noiseless sources. The second gives the cell's own noise, and the difference
+in power gives the bias's share. The cells' own noise adds in power, seven
+cells to a rail, along the rail's own axis. The bias moves all fourteen cells
+together, so its share adds in amplitude and enters the burst as one common
+change of both rails' tail current. At tt the bias's share is 17.6 dB above
+the cell's own noise, and a rail's noise is -64.6 dBc of its full-code output
+(model bench, extracted core, 2026-12-20). KLU is turned off for those runs
+because it breaks .noise.
 
 EVM is computed over 1,000 random QPSK symbols at 2 Msym/s (fixed seed). Each
 symbol is integrated over its 500 ns, as by a receiver matched to the DAC's

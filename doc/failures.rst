@@ -283,6 +283,16 @@ X10. Every bench began from an operating point that no running circuit has.
     from 40 ns, tx's reference run 80 ns long, rewake's EN edge at 76 ns),
     and the post script refuses a settled window that starts earlier.
 
+X11. Sign-off time after the benches were repaired (X10), the core bench
+    gained its fourth corner and four states, and the model its second noise
+    run: the clean-clone CI run of commit ed5dca5 (2026-12-20) read
+    124.5 minutes of one-thread runs, the longest 7.77 (tx at ff_hot),
+    against 93.7 for 4229694 on the same machine, and 36.9 minutes of wall
+    time. It is within the 150 here, but a machine about twice as slow per
+    run, as in X9, would take about 250. No attempt to cut it was made in
+    this change; the plan moves the trim's held-over-temperature points to
+    a recorded make target first if the total passes 150.
+
 Core layout (layout/core.py, signoff/core.toml)
 -----------------------------------------------
 
@@ -336,16 +346,23 @@ K6. Equal-length S-node tracks still left the two outermost cells' S nodes
     capacitance). Cause: the outermost tracks had one neighbour track instead
     of two. Fix: a VSS track beyond each outer track, 33.4 to 34.0 fF.
 
-K7. With wire resistance the core shows a carrier feedthrough of -33.7 dBc
+K7. With wire resistance the core showed a carrier feedthrough of -33.7 dBc
     of the mean full-code output at tt, against -62.6 dBc with capacitance
     only (the core bench's deck with all four full-code states, run by hand
-    on the RC and capacitance-only netlists of make rc-check, 2026-12-20). The
-    rails' amplitudes and angle hold. Attempt 1: the quad's lines placed
+    on the RC and capacitance-only netlists of make rc-check, 2026-12-20).
+    The rails' amplitudes and angle held. Attempt 1: the quad's lines placed
     symmetric about the stripes' centre, so that every switch has the same
-    stripe length to its tail and output lines: -33.7 dBc, unchanged. Open;
-    within the specification's -25 dBc, which the sign-off judges on the
-    capacitance-only netlist (-57.0 dBc or better over the mismatch samples,
-    CI run of commit 82f226d).
+    stripe length to its tail and output lines: -33.7 dBc, unchanged.
+    Cause, found by the design review (K7): not the layout but the sign-off
+    command's RC mode, which spreads each net's capacitance over four of its
+    pieces chosen in name order, so on each LO line one TL gate behind
+    about 2.2 kohm of lumped gate takes a quarter of the line and both TL
+    pairs lag about 2.7 ps. On Magic's own resistor network, with Magic's
+    node capacitances and the kit's gate capacitance, the 16 LO gate delays
+    agree within 0.19 ps (make rc-check, 2026-12-20, with the four-state core
+    bench: -33.83 dBc with resistance, -57.37 dBc without). No layout
+    change; the item stays on the pending list as a tool item
+    (rc_feedthrough), with that check beside it.
 
 Model, logic bench and flow (calquad/model.py, bench/model, bench/logic, flow)
 ------------------------------------------------------------------------------
@@ -377,9 +394,10 @@ N3. The rails seemed not to superpose for feedthrough at the slow corners.
     for about 13 ns at ss_hot, over rail run Q's first window. Fix: the
     sources start at their mean and every window opens after 40 ns
     (Benches and tools, X10), and the model bench fails a rail table whose
-    code 0 and code 7 differ by more than 0.2 dB. The rerun (model bench at
-    each corner, `signoff sim signoff/calquad.toml model`, extracted core,
-    2026-12-20) read the end codes of each rail within 0.024 dB, and:
+    code 0 and code 7 differ by more than 0.2 dB. The rerun (the model
+    bench in the clean-clone CI run of commit ed5dca5, 2026-12-20, extracted
+    core; the end codes of each rail agree within 0.024 dB in the same
+    bench run by hand) read:
 
     .. list-table::
        :header-rows: 1
@@ -424,11 +442,12 @@ N3. The rails seemed not to superpose for feedthrough at the slow corners.
     The noise estimate changed in the same rerun (N5), which moves the EVM
     by about 0.06 % at most.
 
-N4. Fault F2 (the Q LO lines crossed) leaves pout_err at 0.065 dB at tt,
+N4. Fault F2 (the Q LO lines crossed) leaves pout_err at 0.059 dB at tt,
     as the design note's algebra says it must, and moves iq_phase_deg to
-    -89.98 degrees, so it is aimed at the quadrature row. Its EVM reads
-    8,260 %: the least-squares gain of a mirrored constellation is near zero,
-    so the ratio of error to ideal is very large.
+    -89.94 degrees, so it is aimed at the quadrature row (clean-clone CI run
+    of commit ed5dca5, model, extracted core). Its EVM reads 8,821 %: the
+    least-squares gain of a mirrored constellation is near zero, so the
+    ratio of error to ideal is very large.
 
 N5. The model's tail noise summed the seven cells of a rail in power, but
     the bias's share of each cell's noise is common to all fourteen cells
@@ -439,8 +458,10 @@ N5. The model's tail noise summed the seven cells of a rail in power, but
     in amplitude and as one common change of both rails. The rerun (model
     bench, 2026-12-20, extracted core) reads the bias share 17.6 dB above
     the cell's own noise at tt, so a rail's noise is -64.6 dBc against the
-    -72.6 dBc of the power sum; it still adds about 0.06 % to the EVM. It
-    stays an estimate, since ngspice has no periodic noise analysis.
+    -72.6 dBc of the power sum (-64.4 to -63.8 dBc at the other corners in
+    the clean-clone CI run of commit ed5dca5); it still adds about 0.06 % to
+    the EVM. It stays an estimate, since ngspice has no periodic noise
+    analysis.
 
 G1. The logic bench passed a flip-flop clocked on the wrong edge with no
     failure, because the outputs were compared only after rising edges and
