@@ -198,6 +198,49 @@ The power row is specified at tt only. At the other corners the same
 measurement reads 12.6 mW at ss_cold, 11.6 mW at ss_hot and 18.9 mW at ff_hot
 (CI run, extracted core).
 
+The figures that move with the corner, from the same CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source
+   * - Output power (dBm)
+     - -3.40
+     - -3.08
+     - -5.02
+     - -4.01
+     - extracted core
+   * - Wake-up (ns)
+     - 41.0
+     - 70.9
+     - 50.4
+     - 23.0
+     - extracted core
+   * - Wake-up after 100 ns of sleep (ns)
+     - 39.8
+     - 69.3
+     - 48.8
+     - 22.1
+     - extracted core
+   * - QPSK EVM at 2 Msym/s (%)
+     - 0.46
+     - 0.57
+     - 0.53
+     - 0.41
+     - model (extracted core)
+   * - Carrier feedthrough, four full-code states (dBc)
+     - -59.6
+     - -60.7
+     - -58.7
+     - -65.6
+     - extracted core (model bench's check run)
+
 The sleep row is the supply current of the transistor circuit at ff_hot with
 EN low and the LO at rest. The decoder runs in co-simulation with no supply,
 so the leakage of its standard cells is given after the table above as an

@@ -19,7 +19,9 @@ for the IP and the balun's centre tap. LO, SCLK, data and EN come through
 50 ohm, logic with 1 ns edges, and RST_N is low from t = 0. Every LO source
 starts at its mean (the I sources are sines of phase 0 and 180 from t = 0,
 the Q sources the same delayed by three quarter periods), so the operating
-point charges no coupling capacitor with an offset. After the operating point
+point charges no coupling capacitor with an offset. The LO buffer's own bench
+starts its sines from zero as well, and the rail bench drives the quad gates
+directly with square waves, so there is no coupling capacitor to charge. After the operating point
 the LO buffers' release settles within 0.004 dB by 40 ns at ss_hot, the
 slowest corner, so no window of a run that starts at its operating point
 opens before 40 ns. Data are launched on SCLK falling edges, and every window

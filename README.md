@@ -63,6 +63,20 @@ corner.
 | Flow: setup slack, slow and fast corners, 5 % derate | at least 0 | | 1.762 ns (slow) | routed decoder |
 | Flow: hold slack, slow and fast corners, 5 % derate | at least 0 | | 0.416 ns (fast) | routed decoder |
 
+The same run at each corner, for the figures that move with the corner:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|
+| Output power (dBm) | -3.40 | -3.08 | -5.02 | -4.01 | extracted core |
+| Wake-up (ns) | 41.0 | 70.9 | 50.4 | 23.0 | extracted core |
+| Rewake (ns) | 39.8 | 69.3 | 48.8 | 22.1 | extracted core |
+| QPSK EVM (%) | 0.46 | 0.57 | 0.53 | 0.41 | model (extracted core) |
+| Model feedthrough, four full-code states (dBc) | -59.0 | -59.6 | -56.9 | -65.3 | model (extracted core) |
+| Check run feedthrough, four full-code states (dBc) | -59.6 | -60.7 | -58.7 | -65.6 | extracted core |
+| Model agreement (dB) | 0.062 | 0.028 | 0.020 | 0.090 | model against extracted core |
+| Core bench feedthrough, four states (dBc) | -57.4 | -60.2 | -55.1 | -58.4 | extracted core |
+| Power (mW) | 15.5 | 12.6 | 11.6 | 18.9 | extracted core |
+
 The planted faults are caught in the same run: F1 (the start-up injector
 never fires) lifts iref_ratio_max to 3.42-5.59 over the corners, F2 (the Q LO
 lines crossed into the core) turns the model's iq_phase_deg to -89.94 degrees
