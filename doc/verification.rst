@@ -158,15 +158,14 @@ against a 10 ps step with reltol 1e-3 (tx with a 120 ns reference run),
 match against 50 ns code steps, and tx and rewake against their longer
 timelines (tx_wake300, a 300 ns wake window; rewake_sleep200, 200 ns of
 sleep and a 300 ns window). Its limits are 0.05 dB on output power and the
-match phasors, 0.3 degrees on the phasors and 2 ns on wake-up. Its last run
-(schematic, tt, 2026-12-20, on the timelines before the first windows moved
-past 40 ns) read 0.021 dB on tx output power, 0.0 ns on tx and rewake
-wake-up, 0.029 and 0.021 dB on their settled envelopes, and 0.047 dB and
-0.10 degrees on the match phasors. Against the longer timelines tx read
-0.0003 dB and 0.000 ns, and rewake 0.000 dB and -0.41 ns: after 100 ns of
-sleep the circuit woke 0.41 ns sooner than after 200 ns, so at typical the
-shorter sleep is not the harder case. The step check has not been rerun on
-the present timelines.
+match phasors, 0.3 degrees on the phasors and 2 ns on wake-up. Its run on
+the present timelines (schematic, tt, 2026-12-20, the same commands as the
+target with the six first runs at once) read 0.021 dB on tx output power,
+0.0 ns on tx and rewake wake-up, 0.021 dB on both settled envelopes, and
+0.028 dB and 0.047 degrees on the match phasors. Against the longer
+timelines tx read 0.0003 dB and 0.000 ns, and rewake 0.000 dB and 0.000 ns.
+The fine reruns took 5.7 minutes (tx) and 2.9 minutes (rewake), and match
+with 50 ns steps 9.3 minutes.
 
 LO input range
 --------------
