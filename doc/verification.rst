@@ -182,12 +182,13 @@ at ss_cold the buffers stay parked and there is no output. The 36 runs took
 RC check
 --------
 
-``make rc-check`` extracts the core with wire resistance outside the
-sign-off. Its method and its figures are in the design note (section RC
-check). Its run of 2026-12-20 at tt held each rail within 0.27 % of its
-capacitance-only amplitude, the current sources within 1.76 mV of VSS, and
-the 16 LO gate delays within 0.19 ps of each other. The RC core bench took
-13.5 minutes of elapsed time, the capacitance-only one 1.3, Magic about 5 s.
+``make rc-check`` extracts the core with wire resistance outside the sign-off.
+Its method and its figures are in the design note (section RC check). Its run
+of 2026-12-20 at tt held each rail within 0.27 % of its capacitance-only
+amplitude, the current sources within 1.76 mV of VSS, and the 16 LO gate
+delays within 0.19 ps of each other. The RC core bench took 13.5 to 14.3
+minutes of elapsed time (two runs), the capacitance-only one 1.3 to 1.5, Magic
+about 5 s.
 
 Crossed corners
 ---------------
@@ -361,7 +362,7 @@ once) the 125 run-minutes come to about 65 minutes of wall time.
 
 Targets outside CI, each run once on 2026-12-20 on this machine with other
 runs beside it, in elapsed minutes of their ngspice runs: ``make rc-check``
-13.5 for the core bench on the netlist with resistance, 0.3 for the drop deck
+13.5 to 14.3 for the core bench on the netlist with resistance, 0.3 for the drop deck
 and 1.3 for the capacitance-only core bench; ``make lo-range`` 41.2 over 36
 points (the longest 1.37); ``make schematic-tx`` 22.0 over its four corners
 (the longest 5.79); ``make headroom`` about 0.5 a run.
