@@ -50,7 +50,7 @@ or run that covers each case in this project.
        if the bias did not start; the model takes the wake only from its block
        decks
      - calquad/post.py (match) fails under 10 mV; each bench's CPU minutes are
-       recorded in the README
+       recorded in the CPU table of Calquad verification
    * - R4
      - model agreement held by construction: the model's tables and the
        compared states came from one run, so no circuit fault could move it
@@ -165,10 +165,12 @@ it:
        in all, 15.7 for the longest run (Design failures X8). With F2 moved
        to the model bench and the shorter tx and rewake timelines, the
        clean-clone run of 2026-12-20 read 79.9 minutes, the longest run 4.75
-       (Design failures X9, on a faster machine)
-     - the README's CPU table from the clean-clone run; `make -j3
-       step-check` (coarse against fine step, short against long
-       timeline); signoff/pending (signoff_time)
+       (Design failures X9, on a faster machine). The timelines grew again
+       when the first windows moved past the LO buffers' release (N3):
+       124.5 minutes, the longest run 7.77 (Design failures X11)
+     - the CPU table of Calquad verification from the clean-clone run;
+       `make -j3 step-check` (coarse against fine step, short against long
+       timeline)
    * - V2
      - fault F1 (the injector never fires) is not caught: the bias starts on
        its Vgs/R loop alone and settles 16-27 % high, and the start-up row
@@ -182,8 +184,8 @@ it:
        the README and had drifted from it
      - misleads the next designer
      - every cell, deck and module rewritten with a title line, short labels
-       and each size's reason beside its device; figures live in the README
-       only
+       and each size's reason beside its device; figures live in the README,
+       the verification document and the datasheet
      - netlist lines compared with comments stripped (no change)
    * - V4
      - output 0.9 dB above (2/pi)^2 (7 Iu)^2 x 200 ohm less the balun's
@@ -258,8 +260,8 @@ was simulated in that review.
      - F2 aims at the quadrature row of the model bench at typical (one model
        run); the model's wake window is 100 ns; rewake sleeps 100 ns and
        watches 260 ns, and tx's wake window is 260 ns
-     - the README's CPU table from the clean-clone run; `make step-check`
-       (each shortened window against the present one)
+     - the CPU table of Calquad verification from the clean-clone run;
+       `make step-check` (each shortened window against the present one)
    * - P2
      - the flow's rows pass with nothing timed: one register rank and a
        clock alone leave no constrained endpoint, so setup and hold read an

@@ -274,8 +274,9 @@ X10. Every bench began from an operating point that no running circuit has.
     from its final value at 22.5-26.6 ns at ss_hot, -0.011 dB at
     30.7-34.8 ns and -0.0036 dB at 38.9-43.0 ns; at ss_cold -0.035, -0.0073
     and -0.0015 dB, at tt -0.007, -0.002 and -0.001 dB, and at ff_hot under
-    0.002 dB from 10 ns (the core bench's circuit held at (7,7) for 150 ns,
-    `signoff sim` at each corner, 2026-12-20). The first windows of match,
+    0.002 dB from 10 ns (a copy of bench/core.sp held at (7,7) for 150 ns,
+    not kept, run by `signoff sim` on the extracted core at each corner,
+    2026-12-20). The first windows of match,
     the core bench and the model's rail and check runs closed at 20-36 ns.
     Fix: the Q sources start three quarter periods late, from their mean;
     no window of a run that starts at its operating point opens before
