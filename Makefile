@@ -9,7 +9,7 @@ SOURCE  ?= extracted core
 # half the cores, at least two: runs on every core each take about a third longer
 JOBS    ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 
-.PHONY: all rtl venv test sim plots check signoff layout balun blocks pending clean model logic flow step-check step-sims step-match step-tx step-rewake step-tx-timeline step-rewake-timeline extra_corners headroom rc-check lo-range schematic-tx datasheet
+.PHONY: all rtl venv test sim plots check signoff layout balun blocks pending clean model logic flow step-check step-sims step-match step-tx step-rewake step-tx-timeline step-rewake-timeline extra_corners headroom rc-check lo-range schematic-tx datasheet trim-record
 
 all: rtl venv
 
@@ -154,6 +154,16 @@ lo-range: venv layout
 	$(SIGNOFF) sim signoff/core.toml core --corner tt,ss_cold,ss_hot,ff_hot --at lo_amp=$(LO_AMPS) -j 2 \
 	  --out build/lo-range > build/lo-range.log || echo "lo-range: some points gave no figures (build/lo-range.log)"
 	$(PY) -m calquad.lorange build/lo-range doc/lo_range.rst doc/plots/lo_range.png
+
+# The trim search at the four corners, and the sign-off of its rows at the 16
+# mismatch samples with the held points (signoff/trim.toml), recorded in
+# doc/trim_record.rst (extracted core). The samples' run exits 1 when a row
+# misses, and the record still shows its figures.
+trim-record: venv layout
+	rm -rf build/trim-record && mkdir -p build/trim-record
+	$(SIGNOFF) sim signoff/core.toml trim --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) --out build/trim-record/corners
+	-$(SIGNOFF) run -j $(JOBS) signoff/trim.toml --out build/trim-record/samples | tee build/trim-record/samples.log
+	$(PY) -m calquad.trimrecord doc/trim_record.rst "make trim-record" build/trim-record/corners build/trim-record/samples
 
 # tx at the four corners with every block as schematic transistors, for the
 # datasheet's output power by corner.

@@ -2,11 +2,13 @@
 .include ../cells/calquad.spice
 .include common/lo.sp
 .include common/load.sp
+.include common/trim.sp
 
 * dut
 VDD vdd 0 {vdd}
 XDUT vdd 0 en loip loin loqp loqn ti0 ti1 ti2 ti3 ti4 ti5 ti6
-+ tq0 tq1 tq2 tq3 tq4 tq5 tq6 outp outn calquad
++ tq0 tq1 tq2 tq3 tq4 tq5 tq6 tri0 tri1 tri2 tri3 tri4 tri5
++ trq0 trq1 trq2 trq3 trq4 trq5 outp outn calquad
 VEN en_s 0 {vdd}
 REN en_s en 50
 

@@ -3,11 +3,13 @@
 .include common/lo.sp
 .include common/load.sp
 .include common/decoder.sp
+.include common/trim.sp
 
 * dut
 VDD vdd 0 {vdd}
 XDUT vdd 0 en loip loin loqp loqn ci0 ci1 ci2 ci3 ci4 ci5 ci6
-+ cq0 cq1 cq2 cq3 cq4 cq5 cq6 outp outn calquad
++ cq0 cq1 cq2 cq3 cq4 cq5 cq6 tri0 tri1 tri2 tri3 tri4 tri5
++ trq0 trq1 trq2 trq3 trq4 trq5 outp outn calquad
 
 * active from the operating point, asleep from 76 ns, awake again at 176 ns
 VEN en_s 0 pwl(0 {vdd} 75.5n {vdd} 76.5n 0 175.5n 0 176.5n {vdd})

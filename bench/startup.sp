@@ -3,6 +3,7 @@
 .include common/lo.sp
 .include common/load.sp
 .include common/decoder.sp
+.include common/trim.sp
 .param lo_amp=0
 
 * decoder inputs, reset held
@@ -26,7 +27,8 @@ VDD vdd 0 pwl(0 {vdd*r0} 10u {vdd})
 VEND vdd en_s pwl(0 {vdd*p0} 999.5n {vdd*p0} 1000.5n {vdd*p1} 1999.5n {vdd*p1} 2000.5n 0)
 REN en_s en 50
 XDUT vdd 0 en loip loin loqp loqn ci0 ci1 ci2 ci3 ci4 ci5 ci6
-+ cq0 cq1 cq2 cq3 cq4 cq5 cq6 outp outn calquad
++ cq0 cq1 cq2 cq3 cq4 cq5 cq6 tri0 tri1 tri2 tri3 tri4 tri5
++ trq0 trq1 trq2 trq3 trq4 trq5 outp outn calquad
 
 * bias operating point at tt for cases c and d, zero or sleep state for a and b
 .ic v(xdut.xbias.ng)={0.86*icf} v(xdut.xbias.x)={0.63*icf} v(xdut.xbias.y)={0.60*icf}

@@ -321,6 +321,48 @@ def core(folder):
     }
 
 
+# the trim's 64 DC levels a rail: It is the mean step's half, and the DNL is
+# each step's departure from 2 It in It
+TRIM_CODES = 64
+
+
+def trim_levels(path):
+    if not os.path.exists(path):
+        raise PostError(f"no trim levels at {path}")
+    levels = {"i": {}, "q": {}}
+    for number, line in enumerate(open(path), 1):
+        words = line.split()
+        try:
+            if len(words) != 4 or words[0] != "level" or words[1] not in levels:
+                raise ValueError
+            code, value = int(words[2]), float(words[3])
+        except ValueError:
+            raise PostError(f"{path}:{number}: unparsed line '{line.strip()}'") from None
+        if code in levels[words[1]] or not 0 <= code < TRIM_CODES or not math.isfinite(value):
+            raise PostError(f"{path}:{number}: code {code} repeated, out of range or not finite")
+        levels[words[1]][code] = value
+    for rail, found in levels.items():
+        if len(found) != TRIM_CODES:
+            raise PostError(f"{path}: the {rail} trim has {len(found)} of {TRIM_CODES} levels")
+    return {rail: np.array([found[code] for code in range(TRIM_CODES)]) for rail, found in levels.items()}
+
+
+def trim_dc(folder):
+    values = {}
+    worst = 0.0
+    for rail, level in trim_levels(os.path.join(folder, "levels.txt")).items():
+        unit = (level[-1] - level[0]) / (2 * (TRIM_CODES - 1))
+        if unit <= 0:
+            raise FigureError(f"trim_dc: the {rail} trim's level does not rise with its code")
+        dnl = np.diff(level) / unit - 2.0
+        values[f"it_{rail}_ua"] = unit * 1e6
+        values[f"dnl_{rail}_it"] = float(dnl[np.argmax(np.abs(dnl))])
+        values[f"step_min_{rail}_it"] = float(np.min(np.diff(level)) / unit)
+        values[f"zero_{rail}_it"] = float((level[32] - (level[0] + level[-1]) / 2) / unit)
+        worst = max(worst, float(np.max(np.abs(dnl))))
+    return values | {"dnl_it": worst}
+
+
 HEADROOM_CELLS = [f"xdut.xcore.xta{rail}.xc{cell}" for rail in "iq" for cell in (0, 6)]
 HEADROOM_PERIODS = 20
 
@@ -355,7 +397,7 @@ def headroom(folder):
 
 # tx_wake300 and rewake_sleep200 are the longer timelines that make step-check holds the short ones to
 BENCHES = {"tx": tx, "rewake": rewake, "match": match, "sleep": sleep, "startup": startup, "core": core,
-           "headroom": headroom,
+           "headroom": headroom, "trim_dc": trim_dc,
            "tx_wake300": functools.partial(tx, span=300e-9),
            "rewake_sleep200": functools.partial(rewake, sleep=200e-9, span=300e-9)}
 

@@ -1,12 +1,14 @@
 * calquad top level
 .subckt calquad VDD VSS EN LOIP LOIN LOQP LOQN TI0 TI1 TI2 TI3 TI4 TI5 TI6
-+ TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 OUTP OUTN
++ TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TRI0 TRI1 TRI2 TRI3 TRI4 TRI5 TRQ0 TRQ1 TRQ2 TRQ3 TRQ4 TRQ5
++ OUTP OUTN
 
 * blocks
 XBIAS VDD VSS EN NBIAS NCAS bias
 XLOBI VDD VSS EN LOIP LOIN LOI_P LOI_N lobuf
 XLOBQ VDD VSS EN LOQP LOQN LOQ_P LOQ_N lobuf
 XCORE VDD VSS TI0 TI1 TI2 TI3 TI4 TI5 TI6 TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6
++ TRI0 TRI1 TRI2 TRI3 TRI4 TRI5 TRQ0 TRQ1 TRQ2 TRQ3 TRQ4 TRQ5
 + NBIAS NCAS LOI_P LOI_N LOQ_P LOQ_N OUTP OUTN core
 
 * estimated wire loads
@@ -39,4 +41,6 @@ CWQ3 TQ3 VSS 12f
 CWQ4 TQ4 VSS 12f
 CWQ5 TQ5 VSS 12f
 CWQ6 TQ6 VSS 12f
+
+* the trim pins are static, held by the radio's register file: no wire load
 .ends calquad

@@ -75,6 +75,13 @@ Pins
      - input
      - CMOS, VDD
      - I and Q codes, unsigned binary, 0 to 7.
+   * - TRI[5:0], TRQ[5:0]
+     - input
+     - CMOS, VDD, static
+     - Carrier-feedthrough trim of each rail, offset binary, 0 to 63. Code c
+       adds (2c - 64) It to the rail's tail difference (It about Iu/600), so
+       32 is no trim. Held by the radio's register file (see Carrier
+       feedthrough trim).
    * - OUTP, OUTN
      - output
      - open drain, about 0.2 V peak a side below VDD

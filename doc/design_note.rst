@@ -87,6 +87,47 @@ quad, +1.0 dB at the load), while the same quad on an ideal DC source gives
 only +0.3 dB. A model of the output power must therefore take the rail's
 fundamental from a block run, not from (2/pi) 7 Iu.
 
+Carrier-feedthrough trim
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each rail has a 6-bit trim (cells/trim_array.spice, cells/trim_cell.spice)
+that adds a level of (2c - 64) It to the rail's tail difference from a static
+code c on TRI[5:0] or TRQ[5:0]. Code 32 is level 0. The I trim moves the
+carrier phasor along the I rail's axis and the Q trim along the Q rail's, so
+the pair can cancel a feedthrough phasor of any angle. It is about Iu/600
+(0.50 uA at tt on the trim_dc bench, with Iu 296 uA). The range of 63 It a
+side is 0.106 of a unit, -39 dBc of the full-code output, many times the
+untrimmed feedthrough of any corner or sample, and the rounding residual of
+sqrt(2) It is -72 dBc.
+
+Every bit is a set of copies of one device, because in this kit a device 8
+times as wide at one length carries 8 to 46 % more than 8 copies (Design
+failures, D2). Bits 3 to 5 are 1, 2 and 4 copies of a source of 8 It (W = 2,
+L = 3.2, on the tail's NBIAS). Bits 0 to 2 come from a ninth copy whose
+current is split 8 ways by copies of a common-gate unit (lvt, W = 0.5, L = 1,
+on NBIAS): 1, 2 and 4 of them feed bits 0 to 2 and one feeds CR, which makes
+code 32 level 0. The upper bits' copies sit under common-gate devices at the
+units' current density, so every copy of the 8 It source has its drain near
+0.2 V. Drawn as 63 copies of one unit, the trims would have added 126
+extracted devices to every whole-circuit run (D1); drawn as they are, they
+add 108.
+
+Each bit's current is steered by a minimum pair onto CL or CR, and one
+cascode a side (lvt, W = 8, L = 0.5, on NCAS) passes CL to TL and CR to TR.
+The steered nodes therefore never see the tail lines' ripple at twice the LO
+rate, which would have made each bit steer its own capacitance with its
+current (D5). Each pair has a static inverter for its complement. The 64 DC
+levels are monotonic with a DNL of 0.11 to 0.28 It over the four corners
+(trim_dc bench, extracted core, 2026-12-20), and the trims draw 64 It a rail,
+about 64 uA in all (0.12 mW at 1.8 V). In sleep NBIAS is at VSS and only the
+inverters' leakage remains.
+
+The code is found once at test, at 25 C and 1.8 V, by the search of the trim
+bench: the feedthrough of the four full-code states at (32, 32), then with
+each trim 16 codes up, gives each trim's gain; the two real equations
+F + gI dI + gQ dQ = 0 give the codes, and the four roundings are measured and
+the best is kept.
+
 Core layout
 ~~~~~~~~~~~
 
@@ -98,10 +139,31 @@ gradient along the row cancels within each rail and between the rails. Three
 dummy fingers close each end of the row, and dummy poly over field runs above
 it. Each cell's node S reaches its column on a met2 track of its own, and
 every track runs the full width of the channel with a VSS track beyond the
-outermost two, so each S node carries the same wire (33.8 to 34.4 fF
+outermost two, so each S node carries the same wire (34.4 to 34.9 fF
 extracted). Each cell's cascode and steering pair stand in its column above
 the sources, and the cell drivers have a row of their own at the far side from
 the quads.
+
+The row is split at the centre, its two parts 39.6 um apart, and the gap holds
+the carrier-feedthrough trims, the I array to the left of the centre and the Q
+array, its mirror image, to the right. Each array has its eight unit sources
+in a line under the met2 of the source bus, each copy on a diffusion of its
+own under one gate that spans both arrays. The NBIAS bus of the source row
+stops at the gap and reaches the trims only through the two outer ends of
+this gate, which joins the common-gate bar at the centre. The common-gate
+devices of the split and upper bits stand above the unit sources on that
+NBIAS bar, and above those the steering pairs with their inverters, beside
+the two NCAS cascodes that drive TL and TR. The codes (TRI0 to TRI5 left of
+the centre, TRQ0 to TRQ5 right of it) enter at the bottom edge beside the data
+inputs and rise on met3 to their inverters. They cross NBIAS only where the
+source bus covers it, and a met2 VSS plate lies between them and the gates of
+the common-gate band, so the six codes of a rail couple 0.09 fF in all into
+NBIAS and at most 0.03 fF into NCAS or a tail rail (capacitance-only
+extraction at typical, ``signoff sim signoff/core.toml core --corner tt``,
+2026-12-20). VDD reaches the inverters up the centre line from the drivers'
+n-tap row. TL and TR rise on met4 to the rail's own met2 lines, each over a
+column's VSS tap, so that the risers pass 2.58 um from the nearest SL or SR
+line and over no X node.
 
 Each quad switch is drawn as two halves, laid cross-coupled. The stripes
 alternate between an output and a tail, so TL and TR each have two stripes.
@@ -130,11 +192,13 @@ taken at the top of the tail window, 7 Iu = 2.3 mA a rail (Iu = 0.33 mA).
 A quad stripe carries half of its tail's current, because one of the two
 switches on it conducts at any time.
 
-The 56 source fingers return through a source bus of 4.5 um on met1 and on
-met2, strapped together along its length, below the row. The bus reaches the
-VSS pin, a met4 strap over the bus and the row, through a via stack in each
-of the 13 gaps between the columns' met3 lines, so it is strapped at both
-ends and between them. The cell drivers keep the tap rail under them as a VSS of their own, with
+The 56 source fingers return through a source bus of 4.5 um below the row, on
+met2 across the whole core and on met1 as well under each part of the row,
+the two strapped together along their length. The bus reaches the VSS pin, a
+met4 strap over the bus and the row, through a via stack in each of the 13
+gaps between the columns' met3 lines and one more at each end of the row,
+which runs on past the outer gaps, so it is strapped at both ends and between
+them. The cell drivers keep the tap rail under them as a VSS of their own, with
 their own stacks to the same pin, so their switching current does not move
 the sources' reference.
 
@@ -244,7 +308,7 @@ the sources' reference.
      - via1 along its length
      - 17 %
      - 
-   * - Source bus to the VSS pin (each of 13 stacks)
+   * - Source bus to the VSS pin (each of 15 stacks)
      - 4.4 in all
      - 
      - 20 via2, 20 via3
@@ -259,6 +323,67 @@ the sources' reference.
 
 The output carries 2.2 mA of DC and up to 4.4 mA peak, about 3.1 mA RMS a
 side, which is 21 % of met4's RMS limit of 14.9 mA/um on the 1.0 um riser.
+
+The trims carry far less. A unit source carries 8 It (4.4 uA, It = Iu/600),
+bit 5 four units (17.6 uA), and one array at most 64 It (35 uA) through one
+side's NCAS cascode. Their paths are therefore drawn at minimum width with
+single cuts. The highest share, 12 %, is the single via1 on a cascode's
+drain. Each unit returns through two via1 into the met2 of the source bus,
+over which the tail's stacks in the gap take its current to the pin. The
+inverters draw no static current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 16 10 20 14
+
+   * - Trim path
+     - Current (uA)
+     - Metal, width (um)
+     - Cuts
+     - Share of the metal limit
+     - Share of the cut limit
+   * - Unit source's VSS row (one unit)
+     - 4.4
+     - met1, 0.23 by 1.02
+     - 3 mcon, 2 via1
+     - 1 %
+     - 1 %
+   * - Bit 5's drains, joined below the units
+     - 17.6
+     - met1, 0.2
+     - 3 mcon a unit
+     - 3 %
+     - under 1 %
+   * - Bit 5's common-gate drains to its steering pair
+     - 17.6
+     - met1, 0.23; met2, 0.2
+     - 1 via1 an end
+     - 3 %
+     - 6 %
+   * - Steering pair's stripes (S, CL or CR)
+     - 17.6
+     - met1, 0.23
+     - 1 via1
+     - 3 %
+     - 6 %
+   * - CL or CR track (whole array)
+     - 35
+     - met2, 0.2
+     - 1 via1 a stripe
+     - 6 %
+     - 6 %
+   * - NCAS cascode's drain to its riser
+     - 35
+     - met1, 0.23; met2, 0.32
+     - 1 via1, 1 via2, 1 via3
+     - 5 %
+     - 12 %
+   * - Riser onto TL or TR
+     - 35
+     - met4, 0.6
+     - 2 via2, 2 via3
+     - 1 %
+     - 4 %
 
 RC check
 ~~~~~~~~
@@ -334,46 +459,55 @@ off four gate pieces with every resistor kept gave -65.4 dBc. The item stays
 on the pending list as a tool item (rc_feedthrough).
 
 The extracted capacitance of the common-source rails and the S nodes
-(capacitance-only extraction at typical, core bench of the same run, in fF):
+(capacitance-only extraction at typical, core bench, in fF):
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Net or pair
      - Earlier drawing
-     - This drawing
+     - Redrawn, no trim
+     - With the trims
    * - TLI, TRI (total)
      - 37.6, 39.9
      - 55.7, 56.5
+     - 61.2, 62.6
    * - TLQ, TRQ (total)
      - 43.1, 36.7
      - 58.7, 59.6
+     - 64.4, 66.1
    * - TLI to TRI, TLQ to TRQ
      - 9.3, 9.4
      - 11.5, 12.0
+     - 12.3, 12.9
    * - TRI to TLQ
      - 8.3
      - 1.2
+     - 1.5
    * - the other pairs of an I rail and a Q rail
      - 0.6 to 0.8
      - 1.2 to 1.3
+     - 1.4 to 1.5
    * - OUTP, OUTN (total)
      - 16.3, 16.2
+     - 35.5, 35.5
      - 35.5, 35.5
    * - S nodes of the 14 cells
      - 14.3 to 25.4
      - 33.8 to 34.4
+     - 34.4 to 34.9
 
 The earlier drawing's figures come from the core configuration of the
-clean-clone CI run before the redraw (commit a90d7e4, 2026-12-20), and this
-drawing's from ``signoff sim signoff/core.toml core --corner tt`` on the
-final layout (2026-12-20). TL and TR of each rail now differ by 1.6 %, where
-they differed by 6 % (I) and 17 % (Q), and the coupling between the I and Q
-rails fell from 8.3 fF to 1.2 fF. The remaining couplings of 1.2 fF between
-unlike rails come from the met4 risers crossing the other rails. The core's
-wiring grew from 778.7 fF to 1,075 fF, mostly on the rails and S nodes, and
-it holds 302 devices against the earlier 300 (one more end dummy a side).
+clean-clone CI run before the redraw (commit a90d7e4, 2026-12-20), the
+redrawn core's from ``signoff sim signoff/core.toml core --corner tt`` before
+the trims were drawn, and the last column from the same command on the core
+with the trims (2026-12-20). TL and TR of each rail differ by 2.2 % (I) and
+2.7 % (Q), where the earlier drawing's differed by 6 % and 17 %. The trims add
+about 6 fF to each tail line, 0.5 to 0.8 fF more to TR than to TL. The remaining
+couplings of about 1.5 fF between unlike rails come from the met4 risers
+crossing the other rails. The core's wiring is 1,292 fF in all (1,075 fF
+before the trims), and it holds 410 devices, 302 before the trims.
 
 .. image:: plots/core_layout.png
 

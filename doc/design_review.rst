@@ -581,3 +581,76 @@ of the core. Each finding, its fix and the run that covers it:
        open with that figure
      - make headroom (doc/headroom_corners.rst); signoff/pending
        (crossing_headroom)
+
+Review of the trim plan
+-----------------------
+
+The plan's carrier-feedthrough trim was reviewed before it was built, by hand
+and with small decks on the kit. Rows T1 to T4 are that review's findings
+that the trim touches (T5 belongs to the 16-QAM mode). Rows D1, D5 and D8 were
+found while the trim was built (Design failures, Carrier-feedthrough trim).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - six trim sources as W/L copies of the tail's unit give 1.33, 2.38,
+       3.86, 5.23, 9.57 and 21.8 It, so the mid-scale carry runs backwards
+       and a sample whose target sits there cannot reach -60 dBc
+     - breaks the trim rows at tt
+     - every bit a set of copies of one device (D1); the search measures the
+       four roundings and keeps the best
+     - trim_dc bench at the four corners, row trim_dnl (DNL at most 0.5 It);
+       tests/test_trim.py (a target at the carry gives both sides of it)
+   * - T2
+     - a trim fault planted in the schematic alone leaves the extracted core
+       untouched, so it passes
+     - blocks landing
+     - F5 patches the core's netlist and its layout script together, with
+       build set to the layout command
+     - fault F5 in the core configuration (row trim_gain)
+   * - T3
+     - 180 trim devices make every whole-circuit run 1.33 times as long, and
+       the search at every sample with its held points runs the sign-off
+       over 150 CPU-minutes
+     - blocks landing
+     - a one-inverter driver a bit; the array as sets of copies with a split
+       lower segment (54 extracted devices a rail); the finer step and the
+       4-code check at tt only; the held points in make trim-record
+     - the CPU table from each clean-clone run (Verification, CPU time)
+   * - T4
+     - the sign-off step allows 0.78 % a phasor, a -57 dBc floor on a mean of
+       four states, so it cannot vouch for -60 dBc
+     - weakens a proof
+     - the kept codes rerun at a 5 ps step and reltol 1e-4, within -80 dBc
+       of the coarse run; the floor rounding 4 codes up on each rail read
+       against 4 |g|
+     - rows trim_step and trim_offset at tt
+   * - D1
+     - the plan's 2^j copies drawn as fingers extract as 126 devices, every
+       whole-circuit run 60 % longer
+     - blocks landing
+     - upper bits copies of an 8 It source, lower bits split from a ninth
+       copy by eight common-gate unit copies
+     - the CPU table; trim_dc bench
+   * - D5
+     - steering pairs on TL and TR steer each bit's switched capacitance with
+       its current at 2 fLO, so the bits are not binary at the carrier
+     - breaks the trim rows
+     - one cascode a side between the steered nodes and the tail lines
+     - rows trim_offset and ft_trimmed; the prediction's miss printed by the
+       trim bench
+   * - D8
+     - the pin wiring couples into NBIAS, so a code change inside the trim
+       bench moves every tail source for about 25 ns and the search reads
+       wrong feedthroughs
+     - breaks the trim search
+     - the pins kept off NBIAS in the layout; one unread state after every
+       code change
+     - rows trim_offset and trim_step at tt

@@ -163,6 +163,92 @@ T5. Headroom at ss_hot: cascode Vds 0.207 V mean, 0.13 V at the LO
     cascode keeps 0.102 V over its Vdsat at ss_hot and 0.073 V at ss_cold,
     against the plan's 0.05 V (C3), so the sign-off corners hold.
 
+Carrier-feedthrough trim (cells/trim_array.spice, cells/trim_cell.spice)
+------------------------------------------------------------------------
+
+The figures of D1 to D4 are from a DC deck of the array on the bias cell,
+with TL and TR held at 0.6 V and at 1.0 V, at the four sign-off corners
+(schematic). D5 to D8 are from the trim bench (signoff sim signoff/core.toml
+trim), on the schematic at tt unless the extracted core is named.
+
+D1. Bits drawn as 2^j copies of one unit: 63 copies a rail, and Magic
+    extracts every finger as its own device, so every whole-circuit run
+    carries 126 more devices. The schematic core bench over 30 ns took 14.5 s
+    without a trim, 15.9 s with the copies as m = 2^j and 23.1 s with them as
+    separate devices (60 % longer). Fix: the upper bits are 1, 2 and 4 copies
+    of a source of 8 It, and the lower bits are split from a ninth copy by
+    eight copies of a common-gate unit (1, 2 and 4 to bits 0 to 2, one to CR).
+    Every bit is still a set of copies, and the array extracts as 54 devices
+    a rail.
+
+D2. Bits as wider devices at one length carry more than their copies: a
+    device 8x as wide carries 24, 46, 36 and 8 % more than 8 copies at tt,
+    ss_cold, ss_hot and ff_hot (W = 0.5 against 4, L = 6), and 6 to 16 % at
+    W = 2 against 16. Cause: the kit's narrow-width effect. Fix: copies (D1).
+
+D3. The lower bits through a pfet mirror into a diode of 8 unit copies. With
+    pfet_01v8 W = 2 L = 2 the mirror needed 1.4 V of Vsg at ss_cold, the
+    feeding copy sat in triode at 0.22 V and the lower bits were 6 % low (DNL
+    0.91 It); with lvt pfets W = 4 L = 1 the feeding copy's drain rose to 1.15
+    to 1.5 V and the lower bits were 4 to 8 % high (DNL 1.3 to 2.5 It at the
+    carry 31 to 32). Cause: the feeding copy's drain voltage differs from the
+    bits' copies. Fix: the common-gate split of D1, with every copy of the
+    8 It source under a common-gate device at the units' current density, so
+    all sit near 0.2 V.
+
+D4. The split's units on NBIAS as regular-Vt devices left the feeding copy at
+    0.10 to 0.14 V (DNL 4.6 It); as lvt devices 0.18 to 0.23 V, but the unit
+    dumped to VDD took 7 to 10 % more than the others (DNL 1.4 to 1.6 It).
+    Cause: triode in the feeding copy, then drain-induced barrier lowering in
+    the dumped unit. Fix: lvt units with the dumped one into CR, which also
+    makes code 32 level 0; with the upper bits' common-gate devices the DNL is
+    0.15 to 0.35 It at every corner, and 0.11 to 0.28 It on the extracted core
+    (trim_dc bench).
+
+D5. Steering pairs on TL and TR themselves: a bit's switched node follows its
+    tail line's ripple at 2 fLO, so each bit steers its own capacitance with
+    its current and its weight at the carrier is not binary. Moving from (32,
+    32) to (35, 30) changed the feedthrough by 1.3e-3 of full scale against a
+    predicted 5.4e-4; the prediction missed by 15 dB and the "trimmed" part
+    read -55.3 dBc against -58.2 dBc untrimmed. Fix: one cascode a side
+    (CL, CR) between the steered nodes and the tail lines.
+
+D6. Phasors from a resampled record (64 points a period, linear
+    interpolation) carry an error near 1e-4 of full scale that beats with the
+    simulator's steps: the kept codes at a 5 ps step read -75.3 dBc against
+    -86.1 dBc at 10 ps and -82.5 dBc at 2.5 ps, and at 5 ps the coarse and the
+    fine runs disagreed at -79 dBc. Fix: the trapezoidal rule on the
+    simulator's own points (signal.phasor_on_points); the same four records
+    agree within -104 dBc.
+
+D7. A trim gain read in one state, and then in two (the rail's own codes 7
+    and 0), missed the gain that the feedthrough sees: on the extracted core
+    at tt the floor rounding 4 codes up read 1.155 and 0.871 of 4 |g| (I, Q)
+    and the two rails' gains differed by 10 %. Cause: a trim's effect on each
+    state depends on both rails' codes, and the feedthrough is the mean of all
+    four. Fix: every gain from the feedthrough of the four states; the 4-code
+    and the 16-code gains then agree within 0.7 % and the two rails within
+    1 % (same run).
+
+D8. Changing the trim inside a run moved the tail: on the extracted core the
+    12 pin wires couple 4.1 fF a rail into NBIAS, so the carry 31 to 32 (all
+    six pins) kicked NBIAS by 2.2 mV, which took about 25 ns to settle. The
+    four states right after a code change read -55.9 dBc where the settled
+    ones read -68.1 dBc, and the search kept codes that measured -69.3 dBc
+    against -84.1 dBc untrimmed. Fix: on the redrawn core the codes rise from
+    the bottom edge on met3, cross NBIAS only under the source bus and pass a
+    VSS plate over the common-gate band, 0.09 fF a rail into NBIAS (extracted
+    core, tt); every group after a code change also waits one state, which is
+    not read.
+
+D9. The first group of a run, read after 40 ns in (7,7), sat 1.6e-4 of full
+    scale (-76 dBc) away from every later group of the same codes, which
+    agreed with each other within 1e-5 (extracted core, tt). Cause: the bias
+    settles to the four states' cycle, not to one state. Fix: the codes cycle
+    through the four states from the operating point on, six states and one
+    wait before the first group is read (43 ns); the first group then agrees
+    with the later ones within 1.1e-5.
+
 Benches and tools
 -----------------
 

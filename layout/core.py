@@ -15,7 +15,6 @@ PITCH = 0.86
 CELLS = 14
 SPAN = 8 * CELLS + 4
 SLOTS = 2 * CELLS
-FINGERS = 2 * SLOTS + 6
 DUMMIES = 3
 
 layout = db.Layout()
@@ -243,21 +242,38 @@ Y_BUS1 = Y_PTAP1 + 1.1
 BUS_H = 4.5
 Y_BUS2 = Y_BUS1 + BUS_H
 GAPS = [grid(12 + 8 * c) for c in range(CELLS - 1)]
-hwire("met1", GAPS[0] - 0.6, GAPS[-1] + 0.6, Y_BUS1 + BUS_H / 2, BUS_H)
-hwire("met2", GAPS[0] - 0.6, GAPS[-1] + 0.6, Y_BUS1 + BUS_H / 2, BUS_H)
-for k in range(int((GAPS[-1] - GAPS[0]) / 0.96) + 1):
-    via_array("via1", GAPS[0] + 0.96 * k, Y_BUS1 + BUS_H / 2, 1, 12)
-for x in GAPS:
-    via_array("via2", x, Y_BUS1 + BUS_H / 2, 2, 10)
-    via_array("via3", x, Y_BUS1 + BUS_H / 2, 2, 10)
-    via_array("via1", x, Y_PTAP1 + 0.25, 3, 1)
-    via_array("via2", x, Y_PTAP1 + 0.25, 2, 1)
-    via_array("via3", x, Y_PTAP1 + 0.25, 2, 1)
+BUS_X1, BUS_X2 = X_LEFT + 1.0, X_RIGHT - 1.0
+hwire("met2", BUS_X1, BUS_X2, Y_BUS1 + BUS_H / 2, BUS_H)
 
-# current sources: one row of W=10 fingers, centred under the columns, both
-# halves of every cell mirrored about the centre
-ROW_FIRST = (SPAN - FINGERS) // 2
-ROW_LAST = ROW_FIRST + FINGERS
+# the trim codes rise from the bottom edge on met3 at even grid positions
+# either side of the centre, clear of the columns' met3 lines
+CENTRE = grid(SPAN / 2)
+U_DROPS = [grid(2 * k) for k in range(2, 8)]
+CODE_X = [CENTRE + side * u for side in (-1, 1) for u in U_DROPS]
+
+
+def on_code(x):
+    return any(abs(x - code) < 0.1 for code in CODE_X)
+
+
+# a gap that a code passes through keeps its stack, one column of cuts wide
+# and a grid to the left
+STACKS = [(x - PITCH, 1) if on_code(x) else (x, 2) for x in GAPS]
+# the row runs on past the outer gaps, so each end has a stack of its own
+for x, n in STACKS + [(grid(4), 2), (grid(SPAN - 4), 2)]:
+    via_array("via2", x, Y_BUS1 + BUS_H / 2, n, 10)
+    via_array("via3", x, Y_BUS1 + BUS_H / 2, n, 10)
+for x, n in STACKS:
+    via_array("via1", x, Y_PTAP1 + 0.25, 3, 1)
+    via_array("via2", x, Y_PTAP1 + 0.25, n, 3 - n)
+    via_array("via3", x, Y_PTAP1 + 0.25, n, 3 - n)
+
+# current sources: two rows of W=10 fingers, one either side of the trim
+# arrays at the centre, both halves of every cell mirrored about the centre
+HALF = SLOTS + 2 * DUMMIES
+GAP = 46
+HALVES = ((SPAN - GAP) // 2 - HALF, (SPAN + GAP) // 2)
+ROW_FIRST, ROW_LAST = HALVES[0], HALVES[1] + HALF
 SOURCE_W = 10.0
 Y_NBIAS = Y_BUS2 + 0.7
 Y_SOURCE = Y_NBIAS + 0.6
@@ -270,46 +286,63 @@ def slot_owner(s):
     return c if s % 2 == 0 else CELLS - 1 - c
 
 
-# dummy poly over field above the row, tied to VSS at its ends, so the outer
-# gates see the same poly neighbours as the inner ones without adding a device
-box("poly", grid(ROW_FIRST - 0.5) - 0.135, Y_COMB2 - 0.165, grid(ROW_LAST + 0.5) + 0.135, Y_COMB2 + 0.165)
-for g in range(ROW_FIRST, ROW_LAST):
-    box("poly", grid(g + 0.5) - 0.25, Y_SOURCE + SOURCE_W + 0.34, grid(g + 0.5) + 0.25, Y_COMB2)
-for g in (ROW_FIRST - 0.5, ROW_LAST + 0.5):
-    poly_contact(grid(g), Y_COMB2)
-    vwire("li", grid(g), Y_COMB2, Y_PTAP2 + 0.25, 0.17)
+def slot_x(s):
+    first = HALVES[0] if s < CELLS else HALVES[1] - 2 * CELLS
+    return grid(first + DUMMIES + 1 + 2 * s)
 
-# the row itself, with three end dummies a side (every terminal on VSS) so the
-# outer sources see the same diffusion and gates as the inner ones
-mos(ROW_FIRST, FINGERS, Y_SOURCE, SOURCE_W, 0.5, poly_below=0.13)
-for g in range(ROW_FIRST + DUMMIES, ROW_LAST - DUMMIES):
-    x = grid(g + 0.5)
-    box("poly", x - 0.25, Y_NBIAS, x + 0.25, Y_SOURCE)
-    poly_contact(x, Y_NBIAS)
-    mcon(x, Y_NBIAS)
-    via1(x, Y_NBIAS)
+
+# the bus is met1 as well under each half, strapped along its length; the
+# trim sources in the gap take only its met2
+for first in HALVES:
+    x1 = BUS_X1 if first == HALVES[0] else grid(first) - 0.2
+    x2 = BUS_X2 if first == HALVES[1] else grid(first + HALF) + 0.2
+    hwire("met1", x1, x2, Y_BUS1 + BUS_H / 2, BUS_H)
+    for k in range(int((x2 - x1 - 1.2) / 0.96) + 1):
+        via_array("via1", x1 + 0.6 + 0.96 * k, Y_BUS1 + BUS_H / 2, 1, 12)
+
+for first in HALVES:
+    last = first + HALF
+
+    # dummy poly over field above the row, tied to VSS at its ends, so the outer
+    # gates see the same poly neighbours as the inner ones without adding a device
+    box("poly", grid(first - 0.5) - 0.135, Y_COMB2 - 0.165, grid(last + 0.5) + 0.135, Y_COMB2 + 0.165)
+    for g in range(first, last):
+        box("poly", grid(g + 0.5) - 0.25, Y_SOURCE + SOURCE_W + 0.34, grid(g + 0.5) + 0.25, Y_COMB2)
+    for g in (first - 0.5, last + 0.5):
+        poly_contact(grid(g), Y_COMB2)
+        vwire("li", grid(g), Y_COMB2, Y_PTAP2 + 0.25, 0.17)
+
+    # the row itself, with three end dummies a side (every terminal on VSS) so the
+    # outer sources see the same diffusion and gates as the inner ones
+    mos(first, HALF, Y_SOURCE, SOURCE_W, 0.5, poly_below=0.13)
+    for g in range(first + DUMMIES, last - DUMMIES):
+        x = grid(g + 0.5)
+        box("poly", x - 0.25, Y_NBIAS, x + 0.25, Y_SOURCE)
+        poly_contact(x, Y_NBIAS)
+        mcon(x, Y_NBIAS)
+        via1(x, Y_NBIAS)
+    # end dummy gates down onto the bus
+    for k in range(DUMMIES):
+        for g in (first + k + 0.5, last - k - 0.5):
+            box("poly", grid(g) - 0.25, Y_BUS2 - 0.45, grid(g) + 0.25, Y_SOURCE)
+            poly_contact(grid(g), Y_BUS2 - 0.3)
+            mcon(grid(g), Y_BUS2 - 0.3)
+
+    # source and drain stripes: VSS down to the bus, S up to the channel
+    for g in range(first, last + 1):
+        x = grid(g)
+        k = g - first
+        if k <= DUMMIES or k >= HALF - DUMMIES or (k - DUMMIES) % 2 == 0:
+            cuts("mcon", x, Y_SOURCE + 0.1, Y_SOURCE + SOURCE_W - 0.1, 0.17, 0.19)
+            # narrow only where it passes the NBIAS gate contacts
+            vwire("met1", x, Y_BUS2 - 0.2, Y_SOURCE, 0.23)
+            vwire("met1", x, Y_SOURCE - 0.2, Y_SOURCE + SOURCE_W, 0.4)
+
 X_NBIAS = (grid(ROW_FIRST - DUMMIES), grid(ROW_LAST + DUMMIES))
-hwire("met2", X_NBIAS[0] - 0.2, X_NBIAS[1] + 0.2, Y_NBIAS, 0.32)
-# end dummy gates down onto the bus
-for k in range(DUMMIES):
-    for g in (ROW_FIRST + k + 0.5, ROW_LAST - k - 0.5):
-        box("poly", grid(g) - 0.25, Y_BUS2 - 0.45, grid(g) + 0.25, Y_SOURCE)
-        poly_contact(grid(g), Y_BUS2 - 0.3)
-        mcon(grid(g), Y_BUS2 - 0.3)
-
-# source and drain stripes: VSS down to the bus, S up to the channel
-for g in range(ROW_FIRST, ROW_LAST + 1):
-    x = grid(g)
-    k = g - ROW_FIRST
-    if k <= DUMMIES or k >= FINGERS - DUMMIES or (k - DUMMIES) % 2 == 0:
-        cuts("mcon", x, Y_SOURCE + 0.1, Y_SOURCE + SOURCE_W - 0.1, 0.17, 0.19)
-        # narrow only where it passes the NBIAS gate contacts
-        vwire("met1", x, Y_BUS2 - 0.2, Y_SOURCE, 0.23)
-        vwire("met1", x, Y_SOURCE - 0.2, Y_SOURCE + SOURCE_W, 0.4)
 
 # the VSS pin runs on over the row, so that it spreads the sources' current
 Y_PIN1, Y_PIN2 = Y_PTAP1 - 0.3, Y_SOURCE + SOURCE_W
-hwire("met4", GAPS[0] - 0.8, GAPS[-1] + 0.8, (Y_PIN1 + Y_PIN2) / 2, Y_PIN2 - Y_PIN1)
+hwire("met4", BUS_X1, BUS_X2, (Y_PIN1 + Y_PIN2) / 2, Y_PIN2 - Y_PIN1)
 label("met4", "VSS", grid(SPAN / 2), (Y_PIN1 + Y_PIN2) / 2)
 
 # channel: one met2 track a cell for its node S, every track the same length
@@ -319,7 +352,7 @@ reach = {c: [grid(column(c) + 4), grid(column(c) + 6)] for c in range(CELLS)}
 for s in range(SLOTS):
     c = slot_owner(s)
     y = Y_TRACK0 + TRACK * c
-    x = grid(ROW_FIRST + DUMMIES + 1 + 2 * s)
+    x = slot_x(s)
     reach[c].append(x)
     cuts("mcon", x, Y_SOURCE + 0.1, Y_SOURCE + SOURCE_W - 0.1, 0.17, 0.19)
     vwire("met1", x, Y_SOURCE, y + 0.16, 0.23)
@@ -418,6 +451,302 @@ for c in range(CELLS):
         cuts("mcon", x, Y_STEER + 0.1, Y_STEER + 7.9, 0.17, 0.19)
         vwire("met1", x, Y_STEER, y, 0.23)
         via_array("via1", x, y, 1, 2)
+
+# carrier-feedthrough trims in the gap at the row centre, the Q array the
+# mirror image of the I array; u runs outward from the centre
+UNIT_PITCH = 2.27
+UNITS = ("VF", "V5", "V4", "V5", "V5", "V3", "V5", "V4")
+UNIT_U = [1.3 + UNIT_PITCH * k for k in range(len(UNITS))]
+Y_UNIT = (Y_BUS1 + 0.11, Y_BUS1 + 4.01)
+Y_MERGE = Y_UNIT[0] - 0.3
+Y_T1, Y_T2 = Y_NBIAS + 0.51, Y_NBIAS + 0.91
+Y_SPLIT = Y_NBIAS + 1.21
+Y_BAR = Y_SPLIT - 0.3
+Y_JOG = Y_SPLIT + 0.9
+Y_SLEVEL = Y_SPLIT + 4.3
+Y_CR_TRACK, Y_CL_TRACK = Y_SPLIT + 4.85, Y_SPLIT + 5.3
+Y_STEER_T = Y_SPLIT + 5.75
+Y_DN = Y_STEER_T + 0.71
+Y_INV_N = Y_STEER_T + 1.0
+Y_VSS_RAIL = Y_INV_N + 0.21
+Y_D = Y_INV_N + 0.74
+Y_INV_P = Y_INV_N + 1.1
+Y_VDD_RAIL = Y_INV_P + 0.42
+Y_OUT = Y_STEER_T + 0.05
+Y_OUT_BAR = Y_OUT - 0.3
+Y_RISER = Y_PIN2 + 0.62
+
+# split units: two rows of four under shared gates, the lower row's CR copy at
+# the inner end
+SPLIT_U = [1.0 + 1.3 * k for k in range(5)]
+SPLIT_NETS = (("CR", "VF", "S2", "VF", "S1"), ("S0", "VF", "S2", "VF", "S1"))
+U_CR = 0.4
+# upper bits' common-gate devices, W=4 fingers
+COMMON = (((7.8, "V4"), (9.1, "S4"), (10.4, "V4")),
+          ((11.2, "S3"), (12.5, "V3")),
+          ((13.3, "V5"), (14.6, "S5"), (15.9, "V5"), (17.2, "S5"), (18.5, "V5")))
+U_V5 = 18.5
+# NCAS cascodes, two W=4 fingers each with the drain in the middle stripe
+OUTPUTS = (((13.5, "CL"), (14.36, "TL"), (15.22, "CL")), ((15.9, "CR"), (16.76, "TR"), (17.62, "CR")))
+# bit of each trim cell outward from the centre, in the order of their S sources
+TRIM_CELLS = (0, 2, 1, 4, 3, 5)
+U_STEER = 2.24
+U_VSS, U_NCAS = grid(2), grid(20)
+# the codes' jog sits between the data lines' tops and the drivers' output stacks
+DATA_X = [grid(column(c) + 1.5) for c in range(CELLS)]
+Y_JOG_CODE = LEVEL["B"] + 0.95
+# NBIAS enters each array at the outer end of the unit gate, clear of the V5 line
+U_LINK = 19.05
+U_PLATE = 18.9
+# TL and TR rise on met4 over a column's VSS tap, 2.58 um from the nearest SL or
+# SR line; the columns do not mirror about the centre, so neither do these
+RISERS = {"I": (grid(14), grid(22)), "Q": (grid(18), grid(26))}
+
+
+def trim_array(rail):
+    side = -1 if rail == "I" else 1
+
+    def at(u):
+        return CENTRE + side * u
+
+    def rect(layer, u1, y1, u2, y2):
+        box(layer, at(u1), y1, at(u2), y2)
+
+    def stripes(us, y, width, kind="n"):
+        rect("diff", us[0] - 0.18, y, us[-1] + 0.18, y + width)
+        rect("nsdm" if kind == "n" else "psdm", us[0] - 0.31, y - 0.13, us[-1] + 0.31, y + width + 0.13)
+        for u in us:
+            cuts("licon", at(u), y + 0.06, y + width - 0.06, 0.17, 0.17)
+            vwire("li", at(u), y + 0.02, y + width - 0.02, 0.17)
+
+    def gates(us, y1, y2, length):
+        for u1, u2 in zip(us, us[1:]):
+            u = (u1 + u2) / 2
+            rect("poly", u - length / 2, y1, u + length / 2, y2)
+
+    def metal(u, y, width, y1, y2):
+        cuts("mcon", at(u), y + 0.1, y + width - 0.1, 0.17, 0.19)
+        vwire("met1", at(u), min(y1, y), max(y2, y + width), 0.23)
+
+    # unit sources, each W=2 L=3.2 on its own diffusion under one gate across the
+    # row; the V5 copies are turned over, so that their drains join below
+    drains = {}
+    for u, net in zip(UNIT_U, UNITS):
+        y1, y2 = Y_UNIT
+        rect("diff", u - 1.0, y1, u + 1.0, y2)
+        rect("nsdm", u - 1.13, y1 - 0.13, u + 1.13, y2 + 0.13)
+        rows = (y1 + 0.145, y2 - 0.145)
+        for y in rows:
+            for k in range(5):
+                square("licon", at(u - 0.68 + 0.34 * k), y, 0.085)
+            rect("li", u - 0.85, y - 0.085, u + 0.85, y + 0.085)
+            for k in (-1, 0, 1):
+                square("mcon", at(u + 0.36 * k), y, 0.085)
+            rect("met1", u - 0.51, y - 0.115, u + 0.51, y + 0.115)
+        drain, source = rows if net == "V5" else rows[::-1]
+        for k in (-1, 1):
+            via1(at(u + 0.36 * k), source)
+        drains.setdefault(net, []).append((u, drain))
+    for u, y in drains["V5"]:
+        vwire("met1", at(u), Y_MERGE - 0.1, y, 0.23)
+    hwire("met1", at(drains["V5"][0][0]), at(U_V5), Y_MERGE, 0.2)
+    vwire("met1", at(U_V5), Y_MERGE - 0.1, Y_SPLIT + 4.0, 0.23)
+
+    # the other drains up to the two met2 tracks under the common-gate devices
+    for net, track in (("VF", Y_T1), ("V4", Y_T2)):
+        for u, y in drains[net]:
+            vwire("met1", at(u), y, track + 0.16, 0.23)
+            via1(at(u), track)
+    u, y = drains["V3"][0]
+    vwire("met1", at(u), y, Y_SPLIT + 0.3, 0.23)
+    hwire("met2", at(UNIT_U[0]), at(SPLIT_U[3]), Y_T1, 0.2)
+    hwire("met2", at(COMMON[2][0][0]), at(U_V5), Y_T1, 0.2)
+    hwire("met2", at(UNIT_U[2]), at(UNIT_U[7]), Y_T2, 0.2)
+
+    # split units: VF down to its track, S0 to S2 up to the S level, and the
+    # CR copy's drain in toward the centre and up to the CR track
+    for y in (Y_SPLIT, Y_SPLIT + 1.3):
+        stripes(SPLIT_U, y, 0.5)
+    gates(SPLIT_U, Y_BAR, Y_SPLIT + 1.93, 1.0)
+    for k, u in enumerate(SPLIT_U):
+        lower, upper = SPLIT_NETS[0][k], SPLIT_NETS[1][k]
+        if lower == "VF":
+            metal(u, Y_SPLIT, 0.5, Y_T1 - 0.16, Y_SPLIT + 1.8)
+            metal(u, Y_SPLIT + 1.3, 0.5, Y_T1, Y_SPLIT + 1.8)
+            via1(at(u), Y_T1)
+        elif lower == upper:
+            metal(u, Y_SPLIT, 0.5, Y_SPLIT, Y_SLEVEL + 0.16)
+            metal(u, Y_SPLIT + 1.3, 0.5, Y_SPLIT, Y_SLEVEL + 0.16)
+        else:
+            metal(u, Y_SPLIT, 0.5, Y_SPLIT, Y_JOG + 0.1)
+            metal(u, Y_SPLIT + 1.3, 0.5, Y_SPLIT + 1.3, Y_SLEVEL + 0.16)
+            hwire("met1", at(U_CR), at(u), Y_JOG, 0.2)
+            vwire("met1", at(U_CR), Y_JOG - 0.1, Y_CR_TRACK + 0.16, 0.23)
+            via1(at(U_CR), Y_CR_TRACK)
+
+    # upper bits' common-gate devices: V down to the tracks, S up to the S level
+    for island in COMMON:
+        us = [u for u, _ in island]
+        stripes(us, Y_SPLIT, 4.0)
+        gates(us, Y_BAR, Y_SPLIT + 4.13, 1.0)
+        for u, net in island:
+            if net.startswith("S"):
+                metal(u, Y_SPLIT, 4.0, Y_SPLIT + 0.07, Y_SLEVEL + 0.16)
+            elif net == "V3":
+                metal(u, Y_SPLIT, 4.0, Y_SPLIT - 0.3, Y_SPLIT + 4.0)
+            else:
+                track = Y_T2 if net == "V4" else Y_T1
+                metal(u, Y_SPLIT, 4.0, track - 0.16, Y_SPLIT + 4.0)
+                via1(at(u), track)
+    rect("lvtn", SPLIT_U[0] - 0.38, Y_SPLIT - 0.2, U_V5 + 0.38, Y_SPLIT + 4.2)
+
+    # every gate of the band on one NBIAS bar, contacted at the centre
+    rect("poly", 0, Y_BAR - 0.16, COMMON[2][-1][0] - 0.15, Y_BAR + 0.16)
+
+    # steering pairs, the cells mirrored in turn so that neighbours share CL or CR
+    steer = [U_STEER + 0.86 * k for k in range(13)]
+    stripes(steer, Y_STEER_T, 0.42)
+    sources = {"S0": [SPLIT_U[0]], "S1": [SPLIT_U[4]], "S2": [SPLIT_U[2]]}
+    for island in COMMON:
+        for u, net in island:
+            if net.startswith("S"):
+                sources.setdefault(net, []).append(u)
+    for k, u in enumerate(steer):
+        if k % 2:
+            net = f"S{TRIM_CELLS[k // 2]}"
+            metal(u, Y_STEER_T, 0.42, Y_SLEVEL - 0.16, Y_STEER_T)
+            ends = sources[net] + [u]
+            if max(ends) - min(ends) < 0.5:
+                rect("met1", min(ends) - 0.115, Y_SLEVEL - 0.16, max(ends) + 0.115, Y_SLEVEL + 0.16)
+                continue
+            hwire("met2", at(min(ends)), at(max(ends)), Y_SLEVEL, 0.2)
+            for end in ends:
+                via1(at(end), Y_SLEVEL)
+        else:
+            track = Y_CL_TRACK if k % 4 == 0 else Y_CR_TRACK
+            metal(u, Y_STEER_T, 0.42, track - 0.16, Y_STEER_T)
+            via1(at(u), track)
+    hwire("met2", at(steer[0]), at(OUTPUTS[0][2][0]), Y_CL_TRACK, 0.2)
+    hwire("met2", at(U_CR), at(OUTPUTS[1][2][0]), Y_CR_TRACK, 0.2)
+
+    # inverters above the pairs: DN sits over its cell's S stripe, so the DN gate
+    # is half a pitch away; D runs on up as the inverter's gate
+    for island in ((0, 1), (3, 4, 5), (7, 8, 9), (11, 12)):
+        us = [steer[k] for k in island]
+        stripes(us, Y_INV_N, 0.42)
+        stripes(us, Y_INV_P, 0.84, kind="p")
+    for j, bit in enumerate(TRIM_CELLS):
+        d, dn = (2 * j + 0.5, 2 * j + 1.5) if j % 2 == 0 else (2 * j + 1.5, 2 * j + 0.5)
+        u_d, u_dn, u_out = U_STEER + 0.86 * d, U_STEER + 0.86 * dn, steer[2 * j + 1]
+        rect("poly", u_d - 0.075, Y_STEER_T - 0.13, u_d + 0.075, Y_D)
+        rect("poly", u_d - 0.125, Y_D, u_d + 0.125, Y_INV_P + 0.97)
+        rect("poly", u_dn - 0.075, Y_STEER_T - 0.13, u_dn + 0.075, Y_DN)
+        poly_contact(at(u_dn), Y_DN)
+        vwire("li", at(u_out), Y_DN - 0.085, Y_INV_P + 0.82, 0.17)
+        rect("li", u_out, Y_DN - 0.085, u_dn, Y_DN + 0.085)
+
+        # the code straight up from its pin on the bottom edge, under the VSS
+        # pin and over the source bus, with a jog past a column's data line
+        poly_contact(at(u_d), Y_D)
+        mcon(at(u_d), Y_D)
+        via1(at(u_d), Y_D)
+        hwire("met2", at(u_d), at(U_DROPS[j]), Y_D, 0.32)
+        via2(at(U_DROPS[j]), Y_D)
+        x = at(U_DROPS[j])
+        entry = x
+        for data in DATA_X:
+            if abs(x - data) < PITCH:
+                entry = x + (PITCH / 2 if x > data else -PITCH / 2)
+        vwire("met3", x, Y_JOG_CODE, Y_D, 0.3)
+        vwire("met3", entry, 0.0, Y_JOG_CODE, 0.3)
+        hwire("met3", min(x, entry) - 0.15, max(x, entry) + 0.15, Y_JOG_CODE, 0.3)
+        label("met3", f"TR{rail}{bit}", entry, 0.2)
+
+    # inverter supplies: VSS on a rail down to the pin, VDD in to the centre
+    for k in (0, 4, 8, 12):
+        cuts("mcon", at(steer[k]), Y_INV_N + 0.1, Y_INV_N + 0.32, 0.17, 0.19)
+        cuts("mcon", at(steer[k]), Y_INV_P + 0.1, Y_INV_P + 0.74, 0.17, 0.19)
+    hwire("met1", at(U_VSS), at(steer[12] + 0.145), Y_VSS_RAIL, 0.23)
+    via1(at(U_VSS), Y_VSS_RAIL)
+    via2(at(U_VSS), Y_VSS_RAIL)
+    square("met3", at(U_VSS), Y_VSS_RAIL, 0.25)
+    square("via3", at(U_VSS), Y_VSS_RAIL, 0.1)
+    square("met4", at(U_VSS), Y_VSS_RAIL, 0.2)
+    hwire("met1", CENTRE, at(steer[12] + 0.145), Y_VDD_RAIL, 0.6)
+
+    # NCAS cascodes from CL and CR onto the rail's own TL and TR
+    top = max(RAILS.values()) + 0.6
+    for device, riser in zip(OUTPUTS, RISERS[rail]):
+        us = [u for u, _ in device]
+        stripes(us, Y_OUT, 4.0)
+        gates(us, Y_OUT_BAR, Y_OUT + 4.13, 0.5)
+        rect("lvtn", us[0] - 0.38, Y_OUT - 0.2, us[-1] + 0.38, Y_OUT + 4.2)
+        for u, net in device:
+            if net in ("CL", "CR"):
+                track = Y_CL_TRACK if net == "CL" else Y_CR_TRACK
+                metal(u, Y_OUT, 4.0, track - 0.16, Y_OUT + 4.0)
+                via1(at(u), track)
+            else:
+                metal(u, Y_OUT, 4.0, Y_OUT, Y_RISER + 0.16)
+                via1(at(u), Y_RISER)
+                hwire("met2", at(u), at(riser), Y_RISER, 0.32)
+                via2(at(riser), Y_RISER)
+                square("met3", at(riser), Y_RISER, 0.25)
+                via_array("via3", at(riser), Y_RISER, 1, 1)
+                vwire("met4", at(riser), Y_RISER - 0.2, top, 0.6)
+                via_array("via2", at(riser), RAILS[net + rail], 1, 2)
+                via_array("via3", at(riser), RAILS[net + rail], 1, 2)
+    rect("poly", OUTPUTS[0][0][0] + 0.18, Y_OUT_BAR - 0.16, U_NCAS + 0.135, Y_OUT_BAR + 0.16)
+    poly_contact(at(U_NCAS), Y_OUT_BAR)
+    mcon(at(U_NCAS), Y_OUT_BAR)
+    via1(at(U_NCAS), Y_OUT_BAR)
+    via2(at(U_NCAS), Y_OUT_BAR)
+    strap = Y_BUS_NCAS
+    vwire("met3", at(U_NCAS), Y_OUT_BAR, strap, 0.3)
+    via2(at(U_NCAS), strap)
+
+
+# shared by both arrays: the unit gate across the row and the common-gate bar,
+# both on NBIAS at the centre, VDD up the centre line from the drivers' n-tap
+# row, and the inverters' n-well
+box("poly", CENTRE - U_LINK - 0.135, Y_UNIT[0] + 0.29, CENTRE + U_LINK + 0.135, Y_UNIT[0] + 3.49)
+for y in (Y_UNIT[0] + 1.89, Y_BAR):
+    poly_contact(CENTRE, y)
+    mcon(CENTRE, y)
+vwire("met1", CENTRE, Y_UNIT[0] + 1.89, Y_BAR, 0.23)
+
+# the NBIAS bus stops at the gap and reaches the trims through the unit gate,
+# so the codes cross NBIAS only where the source bus covers it
+for side in (-1, 1):
+    x = CENTRE + side * U_LINK
+    poly_contact(x, Y_UNIT[0] + 1.89)
+    mcon(x, Y_UNIT[0] + 1.89)
+    vwire("met1", x, Y_UNIT[0] + 1.89, Y_NBIAS, 0.23)
+    via1(x, Y_NBIAS)
+    end = X_NBIAS[0] - 0.2 if side < 0 else X_NBIAS[1] + 0.2
+    hwire("met2", min(x, end), max(x, end), Y_NBIAS, 0.32)
+for y in (Y_NTAP + 0.25, Y_VDD_RAIL):
+    via1(CENTRE, y)
+    via2(CENTRE, y)
+vwire("met3", CENTRE, Y_NTAP + 0.25, Y_VDD_RAIL, 0.3)
+box("tap", CENTRE - 0.4, Y_INV_P, CENTRE + 0.4, Y_INV_P + 0.84)
+box("nsdm", CENTRE - 0.53, Y_INV_P - 0.13, CENTRE + 0.53, Y_INV_P + 0.97)
+cuts("licon", CENTRE, Y_INV_P + 0.06, Y_INV_P + 0.78, 0.17, 0.17)
+vwire("li", CENTRE, Y_INV_P + 0.02, Y_INV_P + 0.82, 0.17)
+cuts("mcon", CENTRE, Y_INV_P + 0.1, Y_INV_P + 0.74, 0.17, 0.19)
+WELL_U = U_STEER + 0.86 * 12 + 0.38
+box("nwell", CENTRE - WELL_U, Y_INV_P - 0.2, CENTRE + WELL_U, Y_INV_P + 1.04)
+for rail in ("I", "Q"):
+    trim_array(rail)
+
+# a VSS plate on met2 between the codes and the NBIAS gates of the band,
+# tied up to the VSS pin either side of the centre line
+box("met2", CENTRE - U_PLATE, Y_SPLIT + 0.15, CENTRE + U_PLATE, Y_SPLIT + 3.85)
+for side in (-1, 1):
+    x = CENTRE + side * U_VSS
+    via2(x, Y_SPLIT + 2.0)
+    square("met3", x, Y_SPLIT + 2.0, 0.25)
+    square("via3", x, Y_SPLIT + 2.0, 0.1)
 
 # substrate ties between the columns, and down both sides; the same columns
 # tie the shields

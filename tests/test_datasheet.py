@@ -197,7 +197,8 @@ def test_garbled_limits_fail(case, garble, monkeypatch):
 def test_the_project_configurations_load():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     names = [row.name for _, rows in datasheet.load_configs(root) for row in rows]
-    assert names[0] == "pout" and "quadrature" in names and names[-1] == "rail_amplitude"
+    assert names[0] == "pout" and "quadrature" in names and "rail_amplitude" in names
+    assert names[-1] == "trim_offset"
 
 
 def test_unreadable_run_folder_fails(case):

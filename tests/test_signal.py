@@ -69,3 +69,25 @@ def test_mean_between():
     y = np.array([0, 1, 1, 0.0])
     assert signal.mean_between(t, y, 1, 3) == pytest.approx(1.0)
     assert signal.mean_between(t, y, 0, 4) == pytest.approx(3.0 / 4)
+
+
+# on a 10 ps step the trapezoidal phasor is within 2e-6 of the tone (resampling: 2e-3)
+@pytest.mark.parametrize("jitter", [False, True])
+def test_phasor_on_points(jitter):
+    t, y = tone(0.3, 0.7, step=10e-12, jitter=jitter)
+    a = signal.phasor_on_points(t, y, 1e-9, 12)
+    assert abs(a - 0.3 * np.exp(0.7j)) < (2e-4 if jitter else 2e-6) * 0.3
+    assert np.angle(a) == pytest.approx(0.7, abs=1e-3)
+    b = signal.phasor_on_points(t, np.sin(2 * np.pi * F_LO * t), 0, 10)
+    assert np.degrees(np.angle(b)) == pytest.approx(-90, abs=0.1)
+    assert abs(b) != pytest.approx(1 / np.sqrt(2), rel=0.05)
+
+
+def test_phasor_on_points_refuses_bad_windows():
+    t, y = tone(0.2, 0, stop=5e-9)
+    with pytest.raises(signal.WindowError):
+        signal.phasor_on_points(t, y, 4e-9, 10)
+    with pytest.raises(signal.WindowError):
+        signal.phasor_on_points(t, y, 0, 2.5)
+    with pytest.raises(signal.WindowError):
+        signal.phasor_on_points(t[::40], y[::40], 0, 4)

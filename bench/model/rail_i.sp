@@ -3,6 +3,7 @@
 .include $SIGNOFF_NETLIST
 .include ../../cells/calquad.spice
 .include sources.sp
+.include ../common/trim.sp
 .include ../common/load.sp
 .include ../common/decoder.sp
 

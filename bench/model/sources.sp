@@ -17,7 +17,8 @@ RLOQN lo_qn  loqn 50
 * dut
 VDD vdd 0 {vdd}
 XDUT vdd 0 en loip loin loqp loqn ci0 ci1 ci2 ci3 ci4 ci5 ci6
-+ cq0 cq1 cq2 cq3 cq4 cq5 cq6 outp outn calquad
++ cq0 cq1 cq2 cq3 cq4 cq5 cq6 tri0 tri1 tri2 tri3 tri4 tri5
++ trq0 trq1 trq2 trq3 trq4 trq5 outp outn calquad
 
 * symbol clock 125 MHz, rising at 8 + 8k ns; reset released at 5 ns
 VCLK clk_s 0 pulse(0 {vdd} 7.5n 1n 1n 3n 8n)

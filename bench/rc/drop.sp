@@ -2,6 +2,7 @@
 .include ../../cells/bias.spice
 .include ../../cells/lobuf.spice
 .include ../common/lo.sp
+.include ../common/trim.sp
 .param lo_amp=0
 
 * dut
@@ -12,6 +13,7 @@ XBIAS vdd 0 en nbias ncas bias
 XLOI vdd 0 en loip loin loi_p loi_n lobuf
 XLOQ vdd 0 en loqp loqn loq_p loq_n lobuf
 XDUT vdd 0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 tq0 tq1 tq2 tq3 tq4 tq5 tq6
++ tri0 tri1 tri2 tri3 tri4 tri5 trq0 trq1 trq2 trq3 trq4 trq5
 + nbias ncas loi_p loi_n loq_p loq_n outp outn core
 ROUTP vdd outp 100
 ROUTN vdd outn 100

@@ -14,8 +14,9 @@ sleeps under 5 uA, from one 1.62-1.98 V supply at -20 to 85 C.
  LOQP/LOQN --50R--> [lobuf Q] --LOQ_P/N-->  [quad Q] ==        (CT at VDD, 200R diff)
                                               ^ TLI/TRI      ^ TLQ/TRQ
  SCLK,RST_N,DI[2:0],DQ[2:0] -> [decoder, SV] -TI[6:0]-> [tail array I]   [tail array Q] <-TQ[6:0]
- EN -> [bias: beta multiplier, start-up, power-down] -NBIAS,NCAS-> both tail arrays
- drawn core = both tail arrays (with their drivers) + both quads
+ TRI[5:0] -> [trim array I] -> TLI/TRI        TRQ[5:0] -> [trim array Q] -> TLQ/TRQ
+ EN -> [bias: beta multiplier, start-up, power-down] -NBIAS,NCAS-> tail and trim arrays
+ drawn core = both tail arrays (with their drivers) + both trim arrays + both quads
 ```
 
 The integrator's reference is the [Calquad datasheet](doc/datasheet.rst). The
@@ -104,6 +105,7 @@ the project's own gate-delay check beside it).
 | SCLK | input | CMOS, VDD, up to 125 MHz | Symbol clock; both codes are registered on its rising edge |
 | RST_N | input | CMOS, VDD | Asynchronous reset, active low; both rails to code 0 |
 | DI[2:0], DQ[2:0] | input | CMOS, VDD | I and Q codes k = 0..7, level 2k - 7 |
+| TRI[5:0], TRQ[5:0] | input | CMOS, VDD, static | Carrier-feedthrough trim c = 0..63 of each rail, (2c - 64) It with It about Iu/600; 32 is no trim |
 | OUTP, OUTN | output | open drain, about 0.2 V peak a side below VDD | RF current outputs to the balun primary |
 
 ## Commands
