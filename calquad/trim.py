@@ -11,6 +11,8 @@ IT_OVER_IU = 1.0 / 600.0
 PREDICTION_MISS_DB = 6.0
 # the two gains must be this far from parallel for the solve to mean anything
 MIN_SINE = 0.05
+# a gain under a tenth of the other's is an array that carries no current
+MIN_RATIO = 0.1
 
 
 class TrimError(Exception):
@@ -47,7 +49,7 @@ def solve(f, g_i, g_q):
     values = (f, g_i, g_q)
     if not all(math.isfinite(v.real) and math.isfinite(v.imag) for v in map(complex, values)):
         raise TrimError("the feedthrough or a gain is not finite")
-    if abs(g_i) == 0 or abs(g_q) == 0:
+    if min(abs(g_i), abs(g_q)) <= MIN_RATIO * max(abs(g_i), abs(g_q)):
         raise TrimError("a trim gain is zero: its array carries no current")
     det = g_i.real * g_q.imag - g_q.real * g_i.imag
     if abs(det) < MIN_SINE * abs(g_i) * abs(g_q):

@@ -205,9 +205,7 @@ def search(paths, root, parts):
     floor = candidates[0]
     groups = [full_states(codes) for codes in candidates]
     if "checks" in parts:
-        offsets = ((trim.clamp(floor[0] + OFFSET), floor[1]), (floor[0], trim.clamp(floor[1] + OFFSET)))
-        if offsets[0][0] - floor[0] != OFFSET or offsets[1][1] - floor[1] != OFFSET:
-            raise BenchError("a 4-code offset was clamped to the code range")
+        offsets = ((floor[0] + away(floor[0]), floor[1]), (floor[0], floor[1] + away(floor[1])))
         groups += [full_states(offsets[0]), full_states(offsets[1])]
     measured2 = simulate("roundings", timeline(groups), paths, root)
     found = {codes: trim.feedthrough(measured2[4 * k:4 * k + 4])[0] for k, codes in enumerate(candidates)}
@@ -223,12 +221,17 @@ def search(paths, root, parts):
 
     # 4 codes off the floor rounding against 4 |g|, and the kept codes at the finer step
     if "checks" in parts:
-        base = 4 * candidates.index(floor)
-        o_i, o_q = rail_gains(measured2[base:base + 4], measured2[-8:-4], measured2[-4:], OFFSET)
+        o_i = trim.gain(found[floor], trim.feedthrough(measured2[-8:-4])[0], away(floor[0]))
+        o_q = trim.gain(found[floor], trim.feedthrough(measured2[-4:])[0], away(floor[1]))
         emit({"offset_err_pct": 100.0 * max(abs(abs(o) / abs(g) - 1.0) for o, g in ((o_i, g_i), (o_q, g_q)))})
         check_step(paths, root, kept, found[kept], scale)
     if "held" in parts:
         hold(paths, root, kept)
+
+
+# 4 codes up, or down where up leaves the range
+def away(code):
+    return OFFSET if code + OFFSET < trim.CODES else -OFFSET
 
 
 # the kept codes at the finer step

@@ -347,6 +347,34 @@ At 2.44 GHz the fixture presents 200.8 - j2.9 ohm at the primary and loses
 0.77 dB (``make balun``, an AC run of the fixture alone, 2026-12-20). The
 output power figures are at the 50 ohm load and include this loss.
 
+Carrier feedthrough trim
+------------------------
+
+Each rail has a static 6-bit trim of its carrier feedthrough. Code c on
+TRI[5:0] or TRQ[5:0] adds (2c - 64) It to the rail's tail difference, with It
+about Iu/600 (0.50 uA at tt). Code 32 adds nothing, and every bench holds both
+trims there, so the electrical characteristics above are untrimmed. The I
+trim moves the carrier along the I axis and the Q trim along the Q axis, with
+a range of -39 dBc of the full-code output a side and steps near -70 dBc. The
+64 levels are monotonic with a DNL of at most 0.28 It at every corner (trim_dc
+bench, extracted core).
+
+The codes are found once, at test, with the part at 25 C and 1.8 V, and held
+in the radio's register file:
+
+1. With both trims at 32, measure the carrier of the four full-code states
+   (7,7), (7,0), (0,7) and (0,0) as the mean of their output phasors, F.
+2. Measure it again with TRI at 48, and again with TRQ at 48. Each
+   difference over 16 is that trim's gain a code, gI and gQ.
+3. Solve F + gI dI + gQ dQ = 0 for real dI and dQ, measure the four
+   roundings of (32 + dI, 32 + dQ) and keep the one with the least carrier.
+
+The trim bench runs these steps on the extracted core. Its figures and those
+of the 16 mismatch samples, and the codes held over temperature and supply,
+are in the table below.
+
+.. include:: trim_record.rst
+
 Curves
 ------
 

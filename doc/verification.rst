@@ -146,9 +146,49 @@ print a stale figure.
      - cas_margin_v and src_margin_v, the least margin of the cascode and of
        the current source over its Vdsat in the end cells of both rails,
        taken point by point; cas_vds_min_v
+   * - trim (signoff/core.toml)
+     - tt
+     - the core bench's circuit; every run opens with six states cycling
+       through the four full-code states and one more, unread, then reads
+       groups of the four states, each state 15 LO periods long and read over
+       its last 12, with one unread state before each group. Search run:
+       (32, 32), then TRI at 48, then TRQ at 48 (129 ns). Roundings run: the
+       four roundings of the solution, then the floor rounding with TRI and
+       with TRQ 4 codes up (221 ns). Then the kept codes at a 5 ps step and
+       reltol 1e-4 (68 ns)
+     - ft_untrimmed_dbc; trim_gain_i, trim_gain_q and trim_gain, each gain a
+       code against the rail's own code step scaled by It/Iu = 1/600;
+       trim_target_i, trim_target_q, the real solution; trim_i, trim_q, the
+       kept codes; ft_trimmed_dbc, the kept rounding's measured feedthrough,
+       with ft_predicted_dbc and prediction_miss_db beside it (a miss over
+       6 dB is reported); offset_err_pct, the 4-code moves against 4 |g|;
+       fine_agree_dbc, the kept codes' feedthrough phasor at the finer step
+       less the sign-off step's
+   * - trim_dc (signoff/core.toml)
+     - tt, ss_cold, ss_hot, ff_hot
+     - the core with the bias, both LOs held with LOP high, 100 ohm from each
+       output to VDD; each trim swept over its 64 codes by operating points,
+       the other at 32
+     - it_i_ua, it_q_ua, half the mean step; dnl_i_it, dnl_q_it and dnl_it,
+       each step's departure from 2 It in It; step_min_i_it, step_min_q_it;
+       zero_i_it, zero_q_it, the level at code 32 against the middle of the
+       range
+   * - trim_held (signoff/trim.toml, make trim-record)
+     - the 16 mismatch samples at tt
+     - the trim bench's search and roundings, then the kept codes at -20 C
+       and 1.98 V and at 85 C and 1.62 V, tt process, with the sample's
+       mismatch
+     - the trim bench's figures without the checks; ft_held_cold_dbc,
+       ft_held_hot_dbc and ft_held_dbc, the worse
 
 tx, rewake, match and the model's decks run at a 15 ps maximum step with
-reltol 3e-3, and the core bench at 10 ps.
+reltol 3e-3, the core bench at 10 ps and the trim bench at 15 ps. The trim
+bench takes its phasors by the trapezoidal rule on the simulator's own points,
+because resampling onto a uniform grid leaves an error near 1e-4 of full scale
+that beats with the steps (Design failures, D6). A code change inside a run
+kicks the bias lines through the pins' wiring, hence the unread state before
+each group (D8), and a group read after one long state sits apart from the
+later ones, hence the cycling start (D9).
 
 Step check
 ----------

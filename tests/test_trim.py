@@ -54,7 +54,8 @@ def test_roundings_clamped_at_the_ends():
     assert codes == [(63, 32), (63, 33)]
 
 
-@pytest.mark.parametrize("gains", [(0j, G_Q), (G_I, 0j), (G_I, 2 * G_I), (G_I, float("nan") + 0j)])
+@pytest.mark.parametrize("gains", [(0j, G_Q), (G_I, 0j), (G_I, 0.05 * G_Q), (0.05 * G_I, G_Q), (G_I, 2 * G_I),
+                                   (G_I, float("nan") + 0j)])
 def test_solve_refuses_zero_or_parallel_gains(gains):
     with pytest.raises(trim.TrimError):
         trim.solve(feedthrough_at(40, 25), *gains)
@@ -200,3 +201,7 @@ def test_rail_gains_from_the_four_states():
     g_i, g_q = trimbench.rail_gains(base, moved_i, moved_q, 16)
     assert g_i == pytest.approx(G_I, abs=1e-9)
     assert g_q == pytest.approx(G_Q, abs=1e-9)
+
+
+def test_away_stays_in_range():
+    assert trimbench.away(32) == 4 and trimbench.away(59) == 4 and trimbench.away(60) == -4
