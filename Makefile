@@ -163,7 +163,7 @@ trim-record: venv layout
 	rm -rf build/trim-record && mkdir -p build/trim-record
 	$(SIGNOFF) sim signoff/core.toml trim --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) --out build/trim-record/corners
 	-$(SIGNOFF) run -j $(JOBS) signoff/trim.toml --out build/trim-record/samples | tee build/trim-record/samples.log
-	$(PY) -m calquad.trimrecord doc/trim_record.rst "make trim-record" build/trim-record/corners build/trim-record/samples
+	$(PY) -m calquad.trimrecord doc/trim_record.rst "``make trim-record``" build/trim-record/corners build/trim-record/samples
 
 # tx at the four corners with every block as schematic transistors, for the
 # datasheet's output power by corner.

@@ -89,5 +89,6 @@ while code < 64
   setplot const
   let code=code+1
 end
+rusage elapsed
 .endc
 .end

@@ -1,7 +1,8 @@
 """The trim record: python -m calquad.trimrecord OUT_RST RUN_NAME FOLDER [FOLDER ...]
 
-Each FOLDER is the --out folder of a signoff sim of the trim benches; every run
-under its spec/trim*/ must have printed its figures."""
+Each FOLDER is the --out folder of a signoff run or sim of the trim benches;
+every run under its spec/trim/ and spec/trim_held/ must have printed its
+figures."""
 import os
 import re
 import sys
@@ -10,6 +11,7 @@ PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
 COLUMNS = [("ft_untrimmed_dbc", "Untrimmed (dBc)", "{:.1f}"), ("ft_trimmed_dbc", "Trimmed (dBc)", "{:.1f}"),
            ("ft_held_cold_dbc", "-20 C, 1.98 V (dBc)", "{:.1f}"), ("ft_held_hot_dbc", "85 C, 1.62 V (dBc)", "{:.1f}"),
            ("trim_i", "TRI", "{:.0f}"), ("trim_q", "TRQ", "{:.0f}"), ("trim_gain", "Trim gain", "{:.3f}")]
+BENCHES = ("trim", "trim_held")
 REQUIRED = ("ft_untrimmed_dbc", "ft_trimmed_dbc", "trim_i", "trim_q", "trim_gain")
 
 
@@ -34,7 +36,7 @@ def figures(path):
 
 def runs(folder):
     spec = os.path.join(folder, "spec")
-    benches = sorted(name for name in os.listdir(spec) if name.startswith("trim")) if os.path.isdir(spec) else []
+    benches = sorted(name for name in os.listdir(spec) if name in BENCHES) if os.path.isdir(spec) else []
     found = []
     for bench in benches:
         for run in sorted(os.listdir(os.path.join(spec, bench))):
@@ -51,7 +53,7 @@ def sample_order(run):
 
 
 def table(rows, run_name):
-    lines = [f"Made by ``{run_name}`` (extracted core) and written by calquad/trimrecord.py; do not edit.", "",
+    lines = [f"Made by {run_name} (extracted core) and written by calquad/trimrecord.py; do not edit.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Run"]
     lines += [f"     - {title}" for _, title, _ in COLUMNS]
     for bench, run, values in sorted(rows, key=sample_order):

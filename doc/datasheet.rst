@@ -440,16 +440,18 @@ Layout
 
 The core measures 106.2 um by 93.0 um (9,877 um^2). The 28 current-source
 halves stand in one row with the I and Q cells interleaved about its centre,
-so a linear gradient cancels within each rail and between the rails. The
-sources return to VSS through a 4.5 um bus on met1 and met2 below the row,
-strapped to the met4 VSS pin, and every path of the tail current is sized for
-the kit's DC current density at 90 C (design note, Current paths). VSS is
+so a linear gradient cancels within each rail and between the rails. The row
+is split at its centre, and the gap holds the two trim arrays as mirror
+images. The sources return to VSS through a bus on met1 and met2 below the
+row, strapped to the met4 VSS pin, and every path of the tail current is sized
+for the kit's DC current density at 90 C (design note, Current paths). VSS is
 the met4 strap over the source row, VDD the met1 rail along the bottom edge,
-OUTP and OUTN leave on met4 at the top edge, the LO lines enter on met2 at the sides, and TI[6:0] and
-TQ[6:0] enter on met3 at the bottom edge. The core passes DRC, and LVS
-matches its 226 schematic devices (302 drawn, with the dummies) and 24 ports.
-Its extraction holds 1,075 fF of wiring capacitance (core configuration
-of the CI run).
+OUTP and OUTN leave on met4 at the top edge, the LO lines enter on met2 at the
+sides, and TI[6:0], TQ[6:0], TRI[5:0] and TRQ[5:0] enter on met3 at the bottom
+edge. The core passes DRC, and LVS matches its 278 schematic devices (410
+drawn, with the dummies and every copy of a trim source) and 36 ports. Its
+extraction holds 1,292 fF of wiring capacitance (core configuration of the CI
+run of 3ab17ab).
 
 .. image:: plots/decoder_layout.png
 
@@ -519,8 +521,8 @@ mode that is not in the layout. No specification row is open.
        2026-12-20). No row fails with it.
    * - Carrier feedthrough with wire resistance
      - With the core extracted with resistance the four full-code states
-       read -33.83 dBc against -57.37 dBc with capacitance only (``make
-       rc-check``, tt, 2026-12-20). The sign-off command's RC mode places a
+       read -33.48 dBc against -68.69 dBc with capacitance only (``make
+       rc-check``, tt, 2026-12-20, with the trims at 32). The sign-off command's RC mode places a
        quarter of each LO line's capacitance on one gate behind its lumped
        gate resistance, so both TL pairs lag about 2.7 ps. On Magic's own
        resistor network the 16 LO gate delays agree within 0.19 ps (design

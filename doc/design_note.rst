@@ -408,7 +408,7 @@ gates it drives must agree within 0.5 ps. The sign-off command's own RC mode
 is not used for this, because it spreads each net's capacitance over four of
 the net's pieces chosen in name order (design review K7).
 
-Its run on the final layout (``make rc-check``, 2026-12-20) gave the
+Its run on the layout with the trims (``make rc-check``, 2026-12-20) gave the
 following at tt.
 
 .. list-table::
@@ -419,14 +419,14 @@ following at tt.
      - With wire resistance
      - Capacitance only
    * - Core bench, amp_i_mv
-     - 329.31 mV (+0.27 %)
-     - 328.44 mV
+     - 328.70 mV (+0.03 %)
+     - 328.59 mV
    * - Core bench, amp_q_mv
-     - 329.02 mV (+0.04 %)
-     - 328.87 mV
+     - 328.83 mV (+0.05 %)
+     - 328.68 mV
    * - Core bench, ft_dbc (four full-code states)
-     - -33.83 dBc
-     - -57.37 dBc
+     - -33.48 dBc
+     - -68.69 dBc
    * - LO port to quad gate, Elmore delay (16 gates)
      - 17.63 to 17.82 ps, a spread of 0.19 ps
      -
@@ -434,19 +434,20 @@ following at tt.
      - 1134.1 to 1138.8 ohm
      -
    * - Current sources' VSS terminals above VSS
-     - 0.71 to 1.76 mV
+     - 0.79 to 1.84 mV
      -
-   * - Cell drivers' VSS terminals above VSS
-     - 0.05 to 0.09 mV
+   * - Drivers' VSS terminals above VSS (cell drivers and the trims'
+       inverters)
+     - 0.01 to 0.16 mV
      -
 
-Of the 1.76 mV at the worst source, about 1.5 mV lies between the finger's
-diffusion and its met1 stripe as Magic lumps that contact, and 0.27 mV in the
-metal from the stripe to the pin. The same drop decks on the earlier drawing
-gave 18.0 to 31.7 mV and a core bench of 253.8 mV against 324.9 mV (design
-review W1).
+Most of the drop at the worst source lies between the finger's diffusion and
+its met1 stripe as Magic lumps that contact. Before the trims the same run gave
+0.71 to 1.76 mV, and the split row's ends now reach the bus through stacks of
+their own. The same drop decks on the earlier drawing gave 18.0 to 31.7 mV and
+a core bench of 253.8 mV against 324.9 mV (design review W1).
 
-The -33.83 dBc of the RC netlist is not in the layout. Within every LO line
+The -33.48 dBc of the RC netlist is not in the layout. Within every LO line
 the TL and TR pairs of gates differ by at most 0.005 ps on Magic's own
 network, and the spread of all 16 delays stays between 0.08 and 0.29 ps for a
 gate capacitance from 8.6 to 20 fF and for line capacitance from none to the

@@ -447,7 +447,8 @@ K7. With wire resistance the core showed a carrier feedthrough of -33.7 dBc
     pairs lag about 2.7 ps. On Magic's own resistor network, with Magic's
     node capacitances and the kit's gate capacitance, the 16 LO gate delays
     agree within 0.19 ps (make rc-check, 2026-12-20, with the four-state core
-    bench: -33.83 dBc with resistance, -57.37 dBc without). No layout
+    bench: -33.83 dBc with resistance, -57.37 dBc without; with the trims
+    drawn, -33.48 and -68.69 dBc). No layout
     change; the item stays on the pending list as a tool item
     (rc_feedthrough), with that check beside it.
 

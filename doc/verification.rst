@@ -224,11 +224,11 @@ RC check
 
 ``make rc-check`` extracts the core with wire resistance outside the sign-off.
 Its method and its figures are in the design note (section RC check). Its run
-of 2026-12-20 at tt held each rail within 0.27 % of its capacitance-only
-amplitude, the current sources within 1.76 mV of VSS, and the 16 LO gate
-delays within 0.19 ps of each other. The RC core bench took 13.5 to 14.3
-minutes of elapsed time (two runs), the capacitance-only one 1.3 to 1.5, Magic
-about 5 s.
+of 2026-12-20 at tt on the core with the trims held each rail within 0.05 % of
+its capacitance-only amplitude, the current sources within 1.84 mV of VSS, and
+the 16 LO gate delays within 0.19 ps of each other. The RC core bench took
+15.7 minutes of elapsed time beside other runs (13.5 to 14.3 before the
+trims), the capacitance-only one 1.3 to 1.5, Magic about 5 s.
 
 Crossed corners
 ---------------
@@ -314,6 +314,24 @@ note, Output amplitude). The core's own amplitude is lowest at ss_hot, which
 the core configuration runs since this issue; its four-state feedthrough of
 -55 to -60 dBc is systematic, with no mismatch. The schematic tx runs took
 5.2 to 5.8 minutes each.
+
+Trim record
+-----------
+
+The trim's rows at the 16 mismatch samples, ft_trimmed_samples (at most
+-60 dBc) and ft_held (at most -50 dBc, the worse of -20 C with 1.98 V and
+85 C with 1.62 V at the codes found at 25 C and 1.8 V, tt process), are
+judged by signoff/trim.toml, which ``make trim-record`` runs with the search
+at the other three corners. The sign-off's CPU budget has no room for them
+(CPU time, below). Its run on 3ab17ab (2026-12-20) ended SIGNOFF PASS: the
+samples' untrimmed feedthrough was -92.8 to -70.7 dBc, trimmed -92.8 to
+-74.3 dBc, and held -68.7 to -64.2 dBc, with the codes 32 or 33 on both
+rails and trim gains of 0.889 to 0.917. At ss_cold and ss_hot the search moved the feedthrough from -62.5 and
+-64.6 dBc to -87.8 and -83.8 dBc (codes (31, 29) and (31, 30)), and every
+check held there (the 4-code move within 7.8 %, the finer step within
+-90.1 dBc). The whole table is in the datasheet (Carrier feedthrough trim).
+The samples' spec took 36 minutes of wall time on three cores, beside the
+clean-clone CI run.
 
 CPU time
 --------

@@ -57,7 +57,12 @@ corner.
 | Start-up release: injector over the reference | at most 1 % | 1.4e-7 % | 7.0e-6 % at ff_hot | extracted core |
 | Model agreement on full-code power | at most 1 dB | 0.062 dB | 0.090 dB at ff_hot | model against extracted core |
 | Quadrature of the model's rails (own row) | 60 to 120 degrees at tt | 90.03 degrees | | model (extracted core) |
-| Core alone: the lower rail's full-code fundamental (own row) | at least 260 mV | 328.4 mV | 272.5 mV at ss_hot | extracted core |
+| Core alone: the lower rail's full-code fundamental (own row) | at least 260 mV | 328.6 mV | 272.4 mV at ss_hot | extracted core |
+| Trim: DNL of the 64 DC levels, either rail (own row) | at most 0.5 It | 0.107 It | 0.275 It at ss_cold | extracted core |
+| Trim: feedthrough at the kept codes (own row) | at most -60 dBc at tt | -77.5 dBc (untrimmed -74.4, codes 32, 33) | | extracted core |
+| Trim: gain a code against the rail's code step times It/Iu (own row) | 0.8 to 1.2 at tt | 0.905 (Q), 0.912 (I) | | extracted core |
+| Trim: the kept codes at a 5 ps step against the sign-off step (own row) | at most -80 dBc at tt | -101.4 dBc | | extracted core |
+| Trim: each rail moved 4 codes against 4 \|g\| (own row) | at most 10 % at tt | 0.50 % | | extracted core |
 | Logic bench: cycles that differ from the reference | 0 | 0 of 20,067 | | RTL |
 | Logic reset: unknown output bits | 0 | 0 | | RTL |
 | Flow: route DRC, antenna and limit violations | 0 | 0 | | routed decoder |
@@ -75,8 +80,19 @@ The same run at each corner, for the figures that move with the corner:
 | Model feedthrough, four full-code states (dBc) | -59.0 | -59.6 | -56.9 | -65.3 | model (extracted core) |
 | Check run feedthrough, four full-code states (dBc) | -59.6 | -60.7 | -58.7 | -65.6 | extracted core |
 | Model agreement (dB) | 0.062 | 0.028 | 0.020 | 0.090 | model against extracted core |
-| Core bench feedthrough, four states (dBc) | -57.4 | -60.2 | -55.1 | -58.4 | extracted core |
+| Core bench feedthrough, four states, trims at 32 (dBc) | -68.7 | -68.8 | -68.4 | -66.9 | extracted core |
+| Trim DNL (It) | 0.107 | 0.275 | 0.204 | 0.146 | extracted core |
+| Trim search: untrimmed, then trimmed (dBc) | -74.4, -77.5 | -62.5, -87.8 | -64.6, -83.8 | -71.3, -81.3 | extracted core (tt this run, the others make trim-record) |
 | Power (mW) | 15.5 | 12.6 | 11.6 | 18.9 | extracted core |
+
+The trim's rows at the 16 mismatch samples are judged by `make trim-record`
+(signoff/trim.toml, SIGNOFF PASS on 3ab17ab, extracted core), because the
+sign-off's CPU budget has no room for them: trimmed -92.8 to -74.3 dBc
+against at most -60, and held at -20 C with 1.98 V and at 85 C with 1.62 V
+(tt process, the codes found at 25 C and 1.8 V) -68.7 to -64.2 dBc against at
+most -50. The kept codes were 32 or 33 on both rails at every sample, and 29
+to 33 over the corners. Each sample is in the datasheet (Carrier feedthrough
+trim).
 
 The planted faults are caught in the same run: F1 (the start-up injector
 never fires) lifts iref_ratio_max to 3.42-5.59 over the corners, F2 (the Q LO
