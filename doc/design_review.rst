@@ -622,7 +622,8 @@ found while the trim was built (Design failures, Carrier-feedthrough trim).
      - blocks landing
      - a one-inverter driver a bit; the array as sets of copies with a split
        lower segment (54 extracted devices a rail); the finer step and the
-       4-code check at tt only; the held points in make trim-record
+       4-code check at tt only; the search at the 16 samples with the held
+       points judged by signoff/trim.toml in make trim-record
      - the CPU table from each clean-clone run (Verification, CPU time)
    * - T4
      - the sign-off step allows 0.78 % a phasor, a -57 dBc floor on a mean of

@@ -249,6 +249,13 @@ D9. The first group of a run, read after 40 ns in (7,7), sat 1.6e-4 of full
     wait before the first group is read (43 ns); the first group then agrees
     with the later ones within 1.1e-5.
 
+D10. Wake-up grew with the trims drawn: 49.6, 78.7, 60.2 and 34.4 ns at tt,
+    ss_cold, ss_hot and ff_hot against 41.0, 70.9, 50.4 and 23.0 ns before
+    (tx bench, clean-clone CI runs of 76b1b2e and ed5dca5). Cause: each trim
+    hangs its nine source copies and eleven common-gate devices on NBIAS,
+    which the bias charges at wake. Within the 250 ns row at every corner;
+    no fix.
+
 Benches and tools
 -----------------
 
@@ -379,6 +386,16 @@ X11. Sign-off time after the benches were repaired (X10), the core bench
     run, as in X9, would take about 250. No attempt to cut it was made in
     this change; the plan moves the trim's held-over-temperature points to
     a recorded make target first if the total passes 150.
+
+X12. Sign-off time with the trims: the clean-clone CI run of 3ab17ab
+    (2026-12-20), with make trim-record and make rc-check on the other cores,
+    read 150.8 minutes of one-thread runs, 0.8 over the 150, the longest 9.06
+    (tx at ff_hot), and 49.7 minutes of wall time. Cause: 108 more extracted
+    devices in every whole-circuit run (D1) and the trim bench. Attempt 1
+    (the plan's order): the held points went to make trim-record before the
+    first measurement. Attempt 2: the search at the 16 samples went there
+    too (signoff/trim.toml), with the finer step and the 4-code check at tt
+    only; without it the sum would have been about 78 minutes more.
 
 Core layout (layout/core.py, signoff/core.toml)
 -----------------------------------------------

@@ -336,14 +336,16 @@ clean-clone CI run.
 CPU time
 --------
 
-Elapsed minutes of each one-thread run in the clean-clone run of commit
-ed5dca5 (2026-12-20, eight cores, the sign-off on four at once), as each deck
-prints it (the logic and flow commands print their own CPU minutes) and
-``python -m calquad.cputime`` tables it at the end of ``make check``. A
+Elapsed minutes of each one-thread run in the clean-clone CI run of commit
+3ab17ab (2026-12-20, eight cores, the sign-off on four at once, with the samples'
+trim record and the RC check running on three to four of the other cores), as
+each deck prints it (the logic and flow commands print their own CPU minutes)
+and ``python -m calquad.cputime`` tables it at the end of ``make check``. A
 one-thread run's elapsed time bounds its CPU time from above. The table leaves
-out four lines that cputime lists without a time: they are the sign-off's own
-logs of the faults F1, F2, F3 and F4, whose ngspice runs are counted in their
-rows (F3 runs no simulation).
+out the lines that cputime lists without a time: the sign-off's own logs of
+the faults, whose ngspice runs are counted in their rows (F3 runs no
+simulation), and the trim_dc runs, whose deck printed no elapsed time in that
+run (it does since 76b1b2e; the four take about half a minute each).
 
 .. list-table::
    :header-rows: 1
@@ -355,72 +357,80 @@ rows (F3 runs no simulation).
      - Minutes in all
    * - tx
      - 4
-     - 7.13-7.77
-     - 29.6
+     - 8.35-9.06
+     - 34.5
    * - rewake
      - 4
-     - 3.89-4.55
-     - 16.5
+     - 5.33-5.64
+     - 22.0
    * - match (mismatch samples)
      - 16
-     - 1.28-2.36
-     - 32.1
+     - 1.54-3.58
+     - 37.3
    * - startup
      - 4
-     - 1.54-2.10
+     - 1.74-2.08
      - 7.7
    * - sleep
      - 1
-     - 0.09
+     - 0.14
      - 0.1
    * - model (rail I, rail Q, check and two noise runs at each corner)
      - 20
-     - 0.01-3.13 (4.97-5.80 a corner)
-     - 21.1
+     - 0.01-3.92
+     - 23.3
    * - logic
      - 1
      - 0.02
      - 0.0
    * - flow (place and route, timing at two corners)
      - 1
-     - 1.44
-     - 1.4
+     - 1.48
+     - 1.5
    * - fault F1 (startup at every corner)
      - 4
-     - 1.26-1.61
-     - 5.9
+     - 1.13-1.59
+     - 5.6
    * - fault F2 (the model bench at tt)
      - 5
-     - 0.02-2.31
-     - 4.0
+     - 0.01-2.81
+     - 4.5
    * - fault F4 (logic)
      - 1
      - 0.02
      - 0.0
    * - core bench (signoff/core.toml)
      - 4
-     - 1.47-1.54
-     - 6.0
+     - 1.68-1.94
+     - 7.1
+   * - trim bench at tt (search, roundings, 5 ps rerun)
+     - 3
+     - 1.55-2.47
+     - 5.6
+   * - fault F5 (the trim bench at tt)
+     - 1
+     - 1.46
+     - 1.5
    * - In all
      -
      -
-     - 124.5
+     - 150.8
 
-The whole sign-off is within the 150 CPU-minutes and no run is over 15
-minutes (the longest, tx at ff_hot, took 7.77), and the whole ``.ci/run`` took
-36.9 minutes of wall time. Against the run of commit 4229694 (93.7 minutes)
-the total grew by about a third: match by 6.9 minutes (24 ns more a sample and
-a busier machine), the model by 9.9 (24 ns more a run and the second noise
-run), the core bench by 4.0 (a fourth corner and four states), tx by 4.0 and
-rewake by 3.2. The same run varies by about a quarter from one time to the
-next on this machine, and a machine about twice as slow per run, as the one
-of an earlier clean-clone run was (Design failures, X9), would take about
-250 minutes, over the 150 (Design failures, X11). On two cores (two runs at
-once) the 125 run-minutes come to about 65 minutes of wall time.
+The sign-off took 150.8 minutes of one-thread runs, 0.8 over the 150 (CI
+rule), with the longest run 9.06 minutes (tx at ff_hot), and ``.ci/run`` took
+49.7 minutes of wall time. Against ed5dca5 (124.5 minutes) tx grew by 17 %,
+rewake by 33 %, match by 16 % and the model by 10 %, and startup not at all:
+the trims add 108 extracted devices to the core's 302, and the run shared the
+machine. The trim bench at tt took 5.6
+minutes and its fault 1.5. The search at the 16 samples with the held points
+(about 6.5 minutes a sample) is in make trim-record (Trim record) because the
+budget has no room for it. The same run varies by about a quarter from one
+time to the next on this machine (Design failures, X11 and X12).
 
 Targets outside CI, each run once on 2026-12-20 on this machine with other
 runs beside it, in elapsed minutes of their ngspice runs: ``make rc-check``
-13.5 to 14.3 for the core bench on the netlist with resistance, 0.3 for the drop deck
+15.7 for the core bench on the netlist with resistance (13.5 to 14.3 before
+the trims), 0.3 for the drop deck
 and 1.3 for the capacitance-only core bench; ``make lo-range`` 41.2 over 36
 points (the longest 1.37); ``make schematic-tx`` 22.0 over its four corners
 (the longest 5.79); ``make headroom`` about 0.5 a run.

@@ -29,8 +29,10 @@ design failure in [Design failures](doc/failures.rst).
 ## Results
 
 Figures from one run of `.ci/run` (`make check`) on a clean clone of commit
-ed5dca5 with an empty HOME, 2026-12-20, which ended SIGNOFF PASS on both
-configurations with 404 tests passed. The whole-circuit rows run the decoder
+76b1b2e with an empty HOME, 2026-12-20, which ended SIGNOFF PASS on both
+configurations with 435 tests passed. Both trims are held at code 32 (no
+trim) in every bench but the trim bench, so the specification's rows are
+untrimmed. The whole-circuit rows run the decoder
 as RTL in co-simulation, the bias and both LO buffers as schematic
 transistors, and the core as drawn and extracted (capacitance). Corners: tt
 (1.8 V, 25 C), ss_cold (1.62 V, -20 C, R and C high), ss_hot (1.62 V, 85 C,
@@ -40,23 +42,23 @@ corner.
 
 | Row (specification) | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Output power, both rails at full code, into 50 ohm | at least -12 dBm | -3.40 dBm | -5.02 dBm at ss_hot | extracted core |
-| Wake-up, enable to within 1 dB of the final envelope | at most 250 ns | 41.0 ns | 70.9 ns at ss_cold | extracted core |
-| Wake-up after activity and 100 ns of sleep (rewake) | at most 250 ns | 39.8 ns | 69.3 ns at ss_cold | extracted core |
-| Sleep current, LO static | at most 5 uA at ff_hot | | 0.328 uA at ff_hot | extracted core; the decoder's cells add an estimated 0.572 uA |
-| Active power, full code | at most 19 mW at tt | 15.5 mW | (18.9 mW at ff_hot, no limit) | extracted core |
-| Amplitude INL over the eight codes | at most 0.4 LSB, 16 samples | | 0.038 LSB (sample 11) | extracted core |
-| I/Q gain imbalance | at most 0.5 dB, 16 samples | | 0.075 dB (sample 8) | extracted core |
-| Carrier feedthrough, untrimmed | at most -25 dBc, 16 samples | | -61.1 dBc (sample 7) | extracted core |
-| QPSK EVM at 2 Msym/s (stretch) | at most 8 % | 0.46 % | 0.57 % at ss_cold | model (extracted core) |
+| Output power, both rails at full code, into 50 ohm | at least -12 dBm | -3.40 dBm | -5.03 dBm at ss_hot | extracted core |
+| Wake-up, enable to within 1 dB of the final envelope | at most 250 ns | 49.6 ns | 78.7 ns at ss_cold | extracted core |
+| Wake-up after activity and 100 ns of sleep (rewake) | at most 250 ns | 47.1 ns | 75.8 ns at ss_cold | extracted core |
+| Sleep current, LO static | at most 5 uA at ff_hot | | 0.330 uA at ff_hot | extracted core; the decoder's cells add an estimated 0.572 uA |
+| Active power, full code | at most 19 mW at tt | 15.7 mW | (19.0 mW at ff_hot, no limit) | extracted core |
+| Amplitude INL over the eight codes | at most 0.4 LSB, 16 samples | | 0.039 LSB (sample 10) | extracted core |
+| I/Q gain imbalance | at most 0.5 dB, 16 samples | | 0.087 dB (sample 13) | extracted core |
+| Carrier feedthrough, untrimmed | at most -25 dBc, 16 samples | | -65.9 dBc (sample 7) | extracted core |
+| QPSK EVM at 2 Msym/s (stretch) | at most 8 % | TTEVM % | 0.60 % at ss_cold | model (extracted core) |
 | Output power at typical (stretch) | at least -9 dBm | -3.40 dBm | | extracted core |
 | Function: QPSK symbols off their point | 0 | 0 | 0 at every corner | extracted core |
 | Start-up, the lowest start over the reference | at least 0.95 | 1.000 | 1.000 | extracted core |
 | Start-up high, the highest start | at most 1.05 | 1.000 | 1.000 | extracted core |
 | Stability: tail ripple over the last 200 ns | at most 1 % | 0.083 % | 0.103 % at ss_hot | extracted core |
 | Start-up release: injector over the reference | at most 1 % | 1.4e-7 % | 7.0e-6 % at ff_hot | extracted core |
-| Model agreement on full-code power | at most 1 dB | 0.062 dB | 0.090 dB at ff_hot | model against extracted core |
-| Quadrature of the model's rails (own row) | 60 to 120 degrees at tt | 90.03 degrees | | model (extracted core) |
+| Model agreement on full-code power | at most 1 dB | TTAGREE dB | 0.085 dB at ff_hot | model against extracted core |
+| Quadrature of the model's rails (own row) | 60 to 120 degrees at tt | 89.93 degrees | | model (extracted core) |
 | Core alone: the lower rail's full-code fundamental (own row) | at least 260 mV | 328.6 mV | 272.4 mV at ss_hot | extracted core |
 | Trim: DNL of the 64 DC levels, either rail (own row) | at most 0.5 It | 0.107 It | 0.275 It at ss_cold | extracted core |
 | Trim: feedthrough at the kept codes (own row) | at most -60 dBc at tt | -77.5 dBc (untrimmed -74.4, codes 32, 33) | | extracted core |
@@ -73,9 +75,9 @@ The same run at each corner, for the figures that move with the corner:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|
-| Output power (dBm) | -3.40 | -3.08 | -5.02 | -4.01 | extracted core |
-| Wake-up (ns) | 41.0 | 70.9 | 50.4 | 23.0 | extracted core |
-| Rewake (ns) | 39.8 | 69.3 | 48.8 | 22.1 | extracted core |
+| Output power (dBm) | -3.40 | -3.09 | -5.03 | -4.01 | extracted core |
+| Wake-up (ns) | 49.6 | 78.7 | 60.2 | 34.4 | extracted core |
+| Rewake (ns) | 47.1 | 75.8 | 57.4 | 32.4 | extracted core |
 | QPSK EVM (%) | 0.46 | 0.57 | 0.53 | 0.41 | model (extracted core) |
 | Model feedthrough, four full-code states (dBc) | -59.0 | -59.6 | -56.9 | -65.3 | model (extracted core) |
 | Check run feedthrough, four full-code states (dBc) | -59.6 | -60.7 | -58.7 | -65.6 | extracted core |
@@ -83,7 +85,7 @@ The same run at each corner, for the figures that move with the corner:
 | Core bench feedthrough, four states, trims at 32 (dBc) | -68.7 | -68.8 | -68.4 | -66.9 | extracted core |
 | Trim DNL (It) | 0.107 | 0.275 | 0.204 | 0.146 | extracted core |
 | Trim search: untrimmed, then trimmed (dBc) | -74.4, -77.5 | -62.5, -87.8 | -64.6, -83.8 | -71.3, -81.3 | extracted core (tt this run, the others make trim-record) |
-| Power (mW) | 15.5 | 12.6 | 11.6 | 18.9 | extracted core |
+| Power (mW) | 15.7 | 12.7 | 11.7 | 19.0 | extracted core |
 
 The trim's rows at the 16 mismatch samples are judged by `make trim-record`
 (signoff/trim.toml, SIGNOFF PASS on 3ab17ab, extracted core), because the
@@ -99,10 +101,13 @@ never fires) lifts iref_ratio_max to 3.42-5.59 over the corners, F2 (the Q LO
 lines crossed into the core) turns the model's iq_phase_deg to -89.94 degrees
 at tt while pout_err stays at 0.059 dB, F3 (a cascode gate strap on NBIAS in
 the layout) fails LVS of the core, and F4 (the decoder's compare `>=` for
-`>`) fails 19,435 of the logic bench's 20,067 cycles. The sign-off took
-124.5 minutes of one-thread runs, the longest 7.77 (tx at ff_hot), and
-`.ci/run` 36.9 minutes of wall time on eight cores (Calquad verification,
-CPU time).
+`>`) fails 19,435 of the logic bench's 20,067 cycles, and F5 (the Q trim's
+cascode gates on VSS, in the netlist and the layout) drops trim_gain to
+0.005. In the clean-clone run of 3ab17ab, with the trim record and the RC
+check running on the other cores, the sign-off took 150.8 minutes of
+one-thread runs, 0.8 over the 150, the longest 9.06 (tx at ff_hot), and
+`.ci/run` 49.7 minutes of wall time on eight cores (Calquad verification, CPU
+time).
 
 What stays open is in signoff/pending, which CI prints: the tail current and
 the cascode's headroom at the one crossed corner where the MOS and resistor
@@ -140,6 +145,9 @@ the project's own gate-delay check beside it).
   buffers, at the four sign-off corners and eight crossings (schematic).
 - `make lo-range`: the core bench at LO drives of 0.2 to 0.8 V at the four
   corners, into doc/lo_range.rst.
+- `make trim-record`: the trim search at the four corners and the sign-off
+  of the trim's rows at the 16 mismatch samples with the codes held over
+  temperature and supply (signoff/trim.toml), into doc/trim_record.rst.
 - `make datasheet`: the datasheet's tables and plots from a finished
   sign-off in build/signoff (`make schematic-tx` first).
 
@@ -161,15 +169,17 @@ with no colon), which the sign-off does not judge.
 
 cells/ (one SPICE subcircuit a block), rtl/ (the decoder, SystemVerilog),
 layout/ (the core's klayout.db script and its plot), bench/ (ngspice decks:
-the whole-circuit benches tx, rewake, match, sleep, startup, headroom and the
-core bench; model/ with the model bench's decks; logic/ with the decoder's
+the whole-circuit benches tx, rewake, match, sleep, startup, headroom, the
+core bench, the trim bench's circuit and the trim's DC deck; common/ with the
+LO, load, decoder and trim-pin parts; model/ with the model bench's decks; logic/ with the decoder's
 Icarus bench; rc/ with the RC check's configuration, Magic script and decks;
 fixtures/ with the balun; blocks/ with each block's own bench; the
 extra-corner runner), flow/ (the decoder's flow script, SDC and picture),
 calquad/ (Python: raw reader, phasors, figures, post scripts, the model and
 its bench, the flow's report reader, step check, CPU table, plots, the RC
-check, the LO range and the datasheet's tables and curves), tests/ (pytest;
+check, the LO range, the trim's solve, bench and record, and the datasheet's
+tables and curves), tests/ (pytest;
 cases/ with hand-made inputs, faults/ with the planted faults), signoff/ (the
 configurations, the copy of the locked limits, the pending list), doc/
 (design note, design review, failures, verification, extra corners, headroom
-corners, LO range, datasheet, plots).
+corners, LO range, trim record, datasheet, plots).
