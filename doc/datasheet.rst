@@ -157,7 +157,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the sign-off of the clean-clone CI run (``make check``
-on a fresh clone of commit ed5dca5, 2026-12-20), which ends SIGNOFF PASS. The whole-circuit rows
+on a fresh clone of commit 76b1b2e, 2026-12-20), which ends SIGNOFF PASS. The whole-circuit rows
 run the decoder as RTL in co-simulation, the bias and both LO buffers as
 schematic transistors, and the core as drawn and extracted with its wiring
 capacitance. They are marked extracted core. Rows marked model come from the
@@ -202,7 +202,7 @@ ff_hot.
 .. include:: datasheet_values.rst
 
 The power row is specified at tt only. At the other corners the same
-measurement reads 12.6 mW at ss_cold, 11.6 mW at ss_hot and 18.9 mW at ff_hot
+measurement reads 12.7 mW at ss_cold, 11.7 mW at ss_hot and 19.0 mW at ff_hot
 (CI run, extracted core).
 
 The figures that move with the corner, from the same CI run:
@@ -219,33 +219,33 @@ The figures that move with the corner, from the same CI run:
      - Source
    * - Output power (dBm)
      - -3.40
-     - -3.08
-     - -5.02
+     - -3.09
+     - -5.03
      - -4.01
      - extracted core
    * - Wake-up (ns)
-     - 41.0
-     - 70.9
-     - 50.4
-     - 23.0
+     - 49.6
+     - 78.7
+     - 60.2
+     - 34.4
      - extracted core
    * - Wake-up after 100 ns of sleep (ns)
-     - 39.8
-     - 69.3
-     - 48.8
-     - 22.1
+     - 47.1
+     - 75.8
+     - 57.4
+     - 32.4
      - extracted core
    * - QPSK EVM at 2 Msym/s (%)
-     - 0.46
-     - 0.57
+     - 0.47
+     - 0.60
      - 0.53
-     - 0.41
+     - 0.43
      - model (extracted core)
    * - Carrier feedthrough, four full-code states (dBc)
-     - -59.6
-     - -60.7
-     - -58.7
-     - -65.6
+     - -81.5
+     - -71.6
+     - -75.2
+     - -63.8
      - extracted core (model bench's check run)
 
 The sleep row is the supply current of the transistor circuit at ff_hot with

@@ -50,14 +50,14 @@ corner.
 | Amplitude INL over the eight codes | at most 0.4 LSB, 16 samples | | 0.039 LSB (sample 10) | extracted core |
 | I/Q gain imbalance | at most 0.5 dB, 16 samples | | 0.087 dB (sample 13) | extracted core |
 | Carrier feedthrough, untrimmed | at most -25 dBc, 16 samples | | -65.9 dBc (sample 7) | extracted core |
-| QPSK EVM at 2 Msym/s (stretch) | at most 8 % | TTEVM % | 0.60 % at ss_cold | model (extracted core) |
+| QPSK EVM at 2 Msym/s (stretch) | at most 8 % | 0.47 % | 0.60 % at ss_cold | model (extracted core) |
 | Output power at typical (stretch) | at least -9 dBm | -3.40 dBm | | extracted core |
 | Function: QPSK symbols off their point | 0 | 0 | 0 at every corner | extracted core |
 | Start-up, the lowest start over the reference | at least 0.95 | 1.000 | 1.000 | extracted core |
 | Start-up high, the highest start | at most 1.05 | 1.000 | 1.000 | extracted core |
-| Stability: tail ripple over the last 200 ns | at most 1 % | 0.083 % | 0.103 % at ss_hot | extracted core |
+| Stability: tail ripple over the last 200 ns | at most 1 % | 0.053 % | 0.083 % at ss_hot | extracted core |
 | Start-up release: injector over the reference | at most 1 % | 1.4e-7 % | 7.0e-6 % at ff_hot | extracted core |
-| Model agreement on full-code power | at most 1 dB | TTAGREE dB | 0.085 dB at ff_hot | model against extracted core |
+| Model agreement on full-code power | at most 1 dB | 0.053 dB | 0.085 dB at ff_hot | model against extracted core |
 | Quadrature of the model's rails (own row) | 60 to 120 degrees at tt | 89.93 degrees | | model (extracted core) |
 | Core alone: the lower rail's full-code fundamental (own row) | at least 260 mV | 328.6 mV | 272.4 mV at ss_hot | extracted core |
 | Trim: DNL of the 64 DC levels, either rail (own row) | at most 0.5 It | 0.107 It | 0.275 It at ss_cold | extracted core |
@@ -78,10 +78,10 @@ The same run at each corner, for the figures that move with the corner:
 | Output power (dBm) | -3.40 | -3.09 | -5.03 | -4.01 | extracted core |
 | Wake-up (ns) | 49.6 | 78.7 | 60.2 | 34.4 | extracted core |
 | Rewake (ns) | 47.1 | 75.8 | 57.4 | 32.4 | extracted core |
-| QPSK EVM (%) | 0.46 | 0.57 | 0.53 | 0.41 | model (extracted core) |
-| Model feedthrough, four full-code states (dBc) | -59.0 | -59.6 | -56.9 | -65.3 | model (extracted core) |
-| Check run feedthrough, four full-code states (dBc) | -59.6 | -60.7 | -58.7 | -65.6 | extracted core |
-| Model agreement (dB) | 0.062 | 0.028 | 0.020 | 0.090 | model against extracted core |
+| QPSK EVM (%) | 0.47 | 0.60 | 0.53 | 0.43 | model (extracted core) |
+| Model feedthrough, four full-code states (dBc) | -71.2 | -61.9 | -61.9 | -62.2 | model (extracted core) |
+| Check run feedthrough, four full-code states (dBc) | -81.5 | -71.6 | -75.2 | -63.8 | extracted core |
+| Model agreement (dB) | 0.053 | 0.015 | 0.012 | 0.085 | model against extracted core |
 | Core bench feedthrough, four states, trims at 32 (dBc) | -68.7 | -68.8 | -68.4 | -66.9 | extracted core |
 | Trim DNL (It) | 0.107 | 0.275 | 0.204 | 0.146 | extracted core |
 | Trim search: untrimmed, then trimmed (dBc) | -74.4, -77.5 | -62.5, -87.8 | -64.6, -83.8 | -71.3, -81.3 | extracted core (tt this run, the others make trim-record) |
