@@ -395,7 +395,9 @@ X12. Sign-off time with the trims: the clean-clone CI run of 3ab17ab
     (the plan's order): the held points went to make trim-record before the
     first measurement. Attempt 2: the search at the 16 samples went there
     too (signoff/trim.toml), with the finer step and the 4-code check at tt
-    only; without it the sum would have been about 78 minutes more.
+    only; without it the sum would have been about 78 minutes more. A quiet
+    clean-clone run of 76b1b2e then read 158.1 minutes (the longest 10.90),
+    8.1 over the 150: still open, and put to the project's lead.
 
 Core layout (layout/core.py, signoff/core.toml)
 -----------------------------------------------

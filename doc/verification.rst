@@ -337,15 +337,17 @@ CPU time
 --------
 
 Elapsed minutes of each one-thread run in the clean-clone CI run of commit
-3ab17ab (2026-12-20, eight cores, the sign-off on four at once, with the samples'
-trim record and the RC check running on three to four of the other cores), as
+76b1b2e (2026-12-20, eight cores, the sign-off on four at once, nothing else
+running), as
 each deck prints it (the logic and flow commands print their own CPU minutes)
 and ``python -m calquad.cputime`` tables it at the end of ``make check``. A
 one-thread run's elapsed time bounds its CPU time from above. The table leaves
 out the lines that cputime lists without a time: the sign-off's own logs of
 the faults, whose ngspice runs are counted in their rows (F3 runs no
-simulation), and the trim_dc runs, whose deck printed no elapsed time in that
-run (it does since 76b1b2e; the four take about half a minute each).
+simulation), and the four trim_dc runs, whose deck prints no elapsed time
+under the sign-off (``rusage elapsed`` at the end of its control section was
+not enough; the four take about half a minute each, from the spec's wall
+time), so the sum is short by about two minutes.
 
 .. list-table::
    :header-rows: 1
@@ -357,75 +359,76 @@ run (it does since 76b1b2e; the four take about half a minute each).
      - Minutes in all
    * - tx
      - 4
-     - 8.35-9.06
-     - 34.5
+     - 10.18-10.90
+     - 41.7
    * - rewake
      - 4
-     - 5.33-5.64
-     - 22.0
+     - 5.28-5.64
+     - 21.8
    * - match (mismatch samples)
      - 16
-     - 1.54-3.58
-     - 37.3
+     - 1.98-2.84
+     - 37.6
    * - startup
      - 4
-     - 1.74-2.08
-     - 7.7
+     - 1.72-2.01
+     - 7.5
    * - sleep
      - 1
-     - 0.14
+     - 0.15
      - 0.1
    * - model (rail I, rail Q, check and two noise runs at each corner)
      - 20
-     - 0.01-3.92
-     - 23.3
+     - 0.01-4.54
+     - 24.3
    * - logic
      - 1
-     - 0.02
+     - 0.03
      - 0.0
    * - flow (place and route, timing at two corners)
      - 1
-     - 1.48
+     - 1.49
      - 1.5
    * - fault F1 (startup at every corner)
      - 4
-     - 1.13-1.59
-     - 5.6
+     - 1.36-1.75
+     - 6.3
    * - fault F2 (the model bench at tt)
      - 5
-     - 0.01-2.81
-     - 4.5
+     - 0.01-3.42
+     - 5.6
    * - fault F4 (logic)
      - 1
      - 0.02
      - 0.0
    * - core bench (signoff/core.toml)
      - 4
-     - 1.68-1.94
-     - 7.1
+     - 1.12-1.19
+     - 4.6
    * - trim bench at tt (search, roundings, 5 ps rerun)
      - 3
-     - 1.55-2.47
-     - 5.6
+     - 1.02-2.55
+     - 5.8
    * - fault F5 (the trim bench at tt)
      - 1
-     - 1.46
-     - 1.5
+     - 1.15
+     - 1.1
    * - In all
      -
      -
-     - 150.8
+     - 158.1
 
-The sign-off took 150.8 minutes of one-thread runs, 0.8 over the 150 (CI
-rule), with the longest run 9.06 minutes (tx at ff_hot), and ``.ci/run`` took
-49.7 minutes of wall time. Against ed5dca5 (124.5 minutes) tx grew by 17 %,
-rewake by 33 %, match by 16 % and the model by 10 %, and startup not at all:
-the trims add 108 extracted devices to the core's 302, and the run shared the
-machine. The trim bench at tt took 5.6
-minutes and its fault 1.5. The search at the 16 samples with the held points
-(about 6.5 minutes a sample) is in make trim-record (Trim record) because the
-budget has no room for it. The same run varies by about a quarter from one
-time to the next on this machine (Design failures, X11 and X12).
+The sign-off took 158.1 minutes of one-thread runs, 8.1 over the 150 (CI
+rule), with the longest run 10.90 minutes (tx at ff_hot), and ``.ci/run``
+took 50.9 minutes of wall time. The run of 3ab17ab, with the trim record and
+the RC check on the other cores, had read 150.8. Against ed5dca5 (124.5
+minutes) tx grew by 41 %, rewake by 32 %, match by 17 % and the model by
+15 %, and startup not at all: the trims add 108 extracted devices to the
+core's 302. The trim bench at tt took 5.8 minutes and its fault 1.1. The
+search at the 16 samples with the held points (about 6.5 minutes a sample) is
+in make trim-record (Trim record) because the budget has no room for it. The
+same run varies by about a quarter from one time to the next on this machine
+(Design failures, X11 and X12).
 
 Targets outside CI, each run once on 2026-12-20 on this machine with other
 runs beside it, in elapsed minutes of their ngspice runs: ``make rc-check``

@@ -97,19 +97,19 @@ to 33 over the corners. Each sample is in the datasheet (Carrier feedthrough
 trim).
 
 The planted faults are caught in the same run: F1 (the start-up injector
-never fires) lifts iref_ratio_max to 3.42-5.59 over the corners, F2 (the Q LO
-lines crossed into the core) turns the model's iq_phase_deg to -89.94 degrees
-at tt while pout_err stays at 0.059 dB, F3 (a cascode gate strap on NBIAS in
+never fires) lifts iref_ratio_max to 3.40-5.57 over the corners, F2 (the Q LO
+lines crossed into the core) turns the model's iq_phase_deg to -90.05 degrees
+at tt while pout_err stays at 0.051 dB, F3 (a cascode gate strap on NBIAS in
 the layout) fails LVS of the core, and F4 (the decoder's compare `>=` for
 `>`) fails 19,435 of the logic bench's 20,067 cycles, and F5 (the Q trim's
 cascode gates on VSS, in the netlist and the layout) drops trim_gain to
-0.005. In the clean-clone run of 3ab17ab, with the trim record and the RC
-check running on the other cores, the sign-off took 150.8 minutes of
-one-thread runs, 0.8 over the 150, the longest 9.06 (tx at ff_hot), and
-`.ci/run` 49.7 minutes of wall time on eight cores (Calquad verification, CPU
-time).
+0.005. The sign-off took 158.1 minutes of one-thread runs, 8.1 over the
+150 that the project allows, the longest 10.90 (tx at ff_hot), and `.ci/run`
+50.9 minutes of wall time on eight cores (Calquad verification, CPU time;
+Design failures, X12).
 
-What stays open is in signoff/pending, which CI prints: the tail current and
+The CPU budget is the one rule this release misses. What stays open is in
+signoff/pending, which CI prints: the tail current and
 the cascode's headroom at the one crossed corner where the MOS and resistor
 corners do not offset, and the RC check's feedthrough, which comes from how
 the sign-off command places capacitance in its RC mode (a 'tool:' item, with
