@@ -63,6 +63,11 @@ def simulate(name, paths, root):
     header = paths["SIGNOFF_HEADER"] if name not in NOISE_RUNS else header_without_klu(paths["SIGNOFF_HEADER"], folder)
     substitutes = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": paths["SIGNOFF_NETLIST"]}
     deck = "".join(expand(os.path.join(root, BENCH, f"{name}.sp"), root, substitutes))
+    return simulated_ns(deck), run_deck(name, folder, deck)
+
+
+# one ngspice run of a written-out deck in its folder; its elapsed seconds
+def run_deck(name, folder, deck):
     open(os.path.join(folder, "run.sp"), "w").write(deck)
     open(os.path.join(folder, ".spiceinit"), "w").write("\n".join(SPICEINIT) + "\n")
     with open(os.path.join(folder, "run.log"), "w") as log:
@@ -75,7 +80,7 @@ def simulate(name, paths, root):
     elapsed = ELAPSED.findall(text)
     if not elapsed:
         raise BenchError(f"{name}: the run printed no elapsed time, so it did not finish")
-    return simulated_ns(deck), float(elapsed[-1])
+    return float(elapsed[-1])
 
 
 def main():

@@ -2,13 +2,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 from . import figures, raw, signal, trim
-from .modelbench import ELAPSED, ERROR, SPICEINIT, BenchError, environment, expand
+from .modelbench import BenchError, environment, expand, run_deck
 
 DECK = os.path.join("bench", "trim.sp")
 PERIOD = 1.0 / signal.F_LO
@@ -127,17 +126,7 @@ def simulate(name, states, paths, root, accuracy=COARSE, header=None):
     substitutes = {"$SIGNOFF_HEADER": header or paths["SIGNOFF_HEADER"], "$SIGNOFF_NETLIST": paths["SIGNOFF_NETLIST"],
                    "states.sp": os.path.join(folder, "states.sp")}
     deck = "".join(expand(os.path.join(root, DECK), root, substitutes))
-    open(os.path.join(folder, "run.sp"), "w").write(deck)
-    open(os.path.join(folder, ".spiceinit"), "w").write("\n".join(SPICEINIT) + "\n")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = open(os.path.join(folder, "run.log"), errors="replace").read()
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode} (see {folder}/run.log)")
-    if error := ERROR.search(text):
-        raise BenchError(f"{name}: ngspice reported '{error[0].strip()}'")
-    if not ELAPSED.findall(text):
-        raise BenchError(f"{name}: the run printed no elapsed time, so it did not finish")
+    run_deck(name, folder, deck)
     return phasors(os.path.join(folder, f"{name}.raw"), states)
 
 
